@@ -1,0 +1,56 @@
+# gangsample-frontend build
+
+CELLS := sa_dac comparator sa_delay mdac ota cmfb bias clkgen
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/gangsample.toml
+PYTHON ?= python3
+COSIM_SOURCES := rtl/sa_ctrl_cosim.sv rtl/sa_ctrl.sv
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all stage build netlists cosim test pytest signoff clean
+
+# Run the stage at typical
+all stage: build
+	signoff sim $(CONFIG) stage --corner tt
+
+build: netlists cosim
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch) xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Sign off every configuration
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+# Compile the SA control for d_cosim
+cosim: build/sa_ctrl_cosim.so
+
+# vlnggen names its library after a source ending in .v, and with .sv sources
+# it writes a nameless one, so the build runs in a folder of its own and the
+# one library found there is moved into place.
+build/sa_ctrl_cosim.so: $(COSIM_SOURCES)
+	@echo "building $@"
+	rm -rf build/sa_ctrl_cosim
+	mkdir -p build/sa_ctrl_cosim
+	cd build/sa_ctrl_cosim && ngspice vlnggen -- --top-module sa_ctrl_cosim -Wall \
+		$(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1
+	test "$$(find build/sa_ctrl_cosim -maxdepth 1 -name '*.so' | wc -l)" -eq 1 \
+		|| { cat build/sa_ctrl_cosim/vlnggen.log; exit 1; }
+	mv "$$(find build/sa_ctrl_cosim -maxdepth 1 -name '*.so')" $@
+
+clean:
+	rm -rf build spec

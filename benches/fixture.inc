@@ -1,0 +1,31 @@
+* Stage fixture
+.include $ROOT/spice/gangsample.spice
+.param period=250n first_fall=200n vcm_level=0.8 vref_high=1.3 vref_low=0.3
+
+* supplies and references
+vvss vss 0 0
+vrefp srefp 0 {vref_high}
+rrefp srefp refp 50
+vrefn srefn 0 {vref_low}
+rrefn srefn refn 50
+vvcm svcm 0 {vcm_level}
+rvcm svcm vcm 50
+ibias vdd ibias 10u
+
+* clock through 50 ohm, 1 ns edges, high while tracking
+vclk sclk 0 pulse({vdd} 0 {first_fall} 1n 1n {period/2-1n} {period})
+rclk sclk clk 50
+
+* input through 200 ohm in each leg
+rinp sinp inp 200
+rinn sinn inn 200
+
+* loads: 1 pF on each output, a logic input on each digital output
+cloadp outp 0 1p
+cloadn outn 0 1p
+cd2 d2 0 5f
+cd1 d1 0 5f
+cd0 d0 0 5f
+cdone done 0 5f
+
+xdut vdd vss inp inn refp refn vcm ibias clk rstn outp outn d2 d1 d0 done gangsample

@@ -1,0 +1,222 @@
+SA branch
+=========
+
+The SA branch resolves the stage's code. Its capacitive DAC samples the input
+on the same edge as the MDAC, shifts the sampled charge by the DAC code, and a
+StrongARM comparator decides the sign of what is left, three times per
+conversion. The branch is made of four xschem leaf cells (``sampler``,
+``sa_dac``, ``comparator`` and ``sa_delay``) and one SPICE upper level,
+``sa_core`` in ``spice/sa_core.spice``, which holds the DAC and the comparator.
+``sa_delay`` sits outside ``sa_core`` on the request line from the SA control.
+Every device in the schematics carries its size and a short reason beside it.
+
+How the branch works
+--------------------
+
+Sampling
+~~~~~~~~
+
+While PHI1 is high, the bottom plates of the DAC follow INP (P side) and INN
+(N side) through ``sampler`` transmission gates, and the top plates TOPP and
+TOPN are held at VCMI (about 0.55 V) by two NMOS switches on PHI1E. PHI1E
+falls first and freezes the charge on the top plates, which is the sampling
+instant. PHI1 falls about 1 ns later and opens the input gates, so their charge
+injection lands on nodes that no longer matter.
+
+The sampler is a unit gate of lvt devices. Regular-Vt devices would leave both
+halves off near mid-supply at ss, -40 C and 1.62 V. The unit drives one 50 fF
+capacitor. A larger load uses the same gate scaled by the instance parameter
+``units``, which multiplies the width and the finger count of both devices, so
+that every branch has the same R·C. The DAC uses ``units`` = 4, 2, 1 and 1, and
+the MDAC uses the same cell for its 500 fF units. The schematic sets
+``units=1`` with a ``.param`` line, so the netlist of the cell alone can be
+simulated as it is. The symbol's ``spice_sym_def`` keeps the sampler out of
+its parents' netlists, so ``sampler.spice`` holds the only definition. A deck
+that holds ``sa_dac`` or the MDAC must read ``sampler.spice`` as well.
+
+Switching
+~~~~~~~~~
+
+When PHI1 has fallen, every bit capacitor goes to a reference. On the P side,
+unit group k goes to REFP (1.3 V) through a PMOS when Bk is 1 and to REFN
+(0.3 V) through an NMOS when Bk is 0. The N side does the reverse, using BkN.
+The termination unit on each side goes to VCM (0.8 V) through a transmission
+gate, which is a ``sampler`` unit clocked on the inverse phase. Each reference
+switch is gated locally by a kit NAND2 (PMOS gate, inputs Bk and PHI1B) or NOR2
+(NMOS gate, inputs Bk and PHI1), so no reference switch can close while PHI1 is
+high.
+
+After switching, the differential top-plate voltage is
+
+    TOPP − TOPN = −Vin + Vref·(4·s2 + 2·s1 + s0)/8,   s = ±1 from the bits,
+
+scaled by about 0.91 through the parasitic capacitance of the top plates. The
+scaling acts on the input and the reference alike, so the thresholds stay at
+±1/8, ±3/8, ±5/8 and +7/8 of Vref. The first code (B2, B1, B0) = (1, 0, 0)
+puts the first threshold at +Vref/8.
+
+Deciding
+~~~~~~~~
+
+``sa_core`` connects the comparator's INP to TOPN and its INN to TOPP, so Q
+is high when the input is above the threshold. The comparator is a StrongARM
+latch with an lvt PMOS input pair (MIP, MIN) under a PMOS tail (MT). While CLK
+is low, four NMOS switches hold the input-pair drains (DP, DN) and the outputs
+(OP, ON) at ground. When CLK rises, the tail turns on, the drains charge, the
+cross-coupled PMOS pair (MLPP, MLPN) passes the current to the outputs, and
+the cross-coupled NMOS pair (MLNP, MLNN) regenerates. OP ends high when INP was
+above INN.
+
+Each output drives a skewed inverter (strong PMOS, weak NMOS). It trips at
+0.77 V (ss_cold) to 0.97 V (ff_cold), above the level at which both outputs
+sit while the latch is undecided. With a 1 µV input, READY rises only once
+the outputs are more than 1.5 V apart, at every corner. The inverted
+outputs OPB and ONB set a NAND SR latch (Q, QN), which holds the decision
+while the StrongARM resets, and a third NAND forms READY. READY therefore
+rises once one output has decided and falls once both have been reset, as the
+four-phase handshake with the SA control needs.
+
+Delaying the request
+~~~~~~~~~~~~~~~~~~~~
+
+``sa_delay`` gives the DAC time to settle before each comparison. Its input is
+the request from the SA control, and its output is the comparator clock. Two
+current-starved inverters, each followed by a kit inverter, delay the rising
+edge. Each starved inverter discharges its output through a mirror device
+(MS1, MS2, W = 1 µm, L = 1 µm) whose gate is VBN, so each draws a quarter of
+the 10 µA that flows in the 4/1 diode of the bias cell. The pull-ups are
+plain, so a falling input passes through quickly. A kit AND2 of the input and
+the delayed signal (LATE) makes the output, so the rising edge comes out late
+and the falling edge leaves at once. The cell draws no static current.
+
+Ports
+-----
+
+All cells use exactly these port orders.
+
+=============  =====================================================================================
+Cell           Ports
+=============  =====================================================================================
+sampler        IN OUT CK CKB VDD VSS (instance parameter ``units``, default 1)
+sa_dac         VDD VSS INP INN REFP REFN VCM VCMI TOPP TOPN PHI1 PHI1B PHI1E B2 B1 B0 B2N B1N B0N
+comparator     VDD VSS INP INN CLK Q QN READY
+sa_delay       VDD VSS VBN IN OUT
+sa_core        VDD VSS INP INN REFP REFN VCM VCMI PHI1 PHI1B PHI1E B2 B1 B0 B2N B1N B0N CKC Q QN
+               READY
+=============  =====================================================================================
+
+Sizes
+-----
+
+==========================  ==========================================  ===========================================
+Device                      Size                                        Reason
+==========================  ==========================================  ===========================================
+sampler M1 (nfet lvt)       8 µm × units, 2 × units fingers, L 0.15     conducts up to 0.9 V at ss_cold
+sampler M2 (pfet lvt)       14 µm × units, 2 × units fingers, L 0.35    with M1, at most 1.87 kΩ over 0.3 V to 1.3 V
+                                                                        at ss_cold, 94 ps into 50 fF
+DAC unit (cap_mim_m3_1)     4.85 µm × 4.85 µm                           50 fF, one instance per unit for matching
+REFP switch (pfet)          4 µm / 0.15 per unit                        2.4 kΩ from 1.3 V at ss_cold
+REFN switch (nfet)          1 µm / 0.15 per unit                        1.3 kΩ from 0.3 V at ss_cold
+top-plate switch (nfet)     14 µm / 0.15, 4 fingers                     250 Ω at 0.55 V, ss_cold, 0.1 ns with 400 fF
+comparator input pair       20 µm / 0.5 lvt, 2 fingers                  W·L = 10 µm², 4.9 mV offset sigma for the pair
+comparator tail             12 µm / 0.15                                1.06 ns decision at ss_cold for 1 mV
+latch PMOS                  4 µm / 0.15                                 refers 26 % of its own offset to the input
+latch NMOS                  1 µm / 0.15                                 refers under 1 % of its own offset
+reset, drains and outputs   2 µm and 1 µm / 0.15                        reset in 0.34 ns at ss_cold
+skewed inverters            2 µm pfet, 0.5 µm nfet                      trip above the undecided output level
+delay mirrors MS1, MS2      1 µm / 1                                    2.5 µA each from the 4/1 diode at 10 µA
+==========================  ==========================================  ===========================================
+
+Estimated wire loads are placed as capacitors marked as wire estimates: 5 fF
+on each top plate and 2 fF on each bottom plate inside ``sa_dac``, 10 fF on
+REFP and REFN, 3 fF on the comparator's internal clock, 1 fF on each
+StrongARM output, and 8 fF on each top plate in ``sa_core`` for the route to
+the comparator.
+
+Measured performance
+--------------------
+
+The figures below are schematic figures. The offset comes from the sign-off
+testbench ``benches/offset.sp``, run with the kit's model sections added. The
+others come from testbenches of the single cells with ideal clocks and bits,
+which are not kept in the project. The local runs used the kit's tt, ss and ff
+sections with nominal resistor and capacitor values, and the ``_mm`` sections
+with ``.option seed`` 1 to 30 for mismatch.
+
+================================================  ========  ==========  ==========  ==========
+Figure                                            tt        ss_cold     ss_hot      ff_cold
+================================================  ========  ==========  ==========  ==========
+sampler worst R over 0.3 V to 1.3 V               572 Ω     1874 Ω      962 Ω       359 Ω
+sampler R·C into 50 fF                            29 ps     94 ps       48 ps       18 ps
+comparator, CLK to READY, 1 mV input              0.53 ns   1.06 ns     0.79 ns     0.41 ns
+comparator, CLK falling to READY falling          0.24 ns   0.34 ns     0.33 ns     0.19 ns
+sa_delay, rising edge                             1.85 ns   2.98 ns                 2.20 ns
+sa_delay, falling edge                            0.11 ns   0.17 ns                 0.08 ns
+DAC within Vref/64, code (1,0,0) to (0,1,0)       0.54 ns   0.79 ns                 0.45 ns
+DAC within Vref/64 after PHI1 falls               0.58 ns   0.85 ns                 0.47 ns
+offset_mv, no mismatch                            0.63      0.54        -0.15       1.22
+offset sigma, 30 samples                                    5.7 mV      6.1 mV
+================================================  ========  ==========  ==========  ==========
+
+The comparator and delay figures are timed between 50 % points, with 100 ps input
+edges, and the comparator figures with 450 fF on each input. The DAC settling
+is timed from the 50 % point of the bit edge or of PHI1 (1 ns edges), with
+the input at 0.3 V, and includes the NAND2 and NOR2 gates. The offset sigma
+meets the 8 mV target and the specification's 15 mV limit at both slow
+corners, with means of −0.6 mV (ss_cold) and −1.1 mV (ss_hot) and no sample
+beyond 17 mV.
+
+At tt the comparator draws 57 µA when clocked every 5 ns, so three decisions
+per 250 ns conversion cost about 6 µW.
+
+The offset testbench
+--------------------
+
+``benches/offset.sp`` drives ``sa_core`` alone as the stage does: the input
+through 200 Ω per leg, REFP, REFN, VCM and VCMI through 50 Ω, and PHI1E, PHI1,
+PHI1B and CKC with 1 ns edges through 50 Ω. PHI1E falls at 5 ns, PHI1 at 6 ns,
+and CKC rises 5 ns after the sampling instant. The bits hold the first code
+for the whole run, and Q, QN and READY carry 5 fF each.
+
+The deck searches the differential input that flips the first decision by
+bisection over 25 mV to 225 mV in 11 steps (0.1 mV), with ``alterparam`` and
+``reset`` inside one ngspice session, and reports each step as it runs. It
+prints one figure, ``offset_mv``, the flip point minus Vref/8 (125 mV). The
+deck neither seeds itself nor sets the temperature or models. Each run takes
+18 s to 20 s of CPU time (18.1 s at tt, 20.4 s at ss_cold), so 30 samples at
+both slow corners take about 20 CPU minutes.
+
+Design problems met
+-------------------
+
+* The first comparator had an 8 µm / 0.5 input pair and 2 µm latch PMOS
+  devices. Seven mismatch samples at ss_cold spread from −20 mV to +14 mV, a
+  sigma of about 11 mV. The pair alone gave 7.7 mV, and each latch PMOS
+  referred 37 % of its own offset to the input. The pair was widened to 20 µm
+  and the latch PMOS to 4 µm, which gives 5.7 mV at ss_cold.
+* Lengthening the latch PMOS to 0.25 µm to cut its mismatch stopped the latch
+  from regenerating in time. A 1 mV decision took 12.7 ns at ss_cold, so the
+  latch PMOS stays at 0.15 µm.
+* The sampler netlist written for the cell alone carried no default for
+  ``units``, and every device in it failed to evaluate. The ``.param units=1``
+  line in the schematic fixed this.
+* A deck that read the sampler from its own netlist after the copy that
+  xschem had placed inside ``sa_dac`` failed in ngspice ("1 formal but 0
+  actual params"). The copy declared ``units=1`` on its ``.subckt`` line and
+  the cell's own netlist did not, and ngspice accepts a second definition only
+  when the parameter lists agree. The symbol's ``spice_sym_def`` now keeps the
+  copy out of every parent netlist.
+
+Limitations
+-----------
+
+* ``sa_delay`` is 1.85 ns at tt but 2.98 ns at ss_cold. The ramps at the
+  starved nodes are slow, and the kit inverters that follow them switch later
+  at ss and 1.62 V. The three passes of a conversion take about 3 ns more at
+  ss_cold than the 2 ns each that was planned, although the DAC needs only
+  about 1 ns there.
+* The reset takes 0.34 ns at ss_cold, against 0.3 ns planned in the timing
+  table of the gangsample-frontend architecture. The decision is 0.24 ns faster than planned, so each
+  decision still fits its share.
+* The offset and timing figures above are for the schematic. The extracted
+  SA core has not been simulated yet.
