@@ -9,9 +9,10 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 
 .PHONY: all stage build netlists cosim test pytest signoff clean
 
-# Run the stage at typical
+# Run the stage at typical and show its conversions
 all stage: build
 	signoff sim $(CONFIG) stage --corner tt
+	@cat build/signoff/gangsample.sim.stage/spec/stage/tt/post.log
 
 build: netlists cosim
 

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan of the stage was reviewed before design work by reviewers who were given only the
-requirements and the plan. Each fault below was shown with a failing case, and the plan was
-changed to remove it. No limit of the specification was eased. The last column names the bench
-or run in this project that covers the fault, and its state in the last sign-off run.
+The architecture of the stage (gangsample-frontend architecture) was reviewed before design work
+against the requirements alone. Each fault below was shown with a failing case, and the
+architecture was changed to remove it. No limit of the specification was eased. The last column
+names the bench or run in this project that covers the fault.
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +99,38 @@ or run in this project that covers the fault, and its state in the last sign-off
      - minor
      - Timing runs from CLK rising, and every bench finds the phase edges in its waveforms.
      - clkgen bench measures every edge and non-overlap gap
+
+Findings during design
+----------------------
+
+These faults were found while the first cut was built. They change no block of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A regular-Vt NMOS top-plate switch with its source at VCMI (0.55 V) has a threshold of
+       about 0.91 V at ss, −40 C, so it keeps 0.16 V of overdrive at 1.62 V, not the 0.4 V that
+       the architecture assumed (Blocks, VCMI).
+     - serious
+     - The top-plate switches of the MDAC and the SA DAC are lvt devices, which keep about 0.28 V
+       of overdrive there.
+     - aperture and step benches at ss_cold
+   * - D2
+     - The stability bench's 1 TΩ ties cannot hold the summing nodes against the nA leakage of
+       the off lvt top-plate switches. The operating point then lies 0.35 V from the transient.
+     - serious
+     - The ties are 1 MΩ. Their poles lie two decades below the loop crossover.
+     - stability bench (row stability_operating_point)
+   * - D3
+     - The residue read 0.1 ns before the middle of the PHI2 falling edge is taken while the
+       feedback switch opens, and reads 2 % high.
+     - serious
+     - The residue is read 0.5 ns before that point, ahead of the switch edges.
+     - stage and step benches

@@ -44,7 +44,7 @@ Devices
      - nfet_01v8_lvt, 24 µm / 0.15 µm, 8 fingers
      - about 65 Ω at ss, −40 C, 1.62 V, where the body effect leaves 0.28 V of overdrive
    * - Output reset
-     - sampler, units = 8, on PHI2B
+     - sampler, units = 16, on PHI2B
      - holds the output within 50 mV of VCM against the OTA's current between amplify phases
    * - Code gates
      - sky130_fd_sc_hd nand2_1, nor2_1, inv_1
@@ -58,5 +58,11 @@ Design failures
 
 The top-plate switch was first a regular-Vt nfet_01v8. With its source at VCMI (0.55 V) the body
 effect raises its threshold to about 0.91 V at ss, −40 C, which leaves 0.16 V of overdrive at
-1.62 V instead of the 0.4 V that the plan assumed. The switch is now an lvt device, which keeps
+1.62 V instead of the 0.4 V that the architecture assumed. The switch is now an lvt device, which keeps
 0.28 V of overdrive there.
+
+The output reset was first a sampler of 4 units. Between PHI1 falling and PHI2 rising the OTA runs
+with its inputs floating and pushes its output current into the reset switch. With 4 units the
+outputs moved 44 mV from VCM at tt (step bench, row hold_excursion, limit 50 mV). With 8 units
+they moved 60 mV at ss_cold and 50 mV at ss_hot in the first full sign-off run. With 16 units
+they move 36 mV at ss_cold and 28 mV at ss_hot (step bench, one corner each).
