@@ -25,7 +25,9 @@ names the bench or run in this project that covers the fault.
      - Four-phase handshake. READY rising drops the request, READY falling stores the latched
        decision, switches the DAC and raises the request. READY is formed from the StrongARM
        outputs, and only the rising request passes through sa_delay.
-     - stage bench, inputs +0.30 and -0.30 Vref convert to D = +1 and -1 (row function_typical)
+     - stage bench, inputs +0.30 and -0.30 Vref convert to D = +1 and -1 (row function_typical);
+       the logic bench with the latch edge 20 ps either side of READY is not written yet
+       (listed in signoff/pending)
    * - R2
      - Settling budgeted for one pole. At the row's 55 degrees of phase margin with a loop
        crossover of 18.7 MHz the error 65 ns into phi2 is 13.6 mV per volt, so the 3 mV residue
