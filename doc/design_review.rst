@@ -121,9 +121,11 @@ These faults were found while the first cut was built. They change no block of t
        about 0.91 V at ss, −40 C, so it keeps 0.16 V of overdrive at 1.62 V, not the 0.4 V that
        the architecture assumed (Blocks, VCMI).
      - serious
-     - The top-plate switches of the MDAC and the SA DAC are lvt devices, which keep about 0.28 V
-       of overdrive there.
-     - aperture and step benches at ss_cold
+     - The MDAC's top-plate switches are lvt devices, which keep about 0.28 V of overdrive there.
+       The SA DAC's are still regular-Vt (14 µm), so the two branches' sampling time constants
+       differ at ss_cold.
+     - aperture bench at every corner (branch difference 1.76 mV worst, limit 15 mV); step bench
+       at ss_cold
    * - D2
      - The stability bench's 1 TΩ ties cannot hold the summing nodes against the nA leakage of
        the off lvt top-plate switches. The operating point then lies 0.35 V from the transient.

@@ -58,8 +58,8 @@ Design failures
 
 The top-plate switch was first a regular-Vt nfet_01v8. With its source at VCMI (0.55 V) the body
 effect raises its threshold to about 0.91 V at ss, −40 C, which leaves 0.16 V of overdrive at
-1.62 V instead of the 0.4 V that the architecture assumed. The switch is now an lvt device, which keeps
-0.28 V of overdrive there.
+1.62 V instead of the 0.4 V that the architecture assumed. The switch is now an lvt device, which
+keeps 0.28 V of overdrive there.
 
 The output reset was first a sampler of 4 units. Between PHI1 falling and PHI2 rising the OTA runs
 with its inputs floating and pushes its output current into the reset switch. With 4 units the
