@@ -16,47 +16,28 @@ rdone done_source DONE 200
 
 xdut VDD VSS CLK DONE PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B clkgen
 
-* Top-plate switches on PHI1E: 60 um for each MDAC side, 12 um for each SA side
-xtop1 vcmi PHI1E vcmi VSS sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=10
-+ ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0.0048 nrs=0.0048
-xtop2 vcmi PHI1E vcmi VSS sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=10
-+ ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0.0048 nrs=0.0048
-xtop3 vcmi PHI1E vcmi VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024
-xtop4 vcmi PHI1E vcmi VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024
-
-* Sampler gates on PHI1 and PHI1B, sized like the top-plate switches (the kit's
-* lvt PMOS starts at L = 0.35 um)
-xin1 vcm PHI1 vcm VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=10
-+ ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0.0048 nrs=0.0048
-xin2 vcm PHI1 vcm VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=10
-+ ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0.0048 nrs=0.0048
-xin3 vcm PHI1 vcm VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024
-xin4 vcm PHI1 vcm VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024
-xip1 vcm PHI1B vcm VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=60 nf=10
-+ ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0.0048 nrs=0.0048
-xip2 vcm PHI1B vcm VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=60 nf=10
-+ ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0.0048 nrs=0.0048
-xip3 vcm PHI1B vcm VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024
-xip4 vcm PHI1B vcm VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024
-
-* MDAC reference and reset switches on PHI2 and PHI2B, 60 um for each side
-xref1 vcm PHI2 vcm VSS sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=10
-+ ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0.0048 nrs=0.0048
-xref2 vcm PHI2 vcm VSS sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=10
-+ ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0.0048 nrs=0.0048
-xref3 vcm PHI2B vcm VDD sky130_fd_pr__pfet_01v8 L=0.15 W=60 nf=10
-+ ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0.0048 nrs=0.0048
-xref4 vcm PHI2B vcm VDD sky130_fd_pr__pfet_01v8 L=0.15 W=60 nf=10
-+ ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0.0048 nrs=0.0048
-
-* PHI1EB has no switch yet, so it carries a placeholder load
-cearly PHI1EB VSS 100f
+* Load the phases with the blocks they drive in the stage
+.include $ROOT/spice/sa_core.spice
+vrefp refp 0 1.3
+vrefn refn 0 0.3
+vinp inp 0 1.05
+vinn inn 0 0.55
+vzero zero 0 0
+vone one 0 {vdd}
+xmdac VDD VSS inp inn refp refn vcm vcmi sump sumn outp outn PHI1 PHI1B PHI1E PHI2 PHI2B
++ one zero zero zero zero zero mdac
+xsa VDD VSS inp inn refp refn vcm vcmi PHI1 PHI1B PHI1E one zero zero zero one one
++ zero q qn ready sa_core
+xcmfb VDD VSS outp outn vcmfb vcm vcmref PHI2B PHI2 cmfb
+vcmref vcmref 0 0.9
+rsump sump vcmi 1meg
+rsumn sumn vcmi 1meg
+routp outp vcm 10k
+routn outn vcm 10k
+rvcmfb vcmfb vcmref 1meg
+cq q 0 5f
+cqn qn 0 5f
+cready ready 0 5f
 
 .control
 set num_threads=1
@@ -120,6 +101,10 @@ echo "phi1_rise_ns = $&phi1_rise_ns"
 echo "phi1e_rise_ns = $&phi1e_rise_ns"
 echo "gap_phi2_phi1_ns = $&gap_phi2_phi1_ns"
 echo "gap_phi1_phi2_ns = $&gap_phi1_phi2_ns"
+
+* Hold PHI2 past the sampling edge of a following stage on inverted CLK
+let hold_margin_ns = phi2_fall_ns - phi1e_fall_ns - 0.5
+echo "hold_margin_ns = $&hold_margin_ns"
 .endc
 
 .end

@@ -19,10 +19,13 @@ C {sky130_stdcells/inv_2.sym} 300 -1400 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VP
 C {devices/lab_pin.sym} 260 -1400 0 0 {name=l1 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 340 -1400 0 1 {name=l2 sig_type=std_logic lab=clk_n}
 T {inv_2 buffers CLK and restores the 1 ns edge from the 50 ohm source} 240 -1350 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkdlybuf4s25_1.sym} 300 -600 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 300 -600 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 260 -600 0 0 {name=l3 sig_type=std_logic lab=PHI2}
-C {devices/lab_pin.sym} 340 -600 0 1 {name=l4 sig_type=std_logic lab=amplify_held}
-T {clkdlybuf4s25_1 holds PHI1 and PHI1E off for about 1 ns after PHI2 falls at ss} 240 -550 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 340 -600 0 1 {name=l4 sig_type=std_logic lab=amplify_delayed}
+C {sky130_stdcells/clkdlybuf4s25_1.sym} 300 -500 0 0 {name=x8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 260 -500 0 0 {name=l105 sig_type=std_logic lab=amplify_delayed}
+C {devices/lab_pin.sym} 340 -500 0 1 {name=l106 sig_type=std_logic lab=amplify_held}
+T {clkdlybuf4s50_1 and clkdlybuf4s25_1 hold PHI1 and PHI1E off after the loaded PHI2 falls, 0.4 ns at ff} 240 -450 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_4.sym} 300 -1200 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 240 -1220 0 0 {name=l5 sig_type=std_logic lab=clk_n}
 C {devices/lab_pin.sym} 240 -1180 0 0 {name=l6 sig_type=std_logic lab=amplify_held}
@@ -33,11 +36,58 @@ C {devices/lab_pin.sym} 260 -1000 0 0 {name=l8 sig_type=std_logic lab=early}
 C {devices/lab_pin.sym} 340 -1000 0 1 {name=l9 sig_type=std_logic lab=late}
 T {clkdlybuf4s50_2 makes PHI1 fall about 0.8 ns after PHI1E at ss, so the input switches open last} 240 -950 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand3_2.sym} 300 -800 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 240 -840 0 0 {name=l10 sig_type=std_logic lab=clk_n}
+C {devices/lab_pin.sym} 240 -840 0 0 {name=l10 sig_type=std_logic lab=clk_late}
 C {devices/lab_pin.sym} 240 -800 0 0 {name=l11 sig_type=std_logic lab=DONE}
 C {devices/lab_pin.sym} 240 -760 0 0 {name=l12 sig_type=std_logic lab=PHI1B}
 C {devices/lab_pin.sym} 360 -800 0 1 {name=l13 sig_type=std_logic lab=amplify_n}
 T {nand3_2 starts PHI2 while CLK is low, DONE is high and PHI1 is low} 240 -750 0 0 0.2 0.2 {}
+T {Hold of PHI2} 640 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -820 0 0 {name=Mh1
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -850 0 1 {name=lMh1d sig_type=std_logic lab=hold_n}
+C {devices/lab_pin.sym} 680 -820 0 0 {name=lMh1g sig_type=std_logic lab=clk_n}
+C {devices/lab_pin.sym} 720 -790 0 1 {name=lMh1s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 -820 0 1 {name=lMh1b sig_type=std_logic lab=VDD}
+T {W 0.42 / L 2 charges hold_n slowly after CLK rises, 2.6 ns at ff, -40 C, 1.98 V and 7.5 ns at ss} 760 -850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -700 0 0 {name=Mh2
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -730 0 1 {name=lMh2d sig_type=std_logic lab=hold_n}
+C {devices/lab_pin.sym} 680 -700 0 0 {name=lMh2g sig_type=std_logic lab=clk_n}
+C {devices/lab_pin.sym} 720 -670 0 1 {name=lMh2s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 -700 0 1 {name=lMh2b sig_type=std_logic lab=VSS}
+T {W 1 resets hold_n within 0.3 ns after CLK falls} 760 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -760 0 0 {name=Ch model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -790 0 0 {name=lCht sig_type=std_logic lab=hold_n}
+C {devices/lab_pin.sym} 1000 -730 0 0 {name=lChb sig_type=std_logic lab=VSS}
+T {3 x 3 um sets the hold with Mh1} 1040 -760 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_2.sym} 1200 -760 0 0 {name=x6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1160 -760 0 0 {name=l101 sig_type=std_logic lab=hold_n}
+C {devices/lab_pin.sym} 1240 -760 0 1 {name=l102 sig_type=std_logic lab=clk_late}
+T {PHI2 must fall at least 1.5 ns after a following stage on inverted CLK samples, d after CLK rises, so its CLK input is held by a starved stage} 640 -620 0 0 0.2 0.2 {}
 T {PHI1E and PHI1EB from early} 1380 -1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -1400 0 0 {name=Me1
 L=0.15
