@@ -7,7 +7,7 @@ PYTHON ?= python3
 COSIM_SOURCES := rtl/sa_ctrl_cosim.sv rtl/sa_ctrl.sv
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all stage build netlists cosim test pytest signoff clean
+.PHONY: all stage build netlists cosim test pytest signoff crossings clean
 
 # Run the stage at typical and show its conversions
 all stage: build
@@ -36,6 +36,17 @@ signoff:
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
 	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+# Run each block's shortest bench and the step bench at the crossings
+CROSSING_BENCHES := ota stability clkgen offset step conversion
+CROSSING_CORNERS := ff_hot_low ss_passives_low ff_passives_high
+crossings: build
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  echo "$$bench $$corner"; done; done | xargs -P 4 -n 2 sh -c \
+	  'echo "crossing $$0 at $$1"; signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 \
+	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	@grep -h -e '^row ' -e ': .*=' build/crossings/*.log
 
 # Compile the SA control for d_cosim
 cosim: build/sa_ctrl_cosim.so
