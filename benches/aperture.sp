@@ -10,14 +10,14 @@ vrstn rstn 0 pwl(0 0 {2*period} 0 {2*period+1n} {vdd})
 vinp sinp 0 sin({vcm_level} {amplitude/2} {frequency})
 vinn sinn 0 sin({vcm_level} {-amplitude/2} {frequency})
 
-.save v(vdd) v(rstn) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn) v(xdut.ckc) v(xdut.ready) v(xdut.xsa.topp) v(xdut.xsa.topn)
+.save v(vdd) v(rstn) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn) v(xdut.ckc) v(xdut.ready) v(xdut.xsa.topp) v(xdut.xsa.topn) v(clk)
 .option klu
 .tran 1n 4.6u
 
 .control
 set num_threads=1
 run
-write aperture.raw v(vdd) v(rstn) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn) v(xdut.ckc) v(xdut.ready) v(xdut.xsa.topp) v(xdut.xsa.topn)
+write aperture.raw v(vdd) v(rstn) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn) v(xdut.ckc) v(xdut.ready) v(xdut.xsa.topp) v(xdut.xsa.topn) v(clk)
 rusage time
 .endc
 .end

@@ -57,31 +57,71 @@ cready ready 0 5f
 
 .control
 set num_threads=1
-save q qn
+save q qn vdd
+
+* set up the search, 0.5 V either side of Vref/8
+* Every vector is made before the first analysis, since one made later
+* belongs to that analysis's plot and is lost at the next.
+let bound_low = -0.375
+let bound_high = 0.625
+let low = bound_low
+let high = bound_high
+let middle = 0
+let swing = 0
+let last = 0
+let step = 0
+let failed_searches = 0
+
+* decide at both bounds
+* A search counts as failed when a bound gives the wrong decision, a run
+* leaves Q and QN less than VDD/2 apart, or the result ends at a bound, so
+* that a stuck or inverted comparator can't pass as a small offset.
+alterparam vdiff = $&bound_low
+reset
+tran 20p 16n
+let last = length(v(q)) - 1
+if v(q)[last] - v(qn)[last] > -v(vdd)[last] / 2
+  let failed_searches = 1
+end
+alterparam vdiff = $&bound_high
+reset
+tran 20p 16n
+let last = length(v(q)) - 1
+if v(q)[last] - v(qn)[last] < v(vdd)[last] / 2
+  let failed_searches = 1
+end
+echo bounds decided, failed searches $&failed_searches
 
 * bisect the input that flips the first decision
-let low = 0.025
-let high = 0.225
-let step = 0
-while step < 11
+while step < 15
   let middle = (low + high) / 2
   alterparam vdiff = $&middle
   reset
   tran 20p 16n
   let last = length(v(q)) - 1
-  let qlast = v(q)[last]
-  if qlast > v(qn)[last]
+  let swing = v(q)[last] - v(qn)[last]
+  if abs(swing) < v(vdd)[last] / 2
+    let failed_searches = 1
+  end
+  if swing > 0
     let high = middle
   else
     let low = middle
   end
-  echo bisection step $&step: input $&middle V Q at $&qlast V
+  echo bisection step $&step: input $&middle V, Q - QN $&swing V
   let step = step + 1
+end
+if low = bound_low
+  let failed_searches = 1
+end
+if high = bound_high
+  let failed_searches = 1
 end
 
 * report the flip point against Vref/8
 let offset_mv = ((low + high) / 2 - 0.125) * 1000
 print offset_mv
+print failed_searches
 .endc
 
 .end

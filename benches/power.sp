@@ -19,7 +19,7 @@ breference reference_power 0 v='-1e6*(v(srefp)*i(vrefp)+v(srefn)*i(vrefn))'
 .meas tran supply_mw avg v(supply_power) from=700n to=1700n
 .meas tran reference_uw avg v(reference_power) from=700n to=1700n
 
-.save v(supply_power) v(reference_power)
+.save v(supply_power) v(reference_power) v(clk)
 .option klu
 .tran 1n 1.75u
 

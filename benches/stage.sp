@@ -17,14 +17,14 @@ vinn sinn 0 pwl(0 {vcm_level-l0/2} {t0+1*period} {vcm_level-l0/2} {t0+1*period+1
 + {t0+4*period} {vcm_level-l3/2} {t0+4*period+1n} {vcm_level-l4/2} {t0+5*period} {vcm_level-l4/2} {t0+5*period+1n} {vcm_level-l5/2}
 + {t0+6*period} {vcm_level-l5/2} {t0+6*period+1n} {vcm_level-l6/2} {t0+7*period} {vcm_level-l6/2} {t0+7*period+1n} {vcm_level-l7/2})
 
-.save v(vdd) v(rstn) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn)
+.save v(vdd) v(rstn) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn) v(clk)
 .option klu
 .tran 1n 2.6u
 
 .control
 set num_threads=1
 run
-write stage.raw v(vdd) v(rstn) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn)
+write stage.raw v(vdd) v(rstn) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn) v(clk)
 rusage time
 .endc
 .end

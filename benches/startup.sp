@@ -25,14 +25,14 @@ vinn sinn 0 pwl(0 {vcm_level-l0/2} {t0+1*period} {vcm_level-l0/2} {t0+1*period+1
 + {t0+12*period} {vcm_level-l11/2} {t0+12*period+1n} {vcm_level-l12/2} {t0+13*period} {vcm_level-l12/2} {t0+13*period+1n} {vcm_level-l13/2}
 + {t0+14*period} {vcm_level-l13/2} {t0+14*period+1n} {vcm_level-l14/2} {t0+15*period} {vcm_level-l14/2} {t0+15*period+1n} {vcm_level-l15/2})
 
-.save v(vdd) v(rstn) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn)
+.save v(vdd) v(rstn) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn) v(clk)
 .option klu
 .tran 1n 5.1u
 
 .control
 set num_threads=1
 run
-write startup.raw v(vdd) v(rstn) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn)
+write startup.raw v(vdd) v(rstn) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn) v(clk)
 rusage time
 .endc
 .end

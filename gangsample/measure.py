@@ -15,31 +15,45 @@ from .waveform import WaveformError, crossings, sample
 
 STAGE_TOLERANCE = 10e-3
 RAMP_LEAD_IN = 2
+# levels of the mismatch bench, in units of Vref
+FULL_SCALE_LEVELS = (-1.0, 1.0)
+RATIO_LEVELS = (-0.5, 0.5, -0.25, 0.25)
+LEVEL_TOLERANCE = 0.02
 
-STAGE_TRACES = ["v(vdd)", "v(rstn)", "v(sinp)", "v(sinn)", "v(srefp)", "v(srefn)", "v(xdut.phi1e)", "v(xdut.phi2)",
-                "v(d2)", "v(d1)", "v(d0)", "v(outp)", "v(outn)"]
+STAGE_TRACES = ["v(vdd)", "v(rstn)", "v(clk)", "v(sinp)", "v(sinn)", "v(srefp)", "v(srefn)", "v(xdut.phi1e)",
+                "v(xdut.phi2)", "v(d2)", "v(d1)", "v(d0)", "v(outp)", "v(outn)"]
 HOLD_TRACES = ["v(xdut.phi1)", "v(vcm)"]
 SA_TRACES = ["v(xdut.ckc)", "v(xdut.ready)", "v(xdut.xsa.topp)", "v(xdut.xsa.topn)"]
-CODE_TRACES = [f"v(xdut.{line}{unit})" for line in ("up", "dn") for unit in (1, 2, 3)]
+THERMOMETER_TRACES = [f"v(xdut.{line}{unit})" for line in ("up", "dn") for unit in (1, 2, 3)]
+CODE_TRACES = THERMOMETER_TRACES + ["v(d2)", "v(d1)", "v(d0)"]
 BIT_TRACES = ["v(xdut.b2)", "v(xdut.b1)", "v(xdut.b0)"]
-DONE_TRACES = ["v(clk)", "v(done)"] + CODE_TRACES + BIT_TRACES
-# quiet time after DONE in which the SA top plates hold their last value
-HOLD_AFTER_DONE = 2e-9
+DONE_TRACES = ["v(done)"] + THERMOMETER_TRACES + BIT_TRACES
+
+# output reset read this long before PHI2 rises
+HOLD_MARGIN = 0.5e-9
+# code lines may settle this long after DONE rises, since they leave the logic with DONE
+CODE_SETTLE = 1e-9
+# a decision's final top-plate value is read this long before the next DAC bit or PHI2 moves
+FINAL_MARGIN = 0.2e-9
+# a capacitive divider between the input and the SA top plates
+ATTENUATION_RANGE = (0.5, 1.0)
 
 
 def stage(waves):
     conversions = found.find(waves)
-    margin = conversions[0].vref / 8
-    failures = sum(found.failed(conversion, STAGE_TOLERANCE, margin) for conversion in conversions)
+    failures = sum(found.failed(conversion, STAGE_TOLERANCE) for conversion in conversions)
     return {"failures": failures, "conversions": len(conversions)}, found.table(conversions)
 
 
 def step(waves):
-    conversions = complete(found.find(waves))
+    conversions = found.find(waves)
+    done = [conversion for conversion in conversions if conversion.complete]
     figures = {
-        "residue_error_mv": 1e3 * found.worst(abs(conversion.error) for conversion in conversions),
-        "residue_error_early_mv": 1e3 * found.worst(abs(conversion.residue_early - conversion.ideal) for conversion in conversions),
-        "hold_excursion_mv": 1e3 * hold_excursion(waves, conversions),
+        "residue_error_mv": 1e3 * found.worst(abs(conversion.error) for conversion in done),
+        "residue_error_early_mv": 1e3 * found.worst(abs(conversion.residue_early - conversion.ideal) for conversion in done),
+        "hold_excursion_mv": 1e3 * hold_excursion(waves, done),
+        "missing_conversions": len(conversions) - len(done),
+        "conversions": len(conversions),
     }
     return figures, found.table(conversions)
 
@@ -52,88 +66,208 @@ def hold_excursion(waves, conversions):
     worst = []
     for conversion in conversions:
         start = inputs_open[inputs_open > conversion.sampled][0]
-        end = amplify[amplify > start][0] - found.READ_MARGIN
+        end = amplify[amplify > start][0] - HOLD_MARGIN
         window = (time >= start) & (time <= end)
         for output in ("v(outp)", "v(outn)"):
             worst.append(np.max(np.abs(waves[output][window] - waves["v(vcm)"][window])))
     return found.worst(worst)
 
 
-def ramp(waves):
-    conversions = complete(found.find(waves)[RAMP_LEAD_IN:])
-    step_size = found.median_step([conversion.vin for conversion in conversions])
-    outside = found.worst(transfer.distance_outside(conversion.vin, conversion.code, conversion.vref) for conversion in conversions)
+def mismatch(waves):
+    """Residue error at full scale split into offset and gain part, and the error at the levels that see the capacitor ratios."""
+    conversions = found.find(waves)
+    done = [conversion for conversion in conversions if conversion.complete]
+
+    # sort the conversions by level
+    errors = {level: [] for level in FULL_SCALE_LEVELS + RATIO_LEVELS}
+    for conversion in done:
+        level = conversion.vin / conversion.vref
+        nearest = min(errors, key=lambda nominal: abs(nominal - level))
+        if abs(nearest - level) > LEVEL_TOLERANCE:
+            raise WaveformError(f"an input of {conversion.vin * 1e3:.1f} mV is none of the mismatch levels")
+        errors[nearest].append(conversion.error)
+    absent = [level for level, values in errors.items() if not values]
+    if absent:
+        raise WaveformError(f"no complete conversion at {', '.join(f'{level:+g}' for level in absent)} Vref")
+
+    # split the full-scale errors
+    low, high = np.mean(errors[-1.0]), np.mean(errors[1.0])
+    offset = (high + low) / 2
     figures = {
-        "threshold_error_mv": 1e3 * (outside + step_size),
-        "residue_peak_mv": 1e3 * found.worst(abs(conversion.residue) for conversion in conversions),
+        "residue_error_mv": 1e3 * found.worst(abs(error) for level in FULL_SCALE_LEVELS for error in errors[level]),
+        "offset_mv": 1e3 * offset,
+        "gain_part_mv": 1e3 * abs(high - low) / 2,
+        "ratio_error_mv": 1e3 * found.worst(abs(error - offset) for level in RATIO_LEVELS for error in errors[level]),
+        "missing_conversions": len(conversions) - len(done),
+        "conversions": len(conversions),
+    }
+    return figures, found.table(conversions)
+
+
+def ramp(waves):
+    """Threshold error that never under-reads, and the residue peak, over a staircase."""
+    conversions = found.complete(found.find(waves))
+    if len(conversions) <= RAMP_LEAD_IN:
+        raise WaveformError(f"the ramp holds {len(conversions)} conversions, no more than its lead-in")
+
+    # add the level that the staircase steps to after its last conversion
+    levels = [conversion.vin for conversion in conversions]
+    time = waves["time"]
+    following = float(sample(time, found.differential(waves, "sinp", "sinn"), time[-1])[0])
+    if abs(following - levels[-1]) < 1e-4:
+        raise WaveformError("the staircase does not step after its last conversion")
+    levels.append(following)
+
+    # take the error of each code against the local step
+    readings, judged = [], conversions[RAMP_LEAD_IN:]
+    for index, conversion in enumerate(judged, start=RAMP_LEAD_IN):
+        local_step = max(abs(levels[index] - levels[index - 1]), abs(levels[index + 1] - levels[index]))
+        outside = transfer.distance_outside(conversion.vin, conversion.code, conversion.vref)
+        if outside > 0:
+            readings.append(outside + local_step)
+        if conversion.code != conversions[index - 1].code:
+            readings.append(abs(levels[index] - levels[index - 1]))
+    figures = {
+        "threshold_error_mv": 1e3 * found.worst(readings),
+        "residue_peak_mv": 1e3 * found.worst(abs(conversion.residue) for conversion in judged),
+        "judged_conversions": len(judged),
+        "conversions": len(conversions),
     }
     return figures, found.table(conversions)
 
 
 def aperture(waves):
-    """Each branch's sample referred to the input through its own fitted gain, and their worst difference."""
-    conversions = complete(found.find(waves))
+    """Delay of each branch behind PHI1E falling, and the worst difference of the two samples referred to the input."""
+    conversions = found.complete(found.find(waves))
     time = waves["time"]
     clocks = crossings(time, waves["v(xdut.ckc)"], found.supply(waves) / 2, +1)
     top = found.differential(waves, "xdut.xsa.topp", "xdut.xsa.topn")
-    vin = np.array([conversion.vin for conversion in conversions])
+    sampled = np.array([conversion.sampled for conversion in conversions])
     vref = np.array([conversion.vref for conversion in conversions])
 
+    # fit the source sine
+    omega, source = source_phasor(time, found.differential(waves, "sinp", "sinn"))
+
     # SA branch: top plates at the first comparator clock, code (+1, -1, -1)
-    first = np.array([clocks[clocks > conversion.sampled][0] for conversion in conversions])
+    first = np.array([clocks[clocks > moment][0] for moment in sampled])
     sa_value = sample(time, top, first)
-    sa_input = vref / 8 - vin
-    sa_gain = np.dot(sa_value, sa_input) / np.dot(sa_input, sa_input)
-    sa_sample = vref / 8 - sa_value / sa_gain
+    sa_gain, sa_delay = branch_fit(sampled, sa_value, omega, source)
+    sa_sample = vref / 8 + sa_value / sa_gain
 
     # MDAC branch: residue with the code taken back
     mdac_value = np.array([conversion.residue + conversion.code * conversion.vref for conversion in conversions])
-    mdac_gain = np.dot(mdac_value, vin) / np.dot(vin, vin)
+    mdac_gain, mdac_delay = branch_fit(sampled, mdac_value, omega, source)
     mdac_sample = mdac_value / mdac_gain
 
-    figures = {"difference_mv": 1e3 * found.worst(np.abs(sa_sample - mdac_sample)),
-               "sa_gain": sa_gain, "mdac_gain": mdac_gain}
+    figures = {
+        "difference_mv": 1e3 * found.worst(np.abs(sa_sample - mdac_sample)),
+        "sa_delay_ns": 1e9 * sa_delay,
+        "mdac_delay_ns": 1e9 * mdac_delay,
+        "aperture_delay_ns": 1e9 * (sa_delay + mdac_delay) / 2,
+        "branch_delay_difference_ns": 1e9 * (sa_delay - mdac_delay),
+        "sa_gain": sa_gain,
+        "mdac_gain": mdac_gain,
+        "conversions": len(conversions),
+    }
     return figures, found.table(conversions)
 
 
-def conversion(waves):
-    """Time from CLK falling to DONE with D settled, and decisions taken before the DAC settled.
+def sine_phasor(times, values, omega):
+    """Least-squares a, b, c of a sin(wt) + b cos(wt) + c, as the phasor a + jb and c."""
+    basis = np.column_stack([np.sin(omega * times), np.cos(omega * times), np.ones_like(times)])
+    (a, b, c), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return complex(a, b), c
 
-    A decision's final top-plate value is read just before the DAC bits next change, which is after
-    the comparator has reset, or 2 ns after DONE where they do not change again.
+
+def source_phasor(time, wave):
+    """Angular frequency and phasor of the source sine, from its whole periods."""
+    middle = (wave.max() + wave.min()) / 2
+    rises = crossings(time, wave, middle, +1)
+    if len(rises) < 3:
+        raise WaveformError(f"the source crosses its middle {len(rises)} times rising, too few for a sine")
+    omega = 2 * np.pi * (len(rises) - 1) / (rises[-1] - rises[0])
+    grid = np.linspace(rises[0], rises[-1], 64 * (len(rises) - 1), endpoint=False)
+    phasor, _ = sine_phasor(grid, np.interp(grid, time, wave), omega)
+    if abs(phasor) < 1e-3:
+        raise WaveformError("the source holds no sine")
+    return omega, phasor
+
+
+def branch_fit(times, values, omega, source):
+    """Gain g and delay tau of values = g * source(t - tau) + c at the sampling times.
+
+    The sign of g is the one that leaves the delay within a quarter period.
     """
-    conversions = found.find(waves)
+    if len(times) < 4:
+        raise WaveformError(f"{len(times)} samples are too few to fit a sine")
+    phasor, _ = sine_phasor(np.asarray(times), np.asarray(values), omega)
+    ratio = phasor / source
+    sign = 1.0 if ratio.real >= 0 else -1.0
+    delay = -np.angle(sign * ratio) / omega
+    return sign * abs(ratio), float(delay)
+
+
+def conversion(waves):
+    """Time from CLK falling to DONE with D settled, decisions taken before the DAC settled, and late code moves."""
+    conversions = found.complete(found.find(waves))
     time, half = waves["time"], found.supply(waves) / 2
-    clock_falls = crossings(time, waves["v(clk)"], half, -1)
     done_rises = crossings(time, waves["v(done)"], half, +1)
+    done_falls = crossings(time, waves["v(done)"], half, -1)
     requests = crossings(time, waves["v(xdut.ckc)"], half, +1)
     resets = crossings(time, waves["v(xdut.ready)"], half, -1)
+    amplify = crossings(time, waves["v(xdut.phi2)"], half, +1)
     top = found.differential(waves, "xdut.xsa.topp", "xdut.xsa.topn")
     code_moves = edges(waves, CODE_TRACES, half)
     bit_moves = edges(waves, BIT_TRACES, half)
+    attenuation = sa_attenuation(conversions, requests, time, top)
 
-    times, unsettled = [], 0
+    times, unsettled, late = [], 0, 0
     for item in conversions:
-        start = clock_falls[clock_falls < item.sampled][-1]
-        done = done_rises[done_rises > start]
-        if not done.size or item.code is None:
-            raise WaveformError(f"the conversion sampled at {item.sampled * 1e9:.2f} ns never raises DONE")
+        start = item.clock
+        done = done_rises[(done_rises > start) & (done_rises < item.read)]
+        if not done.size:
+            raise WaveformError(f"the conversion at {start * 1e9:.1f} ns never raises DONE")
         done = done[0]
-        moves = code_moves[(code_moves > start) & (code_moves < done + 5e-9)]
-        times.append(max([done, *moves]) - start)
+        done_end = done_falls[done_falls > done]
+        done_end = done_end[0] if done_end.size else time[-1]
 
-        # compare the top plates at each comparator clock with their final value
-        clocks = requests[(requests > start) & (requests < done)]
-        reads = resets[(resets > start) & (resets < done + 1e-9)]
-        if len(clocks) != 3 or len(reads) != 3:
-            raise WaveformError(f"the conversion sampled at {item.sampled * 1e9:.2f} ns has {len(clocks)} comparator clocks and {len(reads)} resets, not 3")
+        # time the code and look for moves while DONE is high
+        settled = code_moves[(code_moves > start) & (code_moves <= done + CODE_SETTLE)]
+        times.append(max([done, *settled]) - start)
+        late += int(np.any((code_moves > done + CODE_SETTLE) & (code_moves < done_end - CODE_SETTLE)))
+
+        # compare the top plates at each comparator clock with the final value of that code
+        clocks = requests[(requests > item.sampled) & (requests < done)]
+        reads = resets[(resets > item.sampled) & (resets < done + CODE_SETTLE)]
+        phi2 = amplify[amplify > done]
+        if len(clocks) != 3 or len(reads) != 3 or not phi2.size:
+            raise WaveformError(f"the conversion at {start * 1e9:.1f} ns has {len(clocks)} comparator clocks, "
+                                f"{len(reads)} resets and {phi2.size} PHI2 rises, not 3, 3 and 1")
         finals = []
         for read_moment in reads:
-            later = bit_moves[(bit_moves > read_moment) & (bit_moves < done + HOLD_AFTER_DONE)]
-            finals.append(later[0] - 0.05e-9 if later.size else done + HOLD_AFTER_DONE)
-        drift = np.abs(sample(time, top, clocks) - sample(time, top, finals))
+            later = bit_moves[(bit_moves > read_moment) & (bit_moves < phi2[0])]
+            finals.append((later[0] if later.size else phi2[0]) - FINAL_MARGIN)
+        drift = np.abs(sample(time, top, clocks) - sample(time, top, finals)) / attenuation
         unsettled += int(np.sum(drift > item.vref / 64))
-    return {"time_ns": 1e9 * found.worst(times), "unsettled_decisions": unsettled}, found.table(conversions)
+
+    figures = {"time_ns": 1e9 * found.worst(times), "unsettled_decisions": unsettled,
+               "late_code_moves": late, "sa_attenuation": attenuation, "conversions": len(conversions)}
+    return figures, found.table(conversions)
+
+
+def sa_attenuation(conversions, requests, time, top):
+    """Slope of the top-plate difference at the first comparator clock against Vref/8 - Vin."""
+    first = [requests[requests > item.sampled] for item in conversions]
+    if any(not clocks.size for clocks in first):
+        raise WaveformError("a conversion has no comparator clock")
+    value = sample(time, top, [clocks[0] for clocks in first])
+    drive = np.array([item.vref / 8 - item.vin for item in conversions])
+    if np.ptp(drive) < 0.1:
+        raise WaveformError("the inputs span too little to fit the SA attenuation")
+    slope, _ = np.polyfit(drive, value, 1)
+    if not ATTENUATION_RANGE[0] < slope <= ATTENUATION_RANGE[1]:
+        raise WaveformError(f"the SA top plates follow Vref/8 - Vin with a slope of {slope:.3f}")
+    return float(slope)
 
 
 def edges(waves, names, level):
@@ -143,31 +277,21 @@ def edges(waves, names, level):
 
 
 def startup(waves):
-    """Conversions after the supply ramp before the run in which every conversion passes."""
+    """Clock cycles after the supply ramp before the run of cycles in which every conversion passes."""
     time, vdd = waves["time"], found.supply(waves)
     ramp_done = time[np.nonzero(waves["v(vdd)"] >= 0.99 * vdd)[0][0]]
-    conversions = [item for item in found.find(waves, after_reset=False) if item.sampled > ramp_done]
-    if not conversions:
-        raise WaveformError("no conversion after the supply ramp")
-    margin = conversions[0].vref / 8
-    passed = [not found.failed(item, STAGE_TOLERANCE, margin) for item in conversions]
+    conversions = found.find(waves, start=ramp_done)
+    passed = [not found.failed(item, STAGE_TOLERANCE) for item in conversions]
     settle = len(passed)
     while settle > 0 and passed[settle - 1]:
         settle -= 1
     return {"settle_cycles": settle, "conversions": len(conversions)}, found.table(conversions)
 
 
-def complete(conversions):
-    """The conversions, all of which must have ended with a code and a residue."""
-    missing = [item for item in conversions if item.code is None]
-    if missing:
-        raise WaveformError(f"{len(missing)} of {len(conversions)} conversions never reached the end of phi2")
-    return conversions
-
-
 BENCHES = {
     "stage": (stage, STAGE_TRACES),
     "step": (step, STAGE_TRACES + HOLD_TRACES),
+    "mismatch": (mismatch, STAGE_TRACES),
     "ramp": (ramp, STAGE_TRACES),
     "aperture": (aperture, STAGE_TRACES + SA_TRACES),
     "conversion": (conversion, STAGE_TRACES + SA_TRACES + DONE_TRACES),
@@ -194,7 +318,7 @@ def main(argv=None):
     print(f"measuring {arguments.bench} in {folder}", file=sys.stderr)
     try:
         figures, lines = measure(read(folder / f"{arguments.bench}.raw", traces))
-        if (folder / "run.log").exists() and "conversions" in figures:
+        if (folder / "run.log").exists():
             figures["cpu_s_per_conversion"] = cpu_seconds(folder / "run.log") / max(figures["conversions"], 1)
     except (RawFileError, WaveformError) as error:
         print(f"Error: {arguments.bench}: {error}")

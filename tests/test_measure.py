@@ -3,95 +3,384 @@
 import numpy as np
 import pytest
 
-import stage_waves
+from stage_waves import Stage, write_raw
 from gangsample import measure, transfer
 from gangsample.rawfile import RawFileError, read
 from gangsample.waveform import WaveformError
 
 FULL_SCALE = [-1.0, 1.0, -1.0, 1.0, -1.0, 1.0]
+STAGE_LEVELS = [-1.0, -0.55, -0.30, 0.02, 0.20, 0.30, 0.60, 1.0]
+MISMATCH_LEVELS = [-1.0, 1.0, -0.5, 0.5, -0.25, 0.25]
+SINE_FREQUENCY = 1.9e6
 
 
-def run(bench, waves, tmp_path):
-    """Write the waves as the bench's raw file and measure them as the sign-off run would."""
-    stage_waves.write_raw(tmp_path / f"{bench}.raw", waves)
+def run(bench, stage, tmp_path):
+    """Write the stage's waves as the bench's raw file and measure them as the sign-off run would."""
+    write_raw(tmp_path / f"{bench}.raw", stage.waves())
     function, traces = measure.BENCHES[bench]
-    return function(read(tmp_path / f"{bench}.raw", traces))[0]
+    figures = function(read(tmp_path / f"{bench}.raw", traces))[0]
+    print(bench, {name: round(value, 4) for name, value in figures.items()})
+    return figures
 
 
-# known gain error
-
-def test_gain_error_of_two_per_mille_reads_two_millivolts_at_full_scale(tmp_path):
-    waves = stage_waves.stage(FULL_SCALE, residue=lambda vin, d: 1.002 * transfer.residue(vin, d, 1.0))
-    figures = run("step", waves, tmp_path)
-    print("residue error", figures["residue_error_mv"])
-    assert figures["residue_error_mv"] == pytest.approx(2.0, abs=0.01)
+def with_error(errors):
+    """A residue off by errors[vin] volts at each input level."""
+    return lambda vin, d: 4 * vin - d + errors[round(vin, 3)]
 
 
-def test_exact_stage_reads_no_error_and_no_failure(tmp_path):
-    levels = [-1.0, -0.55, -0.30, 0.0, 0.2, 0.30, 0.6, 1.0]
-    assert run("stage", stage_waves.stage(levels), tmp_path)["failures"] == 0
-    assert run("step", stage_waves.stage(FULL_SCALE), tmp_path)["residue_error_mv"] < 1e-3
+# ideal transfer
 
-
-def test_gain_error_fails_the_stage_only_beyond_its_tolerance(tmp_path):
-    levels = [-1.0, 1.0]
-    small = stage_waves.stage(levels, residue=lambda vin, d: 1.005 * transfer.residue(vin, d, 1.0))
-    large = stage_waves.stage(levels, residue=lambda vin, d: 1.02 * transfer.residue(vin, d, 1.0))
-    assert run("stage", small, tmp_path)["failures"] == 0
-    assert run("stage", large, tmp_path)["failures"] == 2
-
-
-# known offset sign
-
-def offset_code(offset):
-    """Codes of a sub-ADC whose every threshold sits offset volts high."""
-    return lambda vin: transfer.code(vin - offset, 1.0)
-
-
-def test_threshold_offset_reads_its_size_plus_one_step(tmp_path):
-    levels = list(np.arange(-0.5, 0.5, 0.015))
-    figures = run("ramp", stage_waves.stage(levels, code=offset_code(0.06)), tmp_path)
-    print("threshold error", figures["threshold_error_mv"])
-    assert 60 <= figures["threshold_error_mv"] <= 60 + 2 * 15
+def test_ideal_residues_typed_in():
+    assert transfer.residue(0.30, 1, 1.0) == pytest.approx(0.20)
+    assert transfer.residue(-0.55, -2, 1.0) == pytest.approx(-0.20)
+    assert transfer.residue(1.0, 3, 1.0) == pytest.approx(1.0)
+    assert transfer.code(0.30, 1.0) == 1
+    assert transfer.code(-0.55, 1.0) == -2
+    assert transfer.code(0.95, 1.0) == 3
+    assert transfer.code(-0.95, 1.0) == -3
 
 
 def test_offset_sign_decides_which_code_is_wrong():
-    # high thresholds give a low code just above a threshold, and never a high one
-    assert transfer.code(0.13, 1.0) == 1
-    assert offset_code(0.06)(0.13) == 0
     assert transfer.distance_outside(0.13, 0, 1.0) == pytest.approx(0.005)
     assert transfer.distance_outside(0.13, 1, 1.0) == 0
     assert transfer.distance_outside(-0.13, 0, 1.0) == pytest.approx(0.005)
     assert transfer.distance_outside(-0.13, -1, 1.0) == 0
 
 
+# stage failures
+
+def test_exact_stage_has_no_failure(tmp_path):
+    figures = run("stage", Stage(STAGE_LEVELS), tmp_path)
+    assert figures == {"failures": 0, "conversions": 8}
+
+
+def test_stage_tolerance_is_ten_millivolts(tmp_path):
+    # 7 mV passes and 13 mV fails, at two conversions of eight
+    errors = {level: 0.0 for level in STAGE_LEVELS}
+    errors[0.3], errors[-0.55] = 0.007, -0.007
+    assert run("stage", Stage(STAGE_LEVELS, residue=with_error(errors)), tmp_path)["failures"] == 0
+    errors[0.3], errors[-0.55] = 0.013, -0.013
+    assert run("stage", Stage(STAGE_LEVELS, residue=with_error(errors)), tmp_path)["failures"] == 2
+
+
+def offset_code(offset):
+    """Codes of a sub-ADC whose every threshold sits offset volts high."""
+    return lambda vin: transfer.code(vin - offset, 1.0)
+
+
 def test_code_beyond_redundancy_fails_the_stage(tmp_path):
-    # inputs between 1/8 and 0.2 V above a threshold fail with thresholds 0.2 V high, and the reverse
+    # with thresholds 0.2 V high, 0.30 gives D = 0 and a residue of 1.2 V, outside what Vref/8 allows
     above, below = [0.30, -0.20], [0.20, -0.30]
     for levels in (above, below):
         for offset in (0.10, -0.10):
-            assert run("stage", stage_waves.stage(levels, code=offset_code(offset)), tmp_path)["failures"] == 0
-    assert run("stage", stage_waves.stage(above, code=offset_code(0.20)), tmp_path)["failures"] == 2
-    assert run("stage", stage_waves.stage(below, code=offset_code(0.20)), tmp_path)["failures"] == 0
-    assert run("stage", stage_waves.stage(below, code=offset_code(-0.20)), tmp_path)["failures"] == 2
-    assert run("stage", stage_waves.stage(above, code=offset_code(-0.20)), tmp_path)["failures"] == 0
+            stage = Stage(levels, code=offset_code(offset), residue=lambda vin, d: 4 * vin - d)
+            assert run("stage", stage, tmp_path)["failures"] == 0
+    exact = lambda vin, d: 4 * vin - d
+    assert run("stage", Stage(above, code=offset_code(0.20), residue=exact), tmp_path)["failures"] == 2
+    assert run("stage", Stage(below, code=offset_code(0.20), residue=exact), tmp_path)["failures"] == 0
+    assert run("stage", Stage(below, code=offset_code(-0.20), residue=exact), tmp_path)["failures"] == 2
+    assert run("stage", Stage(above, code=offset_code(-0.20), residue=exact), tmp_path)["failures"] == 0
 
 
 def test_residue_sign_is_that_of_the_input(tmp_path):
-    flipped = stage_waves.stage([0.30, -0.30], residue=lambda vin, d: -transfer.residue(vin, d, 1.0))
+    flipped = Stage([0.30, -0.30], residue=lambda vin, d: -(4 * vin - d))
     assert run("stage", flipped, tmp_path)["failures"] == 2
 
 
-# unequal results in both orders
+def test_phases_that_stop_after_two_cycles_fail_the_rest(tmp_path):
+    figures = run("stage", Stage(STAGE_LEVELS, phases_stop_after=2), tmp_path)
+    assert figures == {"failures": 6, "conversions": 8}
+
+
+def test_clock_that_stops_after_two_cycles_fails_the_rest(tmp_path):
+    figures = run("stage", Stage(STAGE_LEVELS, clock_stops_after=2), tmp_path)
+    assert figures == {"failures": 6, "conversions": 8}
+
+
+def test_d_line_between_the_rails_fails(tmp_path):
+    assert run("stage", Stage(STAGE_LEVELS, mid_rail=3), tmp_path)["failures"] == 1
+    with pytest.raises(WaveformError):
+        run("ramp", Stage(STAGE_LEVELS, mid_rail=3), tmp_path)
+
+
+# step residue error
+
+def test_gain_error_of_two_per_mille_reads_two_millivolts_at_full_scale(tmp_path):
+    stage = Stage(FULL_SCALE, residue=lambda vin, d: 1.002 * (4 * vin - d))
+    figures = run("step", stage, tmp_path)
+    assert figures["residue_error_mv"] == pytest.approx(2.00, abs=0.01)
+    assert figures["missing_conversions"] == 0
+
+
+def test_exact_step_reads_no_error(tmp_path):
+    assert run("step", Stage(FULL_SCALE), tmp_path)["residue_error_mv"] < 1e-3
+
 
 @pytest.mark.parametrize("levels", [[0.30, 1.0], [1.0, 0.30]])
 def test_worst_residue_error_in_either_order(tmp_path, levels):
-    def residue(vin, d):
-        return transfer.residue(vin, d, 1.0) + (0.003 if vin > 0.5 else 0.001)
-
-    figures = run("step", stage_waves.stage(levels, residue=residue), tmp_path)
+    errors = {0.3: 0.001, 1.0: 0.003}
+    figures = run("step", Stage(levels, residue=with_error(errors)), tmp_path)
     assert figures["residue_error_mv"] == pytest.approx(3.0, abs=0.01)
 
+
+def test_residue_that_collapses_before_the_read_instant_is_caught(tmp_path):
+    # PHI2 falls 0.43 ns after CLK rises, as in the first cut at ff_cold, so the residue is gone
+    # at CLK rising + d + 0.5 ns
+    early = Stage(FULL_SCALE, hold=-0.27e-9)
+    assert run("step", early, tmp_path)["residue_error_mv"] == pytest.approx(1000, abs=1)
+
+
+def test_residue_that_collapses_after_the_read_instant_reads_no_error(tmp_path):
+    # the residue holds until 0.2 ns after the read instant and is gone 0.2 ns later
+    late = Stage(FULL_SCALE, hold=1.5e-9, collapse=0.7e-9 + 0.7e-9)
+    assert run("step", late, tmp_path)["residue_error_mv"] < 1e-3
+
+
+def test_read_instant_follows_the_stage_delay(tmp_path):
+    # with d = 1.0 ns the residue lasts to CLK rising + 1.7 ns, past the read at 1.5 ns
+    slow = Stage(FULL_SCALE, delay=1.0e-9, collapse=1.7e-9)
+    assert run("step", slow, tmp_path)["residue_error_mv"] < 1e-3
+    # with d = 0.4 ns a residue that falls from CLK rising + 0.6 ns is gone before the read at 0.9 ns
+    fast = Stage(FULL_SCALE, delay=0.4e-9, collapse=0.6e-9)
+    assert run("step", fast, tmp_path)["residue_error_mv"] == pytest.approx(1000, abs=1)
+
+
+def test_input_is_taken_at_the_sampling_edge(tmp_path):
+    # the source moves to the next level 20 ns after CLK falls, so a late sample reads the wrong input
+    stage = Stage(FULL_SCALE, input_change=20e-9)
+    assert run("step", stage, tmp_path)["residue_error_mv"] < 1e-3
+
+
+def test_step_counts_missing_conversions(tmp_path):
+    figures = run("step", Stage(FULL_SCALE, clock_stops_after=2), tmp_path)
+    assert figures["missing_conversions"] == 4
+    assert figures["conversions"] == 6
+
+
+def test_settling_reading_is_ten_nanoseconds_early(tmp_path):
+    # the residue reaches its value 1 ns after PHI2 rises, long before the early reading
+    figures = run("step", Stage(FULL_SCALE), tmp_path)
+    assert figures["residue_error_early_mv"] < 1e-3
+
+
+# mismatch split
+
+@pytest.mark.parametrize("levels", [MISMATCH_LEVELS, MISMATCH_LEVELS[::-1]])
+def test_mismatch_split_typed_in(tmp_path, levels):
+    # offset 5 mV, gain part 1 mV, ratio error 2.5 mV at +Vref/2 and 1 mV at the quarters
+    errors = {1.0: 0.006, -1.0: 0.004, 0.5: 0.0075, -0.5: 0.005, 0.25: 0.004, -0.25: 0.006}
+    figures = run("mismatch", Stage(levels, residue=with_error(errors)), tmp_path)
+    assert figures["residue_error_mv"] == pytest.approx(6.0, abs=0.01)
+    assert figures["offset_mv"] == pytest.approx(5.0, abs=0.01)
+    assert figures["gain_part_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["ratio_error_mv"] == pytest.approx(2.5, abs=0.01)
+    assert figures["missing_conversions"] == 0
+
+
+def test_mismatch_offset_keeps_its_sign(tmp_path):
+    errors = {1.0: -0.008, -1.0: -0.002, 0.5: -0.005, -0.5: -0.005, 0.25: -0.005, -0.25: -0.005}
+    figures = run("mismatch", Stage(MISMATCH_LEVELS, residue=with_error(errors)), tmp_path)
+    assert figures["offset_mv"] == pytest.approx(-5.0, abs=0.01)
+    assert figures["gain_part_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["residue_error_mv"] == pytest.approx(8.0, abs=0.01)
+    assert figures["ratio_error_mv"] < 1e-3
+
+
+def test_mismatch_without_a_level_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        run("mismatch", Stage(MISMATCH_LEVELS[:4]), tmp_path)
+
+
+def test_mismatch_counts_missing_conversions(tmp_path):
+    figures = run("mismatch", Stage(MISMATCH_LEVELS + [1.0], phases_stop_after=6), tmp_path)
+    assert figures["missing_conversions"] == 1
+
+
+# ramp thresholds
+
+def ramp_stage(levels, code, following=0.5):
+    """A staircase of two lead-ins and the levels, stepping once more after the last conversion."""
+    stage = Stage(levels + [following], code=code, residue=lambda vin, d: 4 * vin - d, conversions=len(levels))
+    stage.tail = 40e-9
+    return stage
+
+
+RAMP = [0.0, 0.05, 0.10, 0.14, 0.155, 0.17, 0.185, 0.20, 0.25]
+
+
+def test_threshold_fifty_millivolts_high_reads_sixty(tmp_path):
+    # 0.17 gets D = 0 and lies 45 mV above +Vref/8, with 15 mV steps either side
+    figures = run("ramp", ramp_stage(RAMP, offset_code(0.05)), tmp_path)
+    assert figures["threshold_error_mv"] == pytest.approx(60.0, abs=0.01)
+    assert figures["judged_conversions"] == 7
+
+
+def test_threshold_fifty_millivolts_low_reads_sixty(tmp_path):
+    # mirrored: -0.17 gets D = 0 and lies 45 mV below -Vref/8
+    levels = [-level for level in RAMP[::-1]]
+    figures = run("ramp", ramp_stage(levels, offset_code(-0.05), following=-0.5), tmp_path)
+    assert figures["threshold_error_mv"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_exact_ramp_reads_the_step_across_each_threshold(tmp_path):
+    figures = run("ramp", ramp_stage(RAMP, offset_code(0.0)), tmp_path)
+    assert figures["threshold_error_mv"] == pytest.approx(40.0, abs=0.01)
+    assert figures["residue_peak_mv"] == pytest.approx(440.0, abs=0.01)
+
+
+def test_threshold_error_never_under_reads_on_coarse_steps(tmp_path):
+    # a threshold 130 mV high on 50 mV steps: 0.225 lies 100 mV above +Vref/8 with D = 0
+    levels = [-0.025, 0.025, 0.075, 0.175, 0.225, 0.275, 0.325]
+    figures = run("ramp", ramp_stage(levels, offset_code(0.13)), tmp_path)
+    assert figures["threshold_error_mv"] == pytest.approx(150.0, abs=0.01)
+
+
+def test_last_level_takes_its_step_from_the_following_level(tmp_path):
+    # 0.17 is the last level and gets D = 0; the staircase then steps 60 mV to 0.23
+    levels = RAMP[:6]
+    figures = run("ramp", ramp_stage(levels, offset_code(0.05), following=0.23), tmp_path)
+    assert figures["threshold_error_mv"] == pytest.approx(45.0 + 60.0, abs=0.01)
+
+
+def test_ramp_without_a_following_level_fails(tmp_path):
+    stage = Stage(RAMP, residue=lambda vin, d: 4 * vin - d)
+    stage.tail = 40e-9
+    with pytest.raises(WaveformError):
+        run("ramp", stage, tmp_path)
+
+
+def test_ramp_with_a_missing_conversion_fails(tmp_path):
+    stage = ramp_stage(RAMP, offset_code(0.0))
+    stage.phases_stop_after = 5
+    with pytest.raises(WaveformError):
+        run("ramp", stage, tmp_path)
+
+
+# aperture
+
+def sine(time):
+    return np.sin(2 * np.pi * SINE_FREQUENCY * np.asarray(time))
+
+
+def test_one_nanosecond_of_sa_skew_reads_eleven_point_nine_millivolts(tmp_path):
+    stage = Stage(source=sine, conversions=16, sa_delay=2.1e-9, mdac_delay=1.1e-9)
+    figures = run("aperture", stage, tmp_path)
+    assert figures["difference_mv"] == pytest.approx(11.9, abs=0.1)
+    assert figures["sa_delay_ns"] == pytest.approx(2.1, abs=0.01)
+    assert figures["mdac_delay_ns"] == pytest.approx(1.1, abs=0.01)
+    assert figures["aperture_delay_ns"] == pytest.approx(1.6, abs=0.01)
+    assert figures["branch_delay_difference_ns"] == pytest.approx(1.0, abs=0.01)
+    assert figures["sa_gain"] == pytest.approx(-0.92, abs=0.001)
+    assert figures["mdac_gain"] == pytest.approx(4.0, abs=0.001)
+
+
+def test_mdac_skew_reads_the_opposite_difference(tmp_path):
+    stage = Stage(source=sine, conversions=16, sa_delay=0.6e-9, mdac_delay=1.6e-9)
+    figures = run("aperture", stage, tmp_path)
+    assert figures["difference_mv"] == pytest.approx(11.9, abs=0.1)
+    assert figures["branch_delay_difference_ns"] == pytest.approx(-1.0, abs=0.01)
+    assert figures["aperture_delay_ns"] == pytest.approx(1.1, abs=0.01)
+
+
+def test_common_delay_costs_no_difference(tmp_path):
+    stage = Stage(source=sine, conversions=16, sa_delay=1.1e-9, mdac_delay=1.1e-9)
+    figures = run("aperture", stage, tmp_path)
+    assert figures["difference_mv"] < 0.05
+    assert figures["aperture_delay_ns"] == pytest.approx(1.1, abs=0.01)
+
+
+def test_static_offset_of_one_branch_is_included(tmp_path):
+    # 8 mV more residue at every code is 2 mV at the input
+    stage = Stage(source=sine, conversions=16, sa_delay=1.1e-9, mdac_delay=1.1e-9,
+                  residue=lambda vin, d: 4 * vin - d + 0.008)
+    assert run("aperture", stage, tmp_path)["difference_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+# conversion time and unsettled decisions
+
+CONVERSION_LEVELS = [0.95, 0.30, -0.30, 0.45, 0.374, -0.626, -0.95, 0.62]
+
+
+def test_conversion_time_is_clk_falling_to_done(tmp_path):
+    figures = run("conversion", Stage(CONVERSION_LEVELS), tmp_path)
+    assert figures["time_ns"] == pytest.approx(22.0, abs=0.01)
+    assert figures["unsettled_decisions"] == 0
+    assert figures["late_code_moves"] == 0
+    assert figures["sa_attenuation"] == pytest.approx(0.92, abs=0.001)
+
+
+def test_code_settling_after_done_lengthens_the_time(tmp_path):
+    figures = run("conversion", Stage(CONVERSION_LEVELS, late_move=0.6e-9), tmp_path)
+    assert figures["time_ns"] == pytest.approx(22.6, abs=0.01)
+    assert figures["late_code_moves"] == 0
+
+
+def test_code_move_while_done_is_high_is_counted(tmp_path):
+    figures = run("conversion", Stage(CONVERSION_LEVELS, late_move=40e-9), tmp_path)
+    assert figures["late_code_moves"] == 8
+    assert figures["time_ns"] == pytest.approx(22.0, abs=0.01)
+
+
+@pytest.mark.parametrize("decision", [0, 1, 2])
+def test_drift_above_a_sixty_fourth_of_vref_at_the_input_is_unsettled(tmp_path, decision):
+    # 16.5 mV at the input is 15.2 mV on the top plates, under Vref/64 there but not at the input
+    drift = [0.0, 0.0, 0.0]
+    drift[decision] = 0.0165
+    figures = run("conversion", Stage(CONVERSION_LEVELS, drift=tuple(drift)), tmp_path)
+    assert figures["unsettled_decisions"] == 8
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_drift_below_a_sixty_fourth_of_vref_at_the_input_is_settled(tmp_path, sign):
+    figures = run("conversion", Stage(CONVERSION_LEVELS, drift=(sign * 0.014, sign * 0.014, sign * 0.014)), tmp_path)
+    assert figures["unsettled_decisions"] == 0
+
+
+def test_third_decision_is_judged_before_phi2_rises(tmp_path):
+    # PHI2 moves the top plates by 20 mV after the third decision, which is not a settling error
+    figures = run("conversion", Stage(CONVERSION_LEVELS, phi2_kick=0.020), tmp_path)
+    assert figures["unsettled_decisions"] == 0
+
+
+def test_conversion_with_a_missing_conversion_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        run("conversion", Stage(CONVERSION_LEVELS, phases_stop_after=4), tmp_path)
+
+
+# start-up
+
+STARTUP_LEVELS = [0.30, -0.30, 0.95, -0.95] * 4
+
+
+def startup_residue(wrong):
+    """A residue 50 mV off at the listed input indices."""
+    counter = {"index": -1}
+
+    def residue(vin, d):
+        counter["index"] += 1
+        return 4 * vin - d + (0.05 if counter["index"] in wrong else 0.0)
+    return residue
+
+
+def test_startup_counts_cycles_from_the_end_of_the_supply_ramp(tmp_path):
+    # the ramp ends at 990 ns, so the first cycle after it is the conversion at 1200 ns (index 2)
+    stage = Stage(STARTUP_LEVELS, supply_ramp=1e-6, residue=startup_residue({2, 3, 4}))
+    figures = run("startup", stage, tmp_path)
+    assert figures["settle_cycles"] == 3
+    assert figures["conversions"] == 14
+
+
+def test_startup_counts_a_missing_conversion_as_wrong(tmp_path):
+    stage = Stage(STARTUP_LEVELS, supply_ramp=1e-6, phases_stop_after=15)
+    assert run("startup", stage, tmp_path)["settle_cycles"] == 14
+
+
+def test_startup_that_is_right_at_once_reads_zero(tmp_path):
+    stage = Stage(STARTUP_LEVELS, supply_ramp=1e-6, residue=startup_residue({0, 1}))
+    assert run("startup", stage, tmp_path)["settle_cycles"] == 0
+
+
+# worst of unequal values
 
 @pytest.mark.parametrize("order", [[1.0, 5.0], [5.0, 1.0]])
 def test_worst_in_either_order(order):
@@ -103,7 +392,7 @@ def test_worst_in_either_order(order):
 
 def test_truncated_raw_file_fails(tmp_path):
     path = tmp_path / "stage.raw"
-    stage_waves.write_raw(path, stage_waves.stage([0.30, -0.30]))
+    write_raw(path, Stage([0.30, -0.30]).waves())
     data = path.read_bytes()
     path.write_bytes(data[: len(data) - 1000])
     with pytest.raises(RawFileError):
@@ -116,15 +405,23 @@ def test_missing_raw_file_fails(tmp_path):
 
 
 def test_missing_trace_fails(tmp_path):
-    waves = stage_waves.stage([0.30])
-    del waves["v(outn)"]
-    stage_waves.write_raw(tmp_path / "stage.raw", waves)
+    waves = Stage([0.30]).waves()
+    del waves["v(clk)"]
+    write_raw(tmp_path / "stage.raw", waves)
     with pytest.raises(RawFileError):
         read(tmp_path / "stage.raw", measure.STAGE_TRACES)
 
 
 def test_run_without_amplify_phase_fails(tmp_path):
-    waves = stage_waves.stage(FULL_SCALE)
+    stage = Stage(FULL_SCALE)
+    waves = stage.waves()
     waves["v(xdut.phi2)"] = np.zeros_like(waves["time"])
-    with pytest.raises(WaveformError):
-        run("step", waves, tmp_path)
+    write_raw(tmp_path / "step.raw", waves)
+    assert measure.main(["step", "--folder", str(tmp_path)]) == 1
+
+
+def test_cpu_seconds_per_conversion_from_the_run_log(tmp_path):
+    write_raw(tmp_path / "stage.raw", Stage(STAGE_LEVELS).waves())
+    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 130.0\nTotal analysis time (seconds) = 120.0\n")
+    assert measure.main(["stage", "--folder", str(tmp_path)]) == 0
+    assert measure.cpu_seconds(tmp_path / "run.log") == 120.0

@@ -8,11 +8,155 @@ require: the input through 200 Ω in each leg, REFP, REFN and VCM through 50 Ω,
 digital output. Each bench writes a raw file, and ``gangsample.measure`` finds every phase edge in
 it and computes the figures.
 
-A conversion is taken at each falling edge of PHI1E after RSTN has risen. Its input is the
-differential source voltage at that edge, its code is read from D2 to D0, and its residue is
-OUTP − OUTN, both 0.5 ns before PHI2 falls. A conversion of the stage bench fails when its code
-lies outside the codes that thresholds moved by Vref/8 allow, or when its residue is more than
-10 mV from 4·Vin − D·Vref.
+Measurement
+-----------
+
+Every CLK fall after RSTN rises must give one conversion. The measurement lays the expected CLK
+falls out from the period of the first two, up to the last one whose CLK rise lies in the run, so
+a clock that stops still leaves its slots. A conversion is sampled where PHI1E falls within half a
+period of its CLK fall, and its input is the differential source voltage at that edge. Its delay
+d is the time from CLK falling to PHI1E falling, taken from that conversion alone.
+
+The code (D2 to D0) and the residue (OUTP − OUTN) are read at CLK rising + d + 0.5 ns, where a
+following stage on inverted CLK samples them. The residue is read a second time 10 ns earlier
+(but not before PHI2 rises) for the settling check. A conversion is missing when CLK or PHI1E does
+not fall, when PHI2 does not rise before the read instant, or when a D line lies between 10 % and
+90 % of VDD at the read instant. The stage, step, mismatch and start-up benches count a missing
+conversion, and every other bench stops with an error.
+
+Until clkgen holds PHI2 up to CLK rising + d + 1.5 ns, the residue has collapsed by the read
+instant. In the stage bench at tt (run of 2026-12-20), d is 0.53 ns and PHI2 falls 0.61 ns after
+CLK rises, so every residue reads within 30 mV of zero and all eight conversions fail, while every
+code is right.
+
+.. list-table:: Figures of the stage benches
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Definition
+   * - stage
+     - failures
+     - Missing conversions, and conversions whose code lies outside the codes that thresholds
+       moved by Vref/8 allow or whose residue is more than 10 mV from 4·Vin − D·Vref
+   * - step
+     - residue_error_mv, residue_error_early_mv
+     - Worst residue error at the read instant, and 10 ns earlier
+   * - step
+     - hold_excursion_mv
+     - Largest distance of OUTP or OUTN from VCM between PHI1 falling and 0.5 ns before PHI2 rises
+   * - step, mismatch
+     - missing_conversions
+     - CLK falls without a complete conversion
+   * - mismatch
+     - residue_error_mv
+     - Worst residue error of the conversions at ±Vref
+   * - mismatch
+     - offset_mv, gain_part_mv
+     - Mean of the mean errors at +Vref and −Vref (signed), and half their difference (magnitude)
+   * - mismatch
+     - ratio_error_mv
+     - Worst distance of an error at ±Vref/2 or ±Vref/4 from the offset
+   * - ramp
+     - threshold_error_mv
+     - Worst of the distance of an input outside the interval of its code plus its local step,
+       and of the step between two levels whose codes differ
+   * - ramp
+     - residue_peak_mv
+     - Largest residue magnitude
+   * - aperture
+     - sa_delay_ns, mdac_delay_ns
+     - Delay of each branch's sample behind the source, from PHI1E falling
+   * - aperture
+     - aperture_delay_ns, branch_delay_difference_ns
+     - Mean of the two delays, and the SA delay less the MDAC delay
+   * - aperture
+     - difference_mv
+     - Worst difference of the two samples, each referred to the input through its own gain
+   * - conversion
+     - time_ns
+     - Worst time from CLK falling to DONE rising or to the last D or thermometer edge within
+       1 ns after it
+   * - conversion
+     - unsettled_decisions
+     - Decisions whose top-plate difference at the comparator clock, referred to the input, lies
+       more than Vref/64 from its final value
+   * - conversion
+     - late_code_moves
+     - Conversions with a D or thermometer edge while DONE is high, from 1 ns after DONE rises to
+       1 ns before it falls
+   * - startup
+     - settle_cycles
+     - CLK falls after the supply reaches 99 % before the run of correct conversions that lasts to
+       the end, a missing conversion counting as wrong
+   * - offset
+     - offset_mv, failed_searches
+     - Input that flips the first decision, less Vref/8, and whether the search failed
+   * - every post-processed bench
+     - conversions, cpu_s_per_conversion
+     - Expected conversions, and ngspice's total analysis time divided by them
+
+The local step of a ramp level is the larger of its steps to the levels before and after it, so
+the threshold figure never under-reads. The threshold of a code that a level missed lies at most
+one local step beyond that level.
+
+The aperture bench fits each branch's samples to g·Vin(t − τ) + c at the PHI1E edges, where Vin
+is the source sine. The fit is linear in sin ωt, cos ωt and 1, and the source's own fit over its
+whole periods gives ω and the phase that τ is taken from. The SA branch is read on the top plates
+at the first comparator clock, the MDAC branch as the residue plus D·Vref. The gain of each branch
+also refers its samples to the input for difference_mv, and any static difference stays in the
+figure.
+
+The conversion bench takes the SA attenuation as the slope of the top-plate difference at the
+first comparator clock against Vref/8 − Vin over the run (0.916 at tt), and stops with an error
+outside 0.5 to 1. A decision's final value is read 0.2 ns before the next DAC bit moves, or before
+PHI2 rises where no bit moves after the third decision, since PHI2 switches the shared references.
+
+The offset bench bisects the SA core's input over 0.5 V either side of Vref/8 in 15 steps
+(31 µV). A search fails when a bound gives the wrong decision, when Q and QN end less than VDD/2
+apart, or when the result ends at a bound.
+
+Ramp staircase
+--------------
+
+The ramp bench is a staircase in four segments (parameter ``segment``, 0 to 3) that run side by
+side. Each level is set 5 ns after CLK rises and held through the next sampling edge, so the
+input is still when it is sampled and no aperture delay enters. The levels step by 15 mV within
+±52.5 mV of each threshold that decides a code (±Vref/8, ±3Vref/8, ±5Vref/8), offset by 7.5 mV
+so that no level sits on a threshold, and from ±0.89 to ±0.95 Vref at the ends. Between these,
+steps are 42.5 to 50 mV.
+
+.. list-table:: Staircase segments
+   :header-rows: 1
+
+   * - Segment
+     - Lead-in levels (V)
+     - Judged levels (V)
+     - Following level (V)
+   * - 0
+     - −0.98, −0.965
+     - −0.95 to −0.5725
+     - −0.525
+   * - 1
+     - −0.525, −0.475
+     - −0.4275 to −0.0725
+     - −0.025
+   * - 2
+     - −0.0725, −0.025
+     - 0.025 to 0.4125
+     - 0.4275
+   * - 3
+     - 0.4125, 0.4275
+     - 0.475 to 0.95
+     - 0.965
+
+Each segment converts two lead-in levels and 19 judged levels, 76 judged conversions in all
+against 128 on the earlier continuous ramp. After the last conversion the staircase steps once
+more, and the measurement takes that following level from the source at the end of the run as
+the upper neighbour of the last judged level. A run that ends without that step stops with an
+error. You run one segment with ``signoff sim signoff/gangsample.toml ramp --corner tt --at
+segment=1``. At tt a segment took 456 s of CPU (run of 2026-12-20, 21 conversions, 21.7 s each
+with other simulations sharing the machine).
 
 Simulation settings
 -------------------
