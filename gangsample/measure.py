@@ -35,7 +35,7 @@ HOLD_MARGIN = 0.5e-9
 CODE_SETTLE = 1e-9
 # a decision's final top-plate value is read this long before the next DAC bit or PHI2 moves
 FINAL_MARGIN = 0.2e-9
-# a capacitive divider between the input and the SA top plates
+# SA attenuation accepted, that of a capacitive divider
 ATTENUATION_RANGE = (0.5, 1.0)
 
 

@@ -27,7 +27,9 @@ conversion, and every other bench stops with an error.
 Until clkgen holds PHI2 up to CLK rising + d + 1.5 ns, the residue has collapsed by the read
 instant. In the stage bench at tt (run of 2026-12-20), d is 0.53 ns and PHI2 falls 0.61 ns after
 CLK rises, so every residue reads within 30 mV of zero and all eight conversions fail, while every
-code is right.
+code is right. The other benches at tt read the same collapse (runs of 2026-12-20): the step
+bench gives a residue error of 973.9 mV against 0.73 mV 10 ns earlier, and the start-up bench
+counts all 16 cycles as wrong.
 
 .. list-table:: Figures of the stage benches
    :header-rows: 1
