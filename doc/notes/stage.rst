@@ -157,8 +157,8 @@ against 128 on the earlier continuous ramp. After the last conversion the stairc
 more, and the measurement takes that following level from the source at the end of the run as
 the upper neighbour of the last judged level. A run that ends without that step stops with an
 error. You run one segment with ``signoff sim signoff/gangsample.toml ramp --corner tt --at
-segment=1``. At tt a segment took 456 s of CPU (run of 2026-12-20, 21 conversions, 21.7 s each
-with other simulations sharing the machine).
+segment=1``. At tt segments 0, 1 and 3 took 340 to 456 s of CPU each (runs of 2026-12-20, 21
+conversions), 16.2 to 21.7 s a conversion as the load of the machine varied.
 
 Simulation settings
 -------------------
