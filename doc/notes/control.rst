@@ -16,11 +16,20 @@ phase logic and cells of its own form the output drivers.
 The logic has three sources. ``early`` is high while CLK is high and PHI2 is low,
 and becomes PHI1E. ``late`` is ``early`` through a delay cell and becomes PHI1, so
 PHI1 always falls after PHI1E and the input switches open after the top-plate
-switches (bottom-plate sampling). ``amplify_n`` is low while CLK is low, DONE is
-high and PHI1 is low, and becomes PHI2. The PHI2 that enters the ``early`` gate
-passes through a second delay cell first, which sets the non-overlap between PHI2
-falling and PHI1E rising. Because ``early`` depends only on CLK and PHI2, the next
-CLK rising edge restarts tracking even when DONE never comes.
+switches (bottom-plate sampling). ``amplify_n`` is low while a held copy of CLK is
+low, DONE is high and PHI1 is low, and becomes PHI2. The PHI2 that enters the
+``early`` gate passes through two delay cells first, which set the non-overlap
+between PHI2 falling and PHI1E rising. Because ``early`` depends only on CLK and
+PHI2, the next CLK rising edge restarts tracking even when DONE never comes.
+
+PHI2 must stay high until a following stage on inverted CLK has sampled the
+residue. That stage's PHI1E falls d after CLK rises, where d is the delay from CLK
+falling to PHI1E falling, and PHI2 must fall no earlier than CLK rising + d +
+1.5 ns. The CLK input of the PHI2 gate is therefore held by a starved stage
+(``clk_late``). A W 0.42 / L 2 µm PMOS charges a 3 × 3 µm MIM capacitor after CLK
+rises, and an inverter restores the edge. The NMOS resets the node within 0.3 ns
+when CLK falls, so PHI2 can still rise as soon as DONE does. The hold is shortest
+at ff, −40 C, 1.98 V, where the PMOS is strongest and the capacitor smallest.
 
 Each source feeds a splitter that makes the phase and its complement. One branch
 has two inverters. The other has an always-on pass gate and one inverter, and the
@@ -70,9 +79,21 @@ inverters of a splitter are identical.
    * - x4
      - nand3_2
      - forms ``amplify_n``
-   * - x5
-     - clkdlybuf4s25_1
-     - holds PHI1 and PHI1E off for about 1 ns after PHI2 falls at ss_cold
+   * - x5, x8
+     - clkdlybuf4s50_1, clkdlybuf4s25_1
+     - hold PHI1 and PHI1E off after the loaded PHI2 falls, 0.35 ns at ff_cold
+   * - Mh1
+     - W 0.42 / L 2 µm
+     - charges ``hold_n`` slowly, PHI2 falls 2.8 ns after CLK rises at ff_cold
+   * - Mh2
+     - W 1 / L 0.15 µm
+     - resets ``hold_n`` within 0.3 ns
+   * - Ch
+     - cap_mim_m3_1, 3 × 3 µm
+     - sets the hold with Mh1
+   * - x6
+     - inv_2
+     - restores the edge of ``hold_n`` as ``clk_late``
    * - pre-driver
      - W 1 / 2 µm
      - fan-out of 8 into the output pair
@@ -85,75 +106,83 @@ inverters of a splitter are identical.
 
 Each phase line carries a 20 fF wire estimate inside the cell.
 
-The testbench ``benches/clkgen.sp`` loads the cell with the switches that it will
-drive. PHI1E sees 60 µm of nfet_01v8 for each MDAC side and 12 µm for each SA
-side. PHI1 and PHI1B see the same widths of lvt NMOS and lvt PMOS (the lvt PMOS at
-L = 0.35 µm, its shortest length in the kit). PHI2 and PHI2B see 120 µm of NMOS
-and PMOS. No block uses PHI1EB yet, so it carries 100 fF. DONE comes from a source
-through 200 Ω, 26 ns after each CLK fall. Edges are timed at half the supply from
-the CLK crossing. The two gaps are taken between 10 % and 90 % crossings, so that
-both switches are off, and each is the smaller of the gap between the phases and
-the gap between their complements.
+The testbench ``benches/clkgen.sp`` loads the cell with the blocks that it drives
+in the stage: the MDAC, the SA core and the CMFB, with their other inputs held at
+DC. DONE comes from a source through 200 Ω, 26 ns after each CLK fall. Edges are
+timed at half the supply from the CLK crossing. The two gaps are taken between 10 %
+and 90 % crossings, so that both switches are off, and each is the smaller of the
+gap between the phases and the gap between their complements. hold_margin_ns is
+the time from a following stage's sampling instant, CLK rising + d + 0.5 ns, to
+PHI2 falling, and must be at least 1 ns.
 
-.. list-table:: clkgen timing, ``benches/clkgen.sp`` through ``signoff sim``, schematic (ns)
+.. list-table:: clkgen timing, ``benches/clkgen.sp`` through ``signoff sim`` at commit badbad4, schematic (ns)
    :header-rows: 1
 
    * - Figure
      - Reference edge
      - tt
      - ss_cold
+     - ss_hot
      - ff_cold
    * - phi1e_fall_ns
      - CLK falling
      - 0.568
-     - 0.829
+     - 0.828
+     - 0.734
      - 0.453
    * - phi1_fall_ns
      - CLK falling
-     - 1.077
-     - 1.647
-     - 0.802
+     - 1.289
+     - 1.861
+     - 1.784
+     - 0.978
    * - phi2_rise_ns
      - CLK falling
-     - 26.44
      - 26.65
-     - 26.30
+     - 26.89
+     - 26.99
+     - 26.44
    * - phi2_fall_ns
      - CLK rising
-     - 0.476
-     - 0.786
-     - 0.333
+     - 3.722
+     - 3.987
+     - 3.916
+     - 2.792
    * - phi1_rise_ns
      - CLK rising
-     - 1.628
-     - 2.659
-     - 1.161
+     - 5.423
+     - 6.723
+     - 6.472
+     - 4.017
    * - phi1e_rise_ns
      - CLK rising
-     - 1.113
-     - 1.798
-     - 0.797
+     - 4.697
+     - 5.548
+     - 5.400
+     - 3.482
    * - gap_phi2_phi1_ns
      - PHI2 falling
-     - 0.425
-     - 0.843
-     - 0.306
+     - 0.554
+     - 1.142
+     - 0.922
+     - 0.351
    * - gap_phi1_phi2_ns
      - PHI1 falling
-     - 25.20
-     - 24.71
-     - 25.38
+     - 24.34
+     - 23.50
+     - 23.68
+     - 24.74
+   * - hold_margin_ns
+     - following stage's sample
+     - 2.654
+     - 2.659
+     - 2.682
+     - 1.839
 
-The same deck with the kit's models loaded by hand gives figures within 0.03 ns
-of these, and at ss_hot it gives 0.730 ns for phi1e_fall_ns and 0.634 ns for
-gap_phi2_phi1_ns. A complement is within 60 ps of its phase at every edge and
-corner above, and the slowest 10 to 90 % edge is 0.26 ns (PHI2 rising at
-ss_cold). The cell draws 16 µW at tt with these loads.
-
-Against the timing table of the architecture (*gangsample-frontend
-architecture*, Timing) the first cut is close but not exact. At ss_cold PHI1
-falls 1.65 ns after CLK instead of about 2 ns, and PHI2 falls 0.79 ns after CLK
-rises instead of about 0.5 ns. The order of every edge holds at every corner.
+Loaded with the real switch gates, PHI2 falls more slowly than it did against the
+estimated loads of the first bench, and one clkdlybuf4s50_1 left only 0.24 ns
+between PHI2 falling and PHI1 rising at ff_cold. A clkdlybuf4s25_1 was added in
+series, which gives 0.35 ns there.
 
 SA control
 ----------
