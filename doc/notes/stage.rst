@@ -24,12 +24,10 @@ not fall, when PHI2 does not rise before the read instant, or when a D line lies
 90 % of VDD at the read instant. The stage, step, mismatch and start-up benches count a missing
 conversion, and every other bench stops with an error.
 
-Until clkgen holds PHI2 up to CLK rising + d + 1.5 ns, the residue has collapsed by the read
-instant. In the stage bench at tt (run of 2026-12-20), d is 0.53 ns and PHI2 falls 0.61 ns after
-CLK rises, so every residue reads within 30 mV of zero and all eight conversions fail, while every
-code is right. The other benches at tt read the same collapse (runs of 2026-12-20): the step
-bench gives a residue error of 973.9 mV against 0.73 mV 10 ns earlier, and the start-up bench
-counts all 16 cycles as wrong.
+clkgen holds PHI2 until at least CLK rising + d + 1.5 ns, so the residue is still held at the
+read instant. Before that change, PHI2 fell 0.61 ns after CLK rose at tt and every residue read
+within 30 mV of zero at the read instant, while every code was right. With the held PHI2 the step
+bench reads 0.71 mV at tt and 2.26 mV at ff_cold (runs of 2026-12-20 at commit 905d739).
 
 .. list-table:: Figures of the stage benches
    :header-rows: 1
@@ -166,6 +164,34 @@ Simulation settings
 Every transient of the whole stage runs with KLU and a print step of 1 ns. The print step also
 bounds the time step, and a 0.1 ns step cost 39 s of CPU per conversion at tt against 12 s with
 1 ns and KLU, with the same residues to 10 µV. The stability bench uses the same settings.
+
+Three solver options were tried on the step bench at tt (runs of 2026-12-20 at commit badbad4,
+91 s of analysis for the plain deck on a loaded machine). They are kept only where the step
+figures move by less than 0.1 mV.
+
+.. list-table:: Solver options tried on the step bench at tt
+   :header-rows: 1
+
+   * - Option
+     - Analysis time
+     - Residue error
+     - Kept
+   * - none
+     - 91 s
+     - 0.658 mV
+     - 
+   * - ``bypass=1``
+     - 73 s
+     - 2.336 mV, residues moved by up to 1.8 mV
+     - no
+   * - ``trtol=12``
+     - 108 s
+     - 0.658 mV, unchanged
+     - no
+   * - ``abstol=1e-10 vntol=1e-5``
+     - 110 s
+     - 0.672 mV
+     - no
 
 Design failures
 ---------------
