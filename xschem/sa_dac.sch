@@ -456,10 +456,10 @@ C {lab_pin.sym} 600 2200 0 0 {name=l174 sig_type=std_logic lab=GNN0}
 C {lab_pin.sym} 640 2230 0 1 {name=l175 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 640 2200 0 1 {name=l176 sig_type=std_logic lab=VSS}
 T {1.3 kOhm a unit from 0.3 V at ss, -40 C} 710 2230 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2400 0 0 {name=MTP
-W=14
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2400 0 0 {name=MTP
+W=5
 L=0.15
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -467,18 +467,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 2370 0 1 {name=l177 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 180 2400 0 0 {name=l178 sig_type=std_logic lab=PHI1E}
 C {lab_pin.sym} 220 2430 0 1 {name=l179 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 220 2400 0 1 {name=l180 sig_type=std_logic lab=VSS}
-T {250 Ohm at 0.55 V, ss, -40 C: 0.1 ns with 400 fF} 290 2430 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 2400 0 0 {name=MTN
-W=14
+T {lvt, 5 um: the MDAC switch scaled by the top-plate capacitance, so both branches sample with one R.C} 290 2430 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 2400 0 0 {name=MTN
+W=5
 L=0.15
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -486,7 +486,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 640 2370 0 1 {name=l181 sig_type=std_logic lab=TOPN}

@@ -18,7 +18,7 @@ Sampling
 
 While PHI1 is high, the bottom plates of the DAC follow INP (P side) and INN
 (N side) through ``sampler`` transmission gates, and the top plates TOPP and
-TOPN are held at VCMI (about 0.55 V) by two NMOS switches on PHI1E. PHI1E
+TOPN are held at VCMI (about 0.55 V) by two lvt NMOS switches on PHI1E. PHI1E
 falls first and freezes the charge on the top plates, which is the sampling
 instant. PHI1 falls about 1 ns later and opens the input gates, so their charge
 injection lands on nodes that no longer matter.
@@ -117,7 +117,8 @@ sampler M2 (pfet lvt)       14 µm × units, 2 × units fingers, L 0.35    with 
 DAC unit (cap_mim_m3_1)     4.85 µm × 4.85 µm                           50 fF, one instance per unit for matching
 REFP switch (pfet)          4 µm / 0.15 per unit                        2.4 kΩ from 1.3 V at ss_cold
 REFN switch (nfet)          1 µm / 0.15 per unit                        1.3 kΩ from 0.3 V at ss_cold
-top-plate switch (nfet)     14 µm / 0.15, 4 fingers                     250 Ω at 0.55 V, ss_cold, 0.1 ns with 400 fF
+top-plate switch (nfet lvt) 5 µm / 0.15, 2 fingers                      the MDAC switch (24 µm on 2 pF) scaled to
+                                                                        about 440 fF, so both branches have one R·C
 comparator input pair       20 µm / 0.5 lvt, 2 fingers                  W·L = 10 µm², 4.9 mV offset sigma for the pair
 comparator tail             12 µm / 0.15                                1.06 ns decision at ss_cold for 1 mV
 latch PMOS                  4 µm / 0.15                                 refers 26 % of its own offset to the input
