@@ -7,14 +7,14 @@ PYTHON ?= python3
 COSIM_SOURCES := rtl/sa_ctrl_cosim.sv rtl/sa_ctrl.sv
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all stage build netlists cosim test pytest signoff clean
+.PHONY: all stage build netlists cosim layout test pytest signoff clean
 
 # Run the stage at typical and show its conversions
 all stage: build
 	signoff sim $(CONFIG) stage --corner tt
 	@cat build/signoff/gangsample.sim.stage/spec/stage/tt/post.log
 
-build: netlists cosim
+build: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +28,17 @@ test: build pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# Draw the SA core in Magic, into build/layout only
+layout: build/layout/sa_core.gds
+
+build/layout/sa_core.gds: layout/sa_core.tcl
+	@mkdir -p build/layout
+	@echo "drawing $@"
+	cd build/layout && magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/sa_core.tcl \
+		> magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
 # Sign off every configuration
 signoff:

@@ -10,8 +10,4 @@ xdac VDD VSS INP INN REFP REFN VCM VCMI TOPP TOPN PHI1 PHI1B PHI1E B2 B1 B0 B2N 
 * compare, inputs crossed so that Q is high above the threshold
 xcomparator VDD VSS TOPN TOPP CKC Q QN READY comparator
 
-* add wire estimates for the route to the comparator
-cwire_topp TOPP VSS 8f
-cwire_topn TOPN VSS 8f
-
 .ends sa_core

@@ -317,15 +317,3 @@ C {lab_pin.sym} 1040 980 0 0 {name=l69 sig_type=std_logic lab=OPB}
 C {lab_pin.sym} 1040 1020 0 0 {name=l70 sig_type=std_logic lab=ONB}
 C {lab_pin.sym} 1160 1000 0 1 {name=l71 sig_type=std_logic lab=READY}
 T {high once either output has passed the trip} 1040 1040 0 0 0.18 0.18 {}
-C {capa.sym} 200 1200 0 0 {name=CWCK m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 200 1170 0 0 {name=l72 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 200 1230 0 0 {name=l73 sig_type=std_logic lab=VSS}
-T {wire estimate} 230 1210 0 0 0.18 0.18 {}
-C {capa.sym} 620 1200 0 0 {name=CWP m=1 value=1f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 620 1170 0 0 {name=l74 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 620 1230 0 0 {name=l75 sig_type=std_logic lab=VSS}
-T {wire estimate} 650 1210 0 0 0.18 0.18 {}
-C {capa.sym} 1040 1200 0 0 {name=CWN m=1 value=1f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1040 1170 0 0 {name=l76 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 1040 1230 0 0 {name=l77 sig_type=std_logic lab=VSS}
-T {wire estimate} 1070 1210 0 0 0.18 0.18 {}

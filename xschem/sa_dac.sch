@@ -494,51 +494,3 @@ C {lab_pin.sym} 600 2400 0 0 {name=l182 sig_type=std_logic lab=PHI1E}
 C {lab_pin.sym} 640 2430 0 1 {name=l183 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 640 2400 0 1 {name=l184 sig_type=std_logic lab=VSS}
 T {matched to MTP so the injected charge cancels} 710 2430 0 0 0.18 0.18 {}
-C {capa.sym} 200 2600 0 0 {name=CWP m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 200 2570 0 0 {name=l185 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 200 2630 0 0 {name=l186 sig_type=std_logic lab=VSS}
-T {wire estimate} 230 2610 0 0 0.18 0.18 {}
-C {capa.sym} 620 2600 0 0 {name=CWN m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 620 2570 0 0 {name=l187 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 620 2630 0 0 {name=l188 sig_type=std_logic lab=VSS}
-T {wire estimate} 650 2610 0 0 0.18 0.18 {}
-C {capa.sym} 1040 2600 0 0 {name=CWRP m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1040 2570 0 0 {name=l189 sig_type=std_logic lab=REFP}
-C {lab_pin.sym} 1040 2630 0 0 {name=l190 sig_type=std_logic lab=VSS}
-T {wire estimate} 1070 2610 0 0 0.18 0.18 {}
-C {capa.sym} 1460 2600 0 0 {name=CWRN m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1460 2570 0 0 {name=l191 sig_type=std_logic lab=REFN}
-C {lab_pin.sym} 1460 2630 0 0 {name=l192 sig_type=std_logic lab=VSS}
-T {wire estimate} 1490 2610 0 0 0.18 0.18 {}
-C {capa.sym} 200 2800 0 0 {name=CWBP2 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 200 2770 0 0 {name=l193 sig_type=std_logic lab=BOTP2}
-C {lab_pin.sym} 200 2830 0 0 {name=l194 sig_type=std_logic lab=VSS}
-T {wire estimate} 230 2810 0 0 0.18 0.18 {}
-C {capa.sym} 620 2800 0 0 {name=CWBP1 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 620 2770 0 0 {name=l195 sig_type=std_logic lab=BOTP1}
-C {lab_pin.sym} 620 2830 0 0 {name=l196 sig_type=std_logic lab=VSS}
-T {wire estimate} 650 2810 0 0 0.18 0.18 {}
-C {capa.sym} 1040 2800 0 0 {name=CWBP0 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1040 2770 0 0 {name=l197 sig_type=std_logic lab=BOTP0}
-C {lab_pin.sym} 1040 2830 0 0 {name=l198 sig_type=std_logic lab=VSS}
-T {wire estimate} 1070 2810 0 0 0.18 0.18 {}
-C {capa.sym} 1460 2800 0 0 {name=CWBPT m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1460 2770 0 0 {name=l199 sig_type=std_logic lab=BOTPT}
-C {lab_pin.sym} 1460 2830 0 0 {name=l200 sig_type=std_logic lab=VSS}
-T {wire estimate} 1490 2810 0 0 0.18 0.18 {}
-C {capa.sym} 1880 2800 0 0 {name=CWBN2 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1880 2770 0 0 {name=l201 sig_type=std_logic lab=BOTN2}
-C {lab_pin.sym} 1880 2830 0 0 {name=l202 sig_type=std_logic lab=VSS}
-T {wire estimate} 1910 2810 0 0 0.18 0.18 {}
-C {capa.sym} 200 3000 0 0 {name=CWBN1 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 200 2970 0 0 {name=l203 sig_type=std_logic lab=BOTN1}
-C {lab_pin.sym} 200 3030 0 0 {name=l204 sig_type=std_logic lab=VSS}
-T {wire estimate} 230 3010 0 0 0.18 0.18 {}
-C {capa.sym} 620 3000 0 0 {name=CWBN0 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 620 2970 0 0 {name=l205 sig_type=std_logic lab=BOTN0}
-C {lab_pin.sym} 620 3030 0 0 {name=l206 sig_type=std_logic lab=VSS}
-T {wire estimate} 650 3010 0 0 0.18 0.18 {}
-C {capa.sym} 1040 3000 0 0 {name=CWBNT m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1040 2970 0 0 {name=l207 sig_type=std_logic lab=BOTNT}
-C {lab_pin.sym} 1040 3030 0 0 {name=l208 sig_type=std_logic lab=VSS}
-T {wire estimate} 1070 3010 0 0 0.18 0.18 {}
