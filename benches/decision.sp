@@ -2,7 +2,7 @@
 .include $ROOT/spice/sa_core.spice
 
 .param vcm=0.8 vcmi=0.55 refp=1.3 refn=0.3
-.param vdiff=0.126
+.param vdiff=0.125
 
 * drive the supply and references
 vdd vdd 0 {vdd}
@@ -15,7 +15,7 @@ rvcm vcm_src vcm 50
 vvcmi vcmi_src 0 {vcmi}
 rvcmi vcmi_src vcmi 50
 
-* drive the input 1 mV above the first threshold through 200 Ohm per leg
+* drive the input through 200 Ohm per leg
 vinp inp_src 0 {vcm+vdiff/2}
 rinp inp_src inp 200
 vinn inn_src 0 {vcm-vdiff/2}
@@ -58,15 +58,39 @@ cready ready 0 5f
 .control
 set num_threads=1
 save vdd ckc ready q qn
+
+* find the input that flips the first decision
+let low = 0.105
+let high = 0.145
+let flip = 0
+let over = 0
+let step = 0
+while step < 11
+  let middle = (low + high) / 2
+  alterparam vdiff = $&middle
+  reset
+  tran 10p 16n
+  let last = length(v(q)) - 1
+  if v(q)[last] > v(qn)[last]
+    let high = middle
+  else
+    let low = middle
+  end
+  echo bisection step $&step: input $&middle V
+  let step = step + 1
+end
+
+* decide 1 mV above the flip point
+let flip = (low + high) / 2
+let over = flip + 0.001
+alterparam vdiff = $&over
+reset
 tran 5p 16n
+echo deciding at $&over V, flip point $&flip V
 
 * time the decision from the clock edge to READY, both at half supply
-echo running the first decision 1 mV above the threshold
 let half = v(vdd)[0] / 2
 meas tran delay_s trig v(ckc) val=$&half rise=1 targ v(ready) val=$&half rise=1
-let last = length(v(q)) - 1
-let q_end = v(q)[last]
-echo decision ended with Q at $&q_end V
 let delay_ns = delay_s * 1e9
 print delay_ns
 .endc

@@ -10,6 +10,27 @@ set stub_width 0.38
 set cell_gap 1.4
 set spine_pitch 0.8
 
+# Nets that join several channels rise in a corridor at the middle of the
+# rows, P side to the left of the top plates and N side to the right.
+# The comparator's clock rises between the two top plates, and the gate
+# nets sit where the array's bottom-plate tracks come down, since their
+# spines stop below the array's channel.
+set plate_x 0.8
+set spines_center {CLKB}
+set spines_left {OP DP OPB VDD PHI1 INP BOTP2 BOTP1 BOTP0 GPP2 GPP1 GPP0 GNP2 BOTPT GNP1 GNP0}
+set spines_right {ON DN ONB VSS PHI1B VCM INN BOTN2 BOTN1 GPN2 GPN1 GPN0 GNN2 BOTN0 BOTNT GNN1 GNN0}
+
+# Half width of a row's corridor for the spines that pass through the row
+proc corridor_for {nets} {
+    global spines_left spines_right spine_pitch
+    set count 0
+    foreach net $nets {
+        set count [expr {max($count, [lsearch $spines_left $net] + 1, [lsearch $spines_right $net] + 1)}]
+    }
+    return [expr {1.6 + $count * $spine_pitch + 1.0}]
+}
+set corridor [corridor_for [concat $spines_left $spines_right]]
+
 proc on_grid {value} {
     global grid
     return [expr {round($value / $grid) * $grid}]
@@ -151,7 +172,7 @@ proc gate_top {pads finger} {
 }
 
 # Place a device with its left edge at x and its ring bottom at y, and strap it
-proc place_device {type w l nf x y net_a net_g net_b} {
+proc place_device {type w l nf x y net_a net_g net_b {mirrored 0}} {
     global protos
     set name [device_cell $type $w $l $nf]
     set geometry [dict get $protos $name]
@@ -160,31 +181,39 @@ proc place_device {type w l nf x y net_a net_g net_b} {
     set oy [expr {$y - $ring_bottom}]
     place_cell $name $ox $oy $fixed
 
-    # strap even stripes at the top and odd ones at the bottom
-    set y_top [expr {$oy + $finger}]
-    set y_bottom [expr {$oy - $finger}]
-    set ya [expr {$y_top - 0.18}]
-    set yb [expr {$y_bottom + 0.18}]
-    set last_a 0
-    set first_b ""
-    set last_b 0
+    # strap terminal A at the top and terminal B at the bottom
+    set ya [expr {$oy + $finger - 0.18}]
+    set yb [expr {$oy - $finger + 0.18}]
+    set parity [expr {$mirrored && $nf % 2 == 1}]
+    set a_stripes {}
+    set b_stripes {}
     set index 0
     foreach s $stripes {
         set xs [expr {$ox + $s}]
-        if {$index % 2 == 0} {
+        if {$index % 2 == $parity} {
             via1 $xs $ya
-            set last_a $xs
+            lappend a_stripes $xs
         } else {
             via1 $xs $yb
-            if {$first_b eq ""} { set first_b $xs }
-            set last_b $xs
+            lappend b_stripes $xs
         }
         incr index
     }
-    set xa [expr {$ox + $x_a}]
-    set xb [expr {$ox + $x_b}]
-    paint_rect m2 [expr {$xa - 0.14}] [expr {$ya - 0.18}] [expr {$last_a + 0.13}] [expr {$ya + 0.18}]
-    paint_rect m2 [expr {$first_b - 0.13}] [expr {$yb - 0.18}] [expr {$xb + 0.14}] [expr {$yb + 0.18}]
+
+    # A mirrored device takes A out on the right and B on the left.
+    if {$mirrored} {
+        set xa [expr {$ox + $x_b}]
+        set xb [expr {$ox + $x_a}]
+    } else {
+        set xa [expr {$ox + $x_a}]
+        set xb [expr {$ox + $x_b}]
+    }
+    set a_low [expr {min($xa, [lindex $a_stripes 0])}]
+    set a_high [expr {max($xa, [lindex $a_stripes end])}]
+    set b_low [expr {min($xb, [lindex $b_stripes 0])}]
+    set b_high [expr {max($xb, [lindex $b_stripes end])}]
+    paint_rect m2 [expr {$a_low - 0.14}] [expr {$ya - 0.18}] [expr {$a_high + 0.14}] [expr {$ya + 0.18}]
+    paint_rect m2 [expr {$b_low - 0.14}] [expr {$yb - 0.18}] [expr {$b_high + 0.14}] [expr {$yb + 0.18}]
     via2 $xa $ya
     via2 $xb $yb
 
@@ -235,8 +264,9 @@ proc device_row {channel x y entries body} {
             set x [expr {$x + [lindex $entry 1]}]
             continue
         }
-        lassign $entry type w l nf net_a net_g net_b
-        set placed [place_device $type $w $l $nf $x $y $net_a $net_g $net_b]
+        lassign $entry type w l nf net_a net_g net_b mirrored
+        if {$mirrored eq ""} { set mirrored 0 }
+        set placed [place_device $type $w $l $nf $x $y $net_a $net_g $net_b $mirrored]
         set x [expr {[lindex $placed 0] + $cell_gap}]
         set top [expr {max($top, [lindex $placed 1])}]
         foreach terminal [lrange $placed 2 end] {
@@ -268,6 +298,10 @@ proc cell_row {channel x y entries} {
     load sa_core
     foreach entry $entries {
         set kind [lindex $entry 0]
+        if {$kind eq "gap"} {
+            set x [expr {$x + [lindex $entry 1]}]
+            continue
+        }
         box [um $x] [um $y] [um $x] [um $y]
         getcell sky130_fd_sc_hd__$kind
         set width [dict get $cell_width $kind]
@@ -313,22 +347,46 @@ proc cell_row {channel x y entries} {
 set channel_tracks [dict create]
 
 # Give every net of a channel a metal2 track, from y upwards or downwards
-proc make_channel {channel y direction} {
+proc make_channel {channel y direction {order {}} {pitch ""}} {
     global pins track_pitch channel_tracks
+    if {$pitch eq ""} { set pitch $track_pitch }
     set nets {}
     foreach p $pins {
         if {[lindex $p 0] eq $channel && [lsearch $nets [lindex $p 1]] < 0} {
             lappend nets [lindex $p 1]
         }
     }
+    if {[llength $order] > 0} {
+        set listed {}
+        foreach net $order {
+            if {[lsearch $nets $net] >= 0} { lappend listed $net }
+        }
+        foreach net $nets {
+            if {[lsearch $listed $net] < 0} { lappend listed $net }
+        }
+        set nets $listed
+    }
+    # Keep the top plates on the far tracks, beside each other and a supply,
+    # so that no switching net runs along one plate and not the other.
+    if {[llength $order] == 0 && [lsearch $nets TOPP] >= 0} {
+        set plates {}
+        foreach net {VDD VSS TOPP TOPN} {
+            set index [lsearch $nets $net]
+            if {$index >= 0} {
+                set nets [lreplace $nets $index $index]
+                lappend plates $net
+            }
+        }
+        set nets [concat $nets $plates]
+    }
     set tracks [dict create]
     set k 0
     foreach net $nets {
-        dict set tracks $net [on_grid [expr {$y + $direction * (0.9 + $k * $track_pitch)}]]
+        dict set tracks $net [on_grid [expr {$y + $direction * (0.9 + $k * $pitch)}]]
         incr k
     }
     dict set channel_tracks $channel $tracks
-    return [expr {$y + $direction * (0.9 + $k * $track_pitch + 0.6)}]
+    return [expr {$y + $direction * (0.9 + $k * $pitch + 0.6)}]
 }
 
 # Draw the stubs and tracks; tracks of nets in several channels reach their spine
@@ -340,10 +398,21 @@ proc draw_channels {spine_start} {
             dict lappend spans $net $ty
         }
     }
+    global spines_left spines_right spines_center
     set spines [dict create]
     set x $spine_start
     dict for {net levels} $spans {
-        if {[llength $levels] > 1 && [lsearch {TOPP TOPN} $net] < 0} {
+        if {[llength $levels] < 2 || [lsearch {TOPP TOPN} $net] >= 0} continue
+        set left [lsearch $spines_left $net]
+        set right [lsearch $spines_right $net]
+        if {[lsearch $spines_center $net] >= 0} {
+            dict set spines $net 0.0
+        } elseif {$left >= 0} {
+            dict set spines $net [expr {-1.6 - $left * $spine_pitch}]
+        } elseif {$right >= 0} {
+            dict set spines $net [expr {1.6 + $right * $spine_pitch}]
+        } else {
+            puts "net $net has no place in the corridor, so it rises at x = $x"
             dict set spines $net $x
             set x [expr {$x + $spine_pitch}]
         }
@@ -368,6 +437,7 @@ proc draw_channels {spine_start} {
             }
             if {[dict exists $spines $net]} {
                 set sx [dict get $spines $net]
+                set low [expr {min($low, $sx)}]
                 set high [expr {max($high, $sx)}]
                 via2 $sx $ty
             }
@@ -536,9 +606,10 @@ proc cap_array {y_bottom} {
 
     # The two top plates leave through the centre gap side by side, and the
     # P plate changes to metal4 below the array so that both run on metal4.
-    paint_rect m3 -0.7 $y_pin -0.3 [expr {$y1 + 0.2}]
-    via3 -0.5 $y_pin
-    paint_rect m4 0.3 $y_pin 0.7 [expr {$y2 + 0.25}]
+    global plate_x
+    paint_rect m3 [expr {-$plate_x - 0.2}] $y_pin [expr {-$plate_x + 0.2}] [expr {$y1 + 0.2}]
+    via3 -$plate_x $y_pin
+    paint_rect m4 [expr {$plate_x - 0.2}] $y_pin [expr {$plate_x + 0.2}] [expr {$y2 + 0.25}]
     return [list $y_pin [expr {$array_y + 4 * $unit_pitch_y + $py2}] [expr {$array_x - $unit_pitch_x + $px1}] \
         [expr {$array_x + 4 * $unit_pitch_x + $px2}]]
 }
@@ -557,20 +628,18 @@ proc row_width {entries} {
 }
 
 # Place a row in two mirrored halves round a gap at x = 0
-proc split_row {channel y left right body} {
+proc split_row {channel y left right body half_width} {
     global cell_gap
-    set half_gap 1.4
-    set x_start [expr {-[row_width $left] + $cell_gap - $half_gap - $cell_gap}]
-    set entries [concat $left [list [list gap [expr {2 * $half_gap + $cell_gap - $cell_gap}]]] $right]
+    set x_start [expr {-[row_width $left] + $cell_gap - $half_width}]
+    set entries [concat $left [list [list gap [expr {2 * $half_width - $cell_gap}]]] $right]
     return [device_row $channel $x_start $y $entries $body]
 }
 
-# Mirror a half row: reverse the order and swap the outer terminals
+# Mirror a half row: reverse the order and draw each device mirrored
 proc mirror_half {entries} {
     set result {}
     foreach entry [lreverse $entries] {
-        lassign $entry type w l nf net_a net_g net_b
-        lappend result [list $type $w $l $nf $net_b $net_g $net_a]
+        lappend result [concat [lrange $entry 0 6] 1]
     }
     return $result
 }
@@ -585,56 +654,67 @@ proc repeat_entry {count entry} {
 load sa_core
 set extent_right 0
 
-# comparator NMOS
+# comparator NMOS, signal nets on the upper straps and the latch inside
 set left {
-    {nfet_01v8 0.5 0.15 1 VSS OP OPB}
-    {nfet_01v8 1 0.15 1 VSS CLKB OP}
-    {nfet_01v8 2 0.15 1 VSS CLKB DP}
-    {nfet_01v8 1 0.15 1 VSS ON OP}
+    {nfet_01v8 2 0.15 1 DP CLKB VSS}
+    {nfet_01v8 0.5 0.15 1 OPB OP VSS}
+    {nfet_01v8 1 0.15 1 OP CLKB VSS}
+    {nfet_01v8 1 0.15 1 OP ON VSS}
 }
 set right {
-    {nfet_01v8 0.5 0.15 1 VSS ON ONB}
-    {nfet_01v8 1 0.15 1 VSS CLKB ON}
-    {nfet_01v8 2 0.15 1 VSS CLKB DN}
-    {nfet_01v8 1 0.15 1 VSS OP ON}
+    {nfet_01v8 2 0.15 1 DN CLKB VSS}
+    {nfet_01v8 0.5 0.15 1 ONB ON VSS}
+    {nfet_01v8 1 0.15 1 ON CLKB VSS}
+    {nfet_01v8 1 0.15 1 ON OP VSS}
 }
 puts "placing the comparator NMOS"
-lassign [split_row 0 0 $left [mirror_half $right] VSS] right_end top
+lassign [split_row 0 0 $left [mirror_half $right] VSS [corridor_for {OP DP OPB CLKB ON DN ONB VSS}]] right_end top
 set extent_right [expr {max($extent_right, $right_end)}]
-set y [expr {[make_channel 0 $top 1] + 0.5}]
+# Twin nets take mirrored places in the stack, so each sees the same
+# neighbours, and the latch tracks are spread to cut their coupling.
+set y [expr {[make_channel 0 $top 1 {VSS OPB DP OP CLKB ON DN ONB} 1.0] + 0.5}]
 
 # comparator PMOS, the input pair as P N N P round the centre
 set left {
-    {pfet_01v8 6 0.15 2 VDD CLKB TAIL}
-    {pfet_01v8 2 0.15 1 VDD OP OPB}
-    {pfet_01v8 4 0.15 1 DP ON OP}
-    {pfet_01v8_lvt 10 0.5 1 TAIL TOPN DN}
-    {pfet_01v8_lvt 10 0.5 1 TAIL TOPP DP}
+    {pfet_01v8 6 0.15 2 TAIL CLKB VDD}
+    {pfet_01v8 2 0.15 1 OPB OP VDD}
+    {pfet_01v8 4 0.15 1 OP ON DP}
+    {pfet_01v8_lvt 10 0.5 1 DN TOPN TAIL}
+    {pfet_01v8_lvt 10 0.5 1 DP TOPP TAIL}
 }
 set right {
-    {pfet_01v8 2 0.15 1 VDD ON ONB}
-    {pfet_01v8 4 0.15 1 DN OP ON}
-    {pfet_01v8_lvt 10 0.5 1 TAIL TOPN DN}
-    {pfet_01v8_lvt 10 0.5 1 TAIL TOPP DP}
+    {pfet_01v8 2 0.15 1 ONB ON VDD}
+    {pfet_01v8 4 0.15 1 ON OP DN}
+    {pfet_01v8_lvt 10 0.5 1 DN TOPN TAIL}
+    {pfet_01v8_lvt 10 0.5 1 DP TOPP TAIL}
 }
 puts "placing the comparator PMOS"
-lassign [split_row 1 $y $left [mirror_half $right] VDD] right_end top
+lassign [split_row 1 $y $left [mirror_half $right] VDD [corridor_for {OP DP OPB CLKB VDD ON DN ONB VSS}]] right_end top
 set extent_right [expr {max($extent_right, $right_end)}]
-set y [expr {[make_channel 1 $top 1] + 0.5}]
+set y [expr {[make_channel 1 $top 1 {TAIL OPB DP OP CLKB ON DN ONB VDD TOPP TOPN} 1.0] + 0.5}]
 
 # gates of the reference switches and the comparator's logic
 set tap {tapvpwrvgnd_1}
-set cells [list $tap \
+set left [list $tap \
     {nand2_1 A B2 B PHI1B Y GPP2} {nor2_1 A B2 B PHI1 Y GNP2} $tap \
     {nand2_1 A B1 B PHI1B Y GPP1} {nor2_1 A B1 B PHI1 Y GNP1} $tap \
     {nand2_1 A B0 B PHI1B Y GPP0} {nor2_1 A B0 B PHI1 Y GNP0} $tap \
-    {inv_4 A CKC Y CLKB} {nand2_1 A OPB B QN Y Q} $tap \
-    {nand2_1 A OPB B ONB Y READY} {nand2_1 A ONB B Q Y QN} $tap \
-    {nand2_1 A B2N B PHI1B Y GPN2} {nor2_1 A B2N B PHI1 Y GNN2} $tap \
+    {inv_4 A CKC Y CLKB} {nand2_1 A OPB B QN Y Q} $tap]
+set right [list $tap \
+    {nand2_1 A ONB B Q Y QN} {nand2_1 A OPB B ONB Y READY} $tap \
+    {nand2_1 A B0N B PHI1B Y GPN0} {nor2_1 A B0N B PHI1 Y GNN0} $tap \
     {nand2_1 A B1N B PHI1B Y GPN1} {nor2_1 A B1N B PHI1 Y GNN1} $tap \
-    {nand2_1 A B0N B PHI1B Y GPN0} {nor2_1 A B0N B PHI1 Y GNN0} $tap]
+    {nand2_1 A B2N B PHI1B Y GPN2} {nor2_1 A B2N B PHI1 Y GNN2} $tap]
+set width 0
+foreach entry $left {
+    set kind [lindex $entry 0]
+    set width [expr {$width + [dict get $cell_width $kind] + ($kind eq "tapvpwrvgnd_1" ? 0.77 : 2.0)}]
+}
+set half_width $corridor
+set x_start [expr {-$half_width - $width + 0.77}]
+set cells [concat $left [list [list gap [expr {2 * $half_width - 0.77}]]] $right]
 puts "placing the logic cells"
-lassign [cell_row 2 -30 [expr {$y + 0.3}] $cells] right_end top
+lassign [cell_row 2 $x_start [expr {$y + 0.3}] $cells] right_end top
 set extent_right [expr {max($extent_right, $right_end)}]
 set y [expr {[make_channel 2 $top 1] + 0.5}]
 
@@ -653,7 +733,7 @@ set right [concat \
     [repeat_entry 4 {nfet_01v8 1 0.15 1 REFN GNN2 BOTN2}] [repeat_entry 2 {nfet_01v8 1 0.15 1 REFN GNN1 BOTN1}] \
     [list {nfet_01v8 1 0.15 1 REFN GNN0 BOTN0} {nfet_01v8_lvt 2.5 0.15 2 VCMI PHI1E TOPN}]]
 puts "placing the DAC NMOS"
-lassign [split_row 3 $y $left [mirror_half $right] VSS] right_end top
+lassign [split_row 3 $y $left [mirror_half $right] VSS $corridor] right_end top
 set extent_right [expr {max($extent_right, $right_end)}]
 set y [expr {[make_channel 3 $top 1] + 0.5}]
 
@@ -672,7 +752,7 @@ set right [concat \
     [repeat_entry 4 {pfet_01v8 4 0.15 1 REFP GPN2 BOTN2}] [repeat_entry 2 {pfet_01v8 4 0.15 1 REFP GPN1 BOTN1}] \
     [list {pfet_01v8 4 0.15 1 REFP GPN0 BOTN0}]]
 puts "placing the DAC PMOS"
-lassign [split_row 4 $y $left [mirror_half $right] VDD] right_end top
+lassign [split_row 4 $y $left [mirror_half $right] VDD $corridor] right_end top
 set extent_right [expr {max($extent_right, $right_end)}]
 set y_channel [make_channel 4 $top 1]
 
@@ -685,12 +765,12 @@ make_channel 5 $y_channel 1
 # Wiring
 
 puts "drawing the channels"
-lappend vertical {TOPP -0.5} {TOPN 0.5}
+lappend vertical [list TOPP -$plate_x] [list TOPN $plate_x]
 set spines [draw_channels [expr {$extent_right + 2.0}]]
 
 # drop the top plates onto their tracks
-set y_lowest $y_pin
-foreach {net x} {TOPP -0.5 TOPN 0.5} {
+foreach {net x} [list TOPP -$plate_x TOPN $plate_x] {
+    set y_lowest $y_pin
     dict for {channel tracks} $channel_tracks {
         if {![dict exists $tracks $net]} continue
         set ty [dict get $tracks $net]
@@ -722,7 +802,7 @@ foreach net [concat $ports {TOPP TOPN}] {
                 foreach p $pins {
                     if {[lindex $p 0] eq $channel && [lindex $p 1] eq $net} { set px [expr {min($px, [lindex $p 2])}] }
                 }
-                if {$px > 1e8} { set px [expr {$net eq "TOPP" ? -0.5 : 0.5}] }
+                if {$px > 1e8} { set px [expr {$net eq "TOPP" ? -$plate_x : $plate_x}] }
                 box [um [expr {$px - 0.14}]] [um [expr {$ty - 0.19}]] [um [expr {$px + 0.14}]] [um [expr {$ty + 0.19}]]
                 label $net c metal2
                 break
