@@ -235,14 +235,23 @@ proc place_device {type w l nf x y net_a net_g net_b {mirrored 0}} {
         }
     }
     if {[llength $bottoms] > 0} {
-        # Contacts below the fingers are joined round the left side.
-        set x_side [expr {$ox + [lindex $stripes 0] - 0.45}]
+        # Contacts below the fingers are joined round the outer side.
+        if {$mirrored} {
+            set x_side [expr {$ox + [lindex $stripes end] + 0.45}]
+        } else {
+            set x_side [expr {$ox + [lindex $stripes 0] - 0.45}]
+        }
         set yl [expr {$oy - [gate_top $pads $finger]}]
-        set x_far $x_side
-        foreach px $bottoms { set x_far [expr {max($x_far, $px)}] }
-        paint_rect m1 [expr {$x_side - 0.1}] [expr {$yl - 0.115}] [expr {$x_far + 0.145}] [expr {$yl + 0.115}]
+        set x_near $x_side
+        foreach px $bottoms {
+            set x_near [expr {$mirrored ? min($x_near, $px) : max($x_near, $px)}]
+        }
+        set x1 [expr {min($x_side, $x_near)}]
+        set x2 [expr {max($x_side, $x_near)}]
+        paint_rect m1 [expr {$x1 - 0.145}] [expr {$yl - 0.115}] [expr {$x2 + 0.145}] [expr {$yl + 0.115}]
         paint_rect m1 [expr {$x_side - 0.1}] [expr {$yl - 0.115}] [expr {$x_side + 0.1}] [expr {$yt + 0.115}]
         set x_low [expr {min($x_low, $x_side - 0.1)}]
+        set x_high [expr {max($x_high, $x_side + 0.1)}]
     }
     paint_rect m1 [expr {$x_low - 0.145}] [expr {$yt - 0.115}] [expr {$x_high + 0.145}] [expr {$yt + 0.115}]
     paint_rect m1 [expr {$xg - 0.13}] [expr {$yt}] [expr {$xg + 0.13}] [expr {$yt + 0.5}]
@@ -418,14 +427,23 @@ proc draw_channels {spine_start} {
         }
     }
     set half [expr {$stub_width / 2.0}]
+    set twins {DP DN DN DP OP ON ON OP OPB ONB ONB OPB TOPP TOPN TOPN TOPP}
+    set extents [dict create]
     dict for {channel tracks} $channel_tracks {
         dict for {net ty} $tracks {
             set low 1e9
             set high -1e9
+
+            # A twin's stubs rise as far as the other twin's track, so both
+            # carry the same length of metal3.
+            set reach $ty
+            if {[dict exists $twins $net] && [dict exists $tracks [dict get $twins $net]]} {
+                set reach [expr {max($ty, [dict get $tracks [dict get $twins $net]])}]
+            }
             foreach p $pins {
                 lassign $p c n px py
                 if {$c ne $channel || $n ne $net} continue
-                paint_rect m3 [expr {$px - $half}] $py [expr {$px + $half}] $ty
+                paint_rect m3 [expr {$px - $half}] $py [expr {$px + $half}] [expr {$reach + 0.165}]
                 via2 $px $ty
                 set low [expr {min($low, $px)}]
                 set high [expr {max($high, $px)}]
@@ -441,6 +459,27 @@ proc draw_channels {spine_start} {
                 set high [expr {max($high, $sx)}]
                 via2 $sx $ty
             }
+            dict set extents $channel $net [list $low $high]
+        }
+    }
+
+    # Give each twin the mirror of the other's reach, so that a pair drawn
+    # outside its twin (A B B A) carries no more wire than the twin.
+    foreach {one other} {DP DN OP ON OPB ONB TOPP TOPN} {
+        dict for {channel tracks} $channel_tracks {
+            if {![dict exists $tracks $one] || ![dict exists $tracks $other]} continue
+            lassign [dict get $extents $channel $one] low_one high_one
+            lassign [dict get $extents $channel $other] low_other high_other
+            set low [expr {min($low_one, -$high_other)}]
+            set high [expr {max($high_one, -$low_other)}]
+            dict set extents $channel $one [list $low $high]
+            dict set extents $channel $other [list [expr {-$high}] [expr {-$low}]]
+        }
+    }
+
+    dict for {channel tracks} $channel_tracks {
+        dict for {net ty} $tracks {
+            lassign [dict get $extents $channel $net] low high
             paint_rect m2 [expr {$low - 0.14}] [expr {$ty - 0.19}] [expr {$high + 0.14}] [expr {$ty + 0.19}]
         }
     }
@@ -674,15 +713,17 @@ set extent_right [expr {max($extent_right, $right_end)}]
 # neighbours, and the latch tracks are spread to cut their coupling.
 set y [expr {[make_channel 0 $top 1 {VSS OPB DP OP CLKB ON DN ONB} 1.0] + 0.5}]
 
-# comparator PMOS, the input pair as P N N P round the centre
+# comparator PMOS, the input pair as P N N P round the centre and the tail
+# in two fingers, one at each end
 set left {
-    {pfet_01v8 6 0.15 2 TAIL CLKB VDD}
+    {pfet_01v8 6 0.15 1 TAIL CLKB VDD}
     {pfet_01v8 2 0.15 1 OPB OP VDD}
     {pfet_01v8 4 0.15 1 OP ON DP}
     {pfet_01v8_lvt 10 0.5 1 DN TOPN TAIL}
     {pfet_01v8_lvt 10 0.5 1 DP TOPP TAIL}
 }
 set right {
+    {pfet_01v8 6 0.15 1 TAIL CLKB VDD}
     {pfet_01v8 2 0.15 1 ONB ON VDD}
     {pfet_01v8 4 0.15 1 ON OP DN}
     {pfet_01v8_lvt 10 0.5 1 DN TOPN TAIL}
