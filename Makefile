@@ -32,9 +32,12 @@ pytest:
 # Draw the SA core in Magic, into build/layout only
 layout: build/layout/sa_core.gds
 
+# Magic would load a cell left from an earlier run and paint over it, so
+# the folder is emptied first.
 build/layout/sa_core.gds: layout/sa_core.tcl
 	@mkdir -p build/layout
 	@echo "drawing $@"
+	rm -f build/layout/*.mag build/layout/*.gds
 	cd build/layout && magic -dnull -noconsole \
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/sa_core.tcl \
 		> magic.log 2>&1 || { tail -20 magic.log; exit 1; }
