@@ -31,15 +31,18 @@ proc corridor_for {nets} {
 }
 set corridor [corridor_for [concat $spines_left $spines_right]]
 
+# Round to the grid
 proc on_grid {value} {
     global grid
     return [expr {round($value / $grid) * $grid}]
 }
 
+# Write a length for box
 proc um {value} {
     return "[format %.3f [on_grid $value]]um"
 }
 
+# Paint a rectangle given in um
 proc paint_rect {layer x1 y1 x2 y2} {
     box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
         [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
@@ -130,10 +133,9 @@ proc device_cell {type w l nf} {
     sky130::sky130_fd_pr__${type}_draw $parameters
     save $name
     set shapes [read_rects $name.mag {ndiffc pdiffc polycont psubdiffcont nsubdiffcont nwell}]
-    set stripes [lsort -real -index 0 [lmap r [concat [dict get $shapes ndiffc] [dict get $shapes pdiffc]] {
+    set stripes [lsort -real -unique [lmap r [concat [dict get $shapes ndiffc] [dict get $shapes pdiffc]] {
         expr {([lindex $r 0] + [lindex $r 2]) / 2.0}
-    } ]]
-    set stripes [lsort -real $stripes]
+    }]]
     set pads [lmap r [dict get $shapes polycont] {
         list [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]
     }]

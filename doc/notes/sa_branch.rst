@@ -128,11 +128,8 @@ skewed inverters            2 µm pfet, 0.5 µm nfet                      trip a
 delay mirrors MS1, MS2      1 µm / 1                                    2.5 µA each from the 4/1 diode at 10 µA
 ==========================  ==========================================  ===========================================
 
-Estimated wire loads are placed as capacitors marked as wire estimates: 5 fF
-on each top plate and 2 fF on each bottom plate inside ``sa_dac``, 10 fF on
-REFP and REFN, 3 fF on the comparator's internal clock, 1 fF on each
-StrongARM output, and 8 fF on each top plate in ``sa_core`` for the route to
-the comparator.
+The schematics carry no wire estimates. The wiring comes from the layout,
+whose extracted netlist the whole-stage benches simulate.
 
 Measured performance
 --------------------
@@ -187,6 +184,164 @@ deck neither seeds itself nor sets the temperature or models. Each run takes
 18 s to 20 s of CPU time (18.1 s at tt, 20.4 s at ss_cold), so 30 samples at
 both slow corners take about 20 CPU minutes.
 
+Layout
+------
+
+The SA core is drawn by one Magic script, ``layout/sa_core.tcl``. You build
+it with ``make layout``, which empties ``build/layout`` and writes
+``sa_core.gds`` and the Magic cells there, and you sign it off with
+``signoff run signoff/sa_core.toml``. Every transistor and capacitor comes from
+the kit's own Magic procedures with the schematic's width, length and finger
+count, and each device with an ``m`` above 1 is drawn as that many separate
+devices. The logic gates are the kit's ``sky130_fd_sc_hd`` cells.
+
+.. image:: ../img/sa_core.png
+   :width: 60%
+
+The picture comes from ``doc/img/layout_png.py``, run on the GDS that
+``make layout`` wrote from the script as committed on 2026-12-20.
+
+Floorplan
+~~~~~~~~~
+
+From the bottom up, the core is built of five rows of devices and the
+capacitor array:
+
+====  ================================================================
+Row   Contents
+====  ================================================================
+1     comparator NMOS: reset, drain and output switches, latch NMOS
+2     comparator PMOS: tail, input pair, latch PMOS, skewed inverters
+3     kit cells: reference-switch gates, clock inverter, SR latch, READY
+4     DAC NMOS: input samplers, REFN switches, top-plate switches
+5     DAC PMOS: input samplers, REFP switches
+top   MIM array, 6 × 6 units, over a channel of its own
+====  ================================================================
+
+Each transistor sits in its own guard ring, and the rings of a row are tied
+together along their lower edge in local interconnect. The right half of
+every row mirrors the left half: P-side devices on the left, N-side devices
+on the right. Above each row runs a channel of metal2 tracks, one track for
+each net of the row, and each terminal rises to its track on a metal3 stub.
+Nets that join several channels rise on metal3 spines in a corridor at the
+centre of the rows, P-side nets to the left and N-side nets to the right.
+The comparator's clock (CLKB) rises on the centre line itself.
+
+Common centroid
+~~~~~~~~~~~~~~~
+
+The 16 active units form a 4 × 4 block, P units in columns 0 and 2 and N
+units in columns 1 and 3, so that each side's bit groups share the block's
+centroid along both axes:
+
+======  ====  ====  ====  ====
+Row     0     1     2     3
+======  ====  ====  ====  ====
+3       P2    N2    P2    N2
+2       P0    N1    P1    N0
+1       P1    NT    PT    N1
+0       P2    N2    P2    N2
+======  ====  ====  ====  ====
+
+The N side is the mirror image of the P side. A ring of 20 dummy units
+surrounds the block. Each dummy has both plates strapped together and the
+ring is joined on metal3 to VSS, so the dummies drop out of LVS.
+
+Each unit's bottom plate reaches a metal2 track in the gap beside its column
+through a metal3 tab, and the tracks leave the array at its lower edge. Keep
+any metal3 that is not a unit's own bottom plate 1.34 µm from its MIM
+(capm.11): the column pitch is 10.5 µm and the row pitch 8.6 µm for this
+reason.
+
+Top plates
+~~~~~~~~~~
+
+The top plates of a column are strapped on metal4. Below row 0 the P columns
+are joined on metal3 and the N columns on metal4, and both plates leave the
+array through the centre gap. Below the array TOPP and TOPN run side by side
+on metal4, 0.8 µm either side of the centre line, down to the comparator,
+and they drop onto the far tracks of rows 2 and 4 next to each other and to
+a supply track, so that no switching net runs beside one plate only. Twin
+comparator nets (DP and DN, OP and ON, OPB and ONB) take mirrored places in
+their channels, their tracks reach equally far, and the stubs of the lower
+twin rise as far as the upper twin's track.
+
+Results
+~~~~~~~
+
+The figures come from ``signoff run signoff/sa_core.toml`` and from
+``build/extracted/sa_core.spice`` on 2026-12-20, at the commit that adds this
+section.
+
+=====================================  ==============================
+Item                                   Result
+=====================================  ==============================
+DRC, KLayout deck and Magic full rules 0 errors
+LVS, netgen                            match, 140 devices, 66 nets
+Area                                   24,619 µm² (150 µm × 164 µm)
+Extracted wiring, whole core           1,312 fF
+Wiring on TOPP, TOPN                   58.6 fF, 57.0 fF
+Wiring on OP, ON                       30.6 fF, 30.4 fF
+Wiring on DP, DN                       25.8 fF, 24.5 fF
+=====================================  ==============================
+
+The decision row uses ``benches/decision.sp``. It drives ``sa_core`` as
+``benches/offset.sp`` does, finds the input that flips the first decision by
+bisection over 105 mV to 145 mV in 11 steps, and then decides 1 mV above that
+point. It prints ``delay_ns``, the time from CKC rising to READY rising, both
+at half the supply.
+
+=======================================  ==========  ==========  ==========
+First decision, 1 mV above the flip      tt          ss_cold     ff_cold
+=======================================  ==========  ==========  ==========
+Schematic                                0.51 ns     1.05 ns     0.35 ns
+Extracted                                1.46 ns     3.52 ns     0.97 ns
+Limit                                    1.3 ns      1.3 ns      1.3 ns
+=======================================  ==========  ==========  ==========
+
+The row is missed at tt and at ss_cold. The extracted flip points lie 3.1 mV
+(tt), 2.2 mV (ss_cold) and 3.8 mV (ff_cold) above Vref/8. These layouts were
+tried, each judged at ss_cold:
+
+1. Spines at the right edge of the block. With the bench then deciding 1 mV
+   above Vref/8 rather than above the core's own flip point: 1.77 ns.
+2. Spines in a central corridor, right half drawn as true mirror images, top
+   plates on the far tracks, twin tracks in mirrored places: 3.75 ns, with
+   the flip point 3.9 mV below Vref/8.
+3. Signal nets on the devices' upper straps, latch tracks at 1.0 µm pitch:
+   3.42 ns, with the flip point 13.5 mV below Vref/8.
+4. The tail split into one finger at each end, mirrored gate straps, twin
+   tracks and stubs of equal reach: 3.52 ns, with the flip point 2.2 mV above
+   Vref/8 (0.46 mV on the schematic).
+
+Without the capacitance of the comparator's own nets, the same extracted
+netlist decides in 1.03 ns with its flip point 0.05 mV above Vref/8, so the
+DAC, the samplers and the top plates are not the cause. The StrongARM's
+latch nodes carry 25 fF to 31 fF of channel wiring against about 1 fF in the
+schematic, and the latch devices (1 µm NMOS, 4 µm PMOS) cannot regenerate
+that load within 1.3 ns at ss_cold. Without the capacitance of OP and ON
+alone the decision takes 1.51 ns, and without that of DP and DN alone
+3.10 ns, so the outputs' wiring matters most. A comparator drawn as one
+compact block, with DP, DN, OP and ON wired inside it over a few
+micrometres, is the fix that remains.
+
+Stage benches on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/gangsample.toml`` lists ``sa_core`` with its layout, so every bench
+that holds the SA core simulates the extracted netlist. One run of each
+bench, without mismatch, gave:
+
+=====================================  ==============  ==============
+Bench, corner                          Schematic       Extracted
+=====================================  ==============  ==============
+offset, ss_cold: offset_mv             0.44 mV         2.29 mV
+offset, ss_cold: CPU time              18.8 s          32.9 s
+conversion, tt: time_ns                18.0 ns         21.4 ns
+conversion, tt: unsettled_decisions    0               0
+conversion, tt: CPU time               147 s           171 s
+=====================================  ==============  ==============
+
 Design problems met
 -------------------
 
@@ -207,6 +362,22 @@ Design problems met
   the cell's own netlist did not, and ngspice accepts a second definition only
   when the parameter lists agree. The symbol's ``spice_sym_def`` now keeps the
   copy out of every parent netlist.
+* The first layout placed each kit device with ``getcell`` at the box
+  corner, but ``getcell`` puts a cell's fixed bounding box there, not its
+  origin, so every strap sat 4 µm off its device. The script now offsets each
+  cell by its ``FIXED_BBOX``.
+* The first array had metal3 within 1.34 µm of the MIMs (capm.11): the P
+  plates' joining wire under row 0 and the bottom-plate tabs to the right of
+  columns 2 and 3. The pitch went to 10.5 µm by 8.6 µm and the joining wire
+  moved 1.4 µm below row 0.
+* Mirroring a device by exchanging its outer terminals left the right-hand
+  top-plate switch with TOPN on its upper strap, beside the PHI1E gate strap.
+  PHI1E coupled 2.7 fF into TOPN against 0.8 fF into TOPP, and put 6 mV on
+  the plates at the sampling instant. Mirrored devices are now drawn as
+  mirror images.
+* ``make layout`` run a second time painted over the Magic cells of the run
+  before, so a changed script could leave old wiring in place. The target
+  now empties ``build/layout`` first.
 
 Limitations
 -----------
@@ -219,5 +390,8 @@ Limitations
 * The reset takes 0.34 ns at ss_cold, against 0.3 ns planned in the timing
   table of the gangsample-frontend architecture. The decision is 0.24 ns faster than planned, so each
   decision still fits its share.
-* The offset and timing figures above are for the schematic. The extracted
-  SA core has not been simulated yet.
+* The first decision of the extracted core takes 3.52 ns at ss_cold, against
+  the 1.3 ns row (see Layout). The comparator needs a compact layout of its
+  own.
+* The core is 164 µm tall, and the comparator sits at its foot, about 100 µm
+  from the array, so each top plate carries about 57 fF of wiring.
