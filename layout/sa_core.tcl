@@ -17,8 +17,8 @@ set spine_pitch 0.8
 # spines stop below the array's channel.
 set plate_x 0.8
 set spines_center {CLKB}
-set spines_left {OP DP OPB VDD PHI1 INP BOTP2 BOTP1 BOTP0 GPP2 GPP1 GPP0 GNP2 BOTPT GNP1 GNP0}
-set spines_right {ON DN ONB VSS PHI1B VCM INN BOTN2 BOTN1 GPN2 GPN1 GPN0 GNN2 BOTN0 BOTNT GNN1 GNN0}
+set spines_left {OPB VDD OP DP PHI1 INP BOTP2 BOTP1 BOTP0 GPP2 GPP1 GPP0 GNP2 BOTPT GNP1 GNP0}
+set spines_right {ONB VSS ON DN PHI1B VCM INN BOTN2 BOTN1 GPN2 GPN1 GPN0 GNN2 BOTN0 BOTNT GNN1 GNN0}
 
 # Half width of a row's corridor for the spines that pass through the row
 proc corridor_for {nets} {
@@ -174,7 +174,7 @@ proc gate_top {pads finger} {
 }
 
 # Place a device with its left edge at x and its ring bottom at y, and strap it
-proc place_device {type w l nf x y net_a net_g net_b {mirrored 0}} {
+proc place_device {type w l nf x y net_a net_g net_b {mirrored 0} {facing 1}} {
     global protos
     set name [device_cell $type $w $l $nf]
     set geometry [dict get $protos $name]
@@ -183,9 +183,9 @@ proc place_device {type w l nf x y net_a net_g net_b {mirrored 0}} {
     set oy [expr {$y - $ring_bottom}]
     place_cell $name $ox $oy $fixed
 
-    # strap terminal A at the top and terminal B at the bottom
-    set ya [expr {$oy + $finger - 0.18}]
-    set yb [expr {$oy - $finger + 0.18}]
+    # strap terminal A on the side that faces the channel, B on the other
+    set ya [expr {$oy + $facing * ($finger - 0.18)}]
+    set yb [expr {$oy - $facing * ($finger - 0.18)}]
     set parity [expr {$mirrored && $nf % 2 == 1}]
     set a_stripes {}
     set b_stripes {}
@@ -221,14 +221,14 @@ proc place_device {type w l nf x y net_a net_g net_b {mirrored 0}} {
 
     # join the gate contacts and lift the gate to metal3
     set xg [expr {$ox + ([lindex $stripes 0] + [lindex $stripes end]) / 2.0}]
-    set yt [expr {$oy + [gate_top $pads $finger]}]
+    set yt [expr {$oy + $facing * [gate_top $pads $finger]}]
     set x_low $xg
     set x_high $xg
     set bottoms {}
     set tops 0
     foreach p $pads {
         set px [expr {$ox + [lindex $p 0]}]
-        if {[lindex $p 1] > 0} {
+        if {$facing * [lindex $p 1] > 0} {
             incr tops
             set x_low [expr {min($x_low, $px)}]
             set x_high [expr {max($x_high, $px)}]
@@ -243,7 +243,7 @@ proc place_device {type w l nf x y net_a net_g net_b {mirrored 0}} {
         } else {
             set x_side [expr {$ox + [lindex $stripes 0] - 0.45}]
         }
-        set yl [expr {$oy - [gate_top $pads $finger]}]
+        set yl [expr {$oy - $facing * [gate_top $pads $finger]}]
         set x_near $x_side
         foreach px $bottoms {
             set x_near [expr {$mirrored ? min($x_near, $px) : max($x_near, $px)}]
@@ -256,17 +256,18 @@ proc place_device {type w l nf x y net_a net_g net_b {mirrored 0}} {
         set x_high [expr {max($x_high, $x_side + 0.1)}]
     }
     paint_rect m1 [expr {$x_low - 0.145}] [expr {$yt - 0.115}] [expr {$x_high + 0.145}] [expr {$yt + 0.115}]
-    paint_rect m1 [expr {$xg - 0.13}] [expr {$yt}] [expr {$xg + 0.13}] [expr {$yt + 0.5}]
-    via1 $xg [expr {$yt + 0.5}]
-    via2 $xg [expr {$yt + 0.5}]
+    set yg [expr {$yt + $facing * 0.5}]
+    paint_rect m1 [expr {$xg - 0.13}] $yt [expr {$xg + 0.13}] $yg
+    via1 $xg $yg
+    via2 $xg $yg
 
     return [list [expr {$x + [lindex $bbox 2] - [lindex $bbox 0]}] [expr {$y + [lindex $bbox 3] - $ring_bottom}] \
-        [list $net_a $xa $ya] [list $net_g $xg [expr {$yt + 0.5}]] [list $net_b $xb $yb]]
+        [list $net_a $xa $ya] [list $net_g $xg $yg] [list $net_b $xb $yb]]
 }
 
 # Place a row of devices; each entry is type w l nf net_a net_g net_b, and a
 # gap entry leaves room. The row's body ties join along the ring bottoms.
-proc device_row {channel x y entries body} {
+proc device_row {channel x y entries body {facing 1}} {
     global cell_gap
     set x_start $x
     set top $y
@@ -277,7 +278,7 @@ proc device_row {channel x y entries body} {
         }
         lassign $entry type w l nf net_a net_g net_b mirrored
         if {$mirrored eq ""} { set mirrored 0 }
-        set placed [place_device $type $w $l $nf $x $y $net_a $net_g $net_b $mirrored]
+        set placed [place_device $type $w $l $nf $x $y $net_a $net_g $net_b $mirrored $facing]
         set x [expr {[lindex $placed 0] + $cell_gap}]
         set top [expr {max($top, [lindex $placed 1])}]
         foreach terminal [lrange $placed 2 end] {
@@ -438,14 +439,19 @@ proc draw_channels {spine_start} {
 
             # A twin's stubs rise as far as the other twin's track, so both
             # carry the same length of metal3.
-            set reach $ty
+            set twin_ty $ty
             if {[dict exists $twins $net] && [dict exists $tracks [dict get $twins $net]]} {
-                set reach [expr {max($ty, [dict get $tracks [dict get $twins $net]])}]
+                set twin_ty [dict get $tracks [dict get $twins $net]]
             }
             foreach p $pins {
                 lassign $p c n px py
                 if {$c ne $channel || $n ne $net} continue
-                paint_rect m3 [expr {$px - $half}] $py [expr {$px + $half}] [expr {$reach + 0.165}]
+                if {$py < $ty} {
+                    set reach [expr {max($ty, $twin_ty) + 0.165}]
+                } else {
+                    set reach [expr {min($ty, $twin_ty) - 0.165}]
+                }
+                paint_rect m3 [expr {$px - $half}] $py [expr {$px + $half}] $reach
                 via2 $px $ty
                 set low [expr {min($low, $px)}]
                 set high [expr {max($high, $px)}]
@@ -669,11 +675,91 @@ proc row_width {entries} {
 }
 
 # Place a row in two mirrored halves round a gap at x = 0
-proc split_row {channel y left right body half_width} {
+proc split_row {channel y left right body half_width {facing 1}} {
     global cell_gap
     set x_start [expr {-[row_width $left] + $cell_gap - $half_width}]
     set entries [concat $left [list [list gap [expr {2 * $half_width - $cell_gap}]]] $right]
-    return [device_row $channel $x_start $y $entries $body]
+    return [device_row $channel $x_start $y $entries $body $facing]
+}
+
+# Stub positions that split_row would give a row, without drawing it
+proc row_stubs {left right half_width} {
+    global protos cell_gap
+    set x [expr {-[row_width $left] + $cell_gap - $half_width}]
+    set stubs [list [expr {$x - 1.0}]]
+    foreach entry [concat $left [list [list gap [expr {2 * $half_width - $cell_gap}]]] $right] {
+        if {[lindex $entry 0] eq "gap"} {
+            set x [expr {$x + [lindex $entry 1]}]
+            continue
+        }
+        lassign $entry type w l nf
+        set name [device_cell $type $w $l $nf]
+        set geometry [dict get $protos $name]
+        set bbox [dict get $geometry bbox]
+        set stripes [dict get $geometry stripes]
+        set ox [expr {$x - [lindex $bbox 0]}]
+        lappend stubs [expr {$ox + [dict get $geometry x_a]}] [expr {$ox + [dict get $geometry x_b]}] \
+            [expr {$ox + ([lindex $stripes 0] + [lindex $stripes end]) / 2.0}]
+        set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $cell_gap}]
+    }
+    return $stubs
+}
+
+# Whether a stub at x comes within a stub pitch of any in a list
+proc crowded {x stubs} {
+    foreach other $stubs {
+        if {abs($x - $other) < 0.8} { return 1 }
+    }
+    return 0
+}
+
+# Place a mirrored row from the centre outwards, each device moved out until
+# its stubs clear those of the row that shares its channel
+proc split_row_clear {channel y left right body half_width avoid} {
+    global protos cell_gap
+    set edge_right [expr {-$half_width}]
+    set low 0
+    set top $y
+    foreach entry [lreverse $left] twin [lreverse $right] {
+        lassign $entry type w l nf net_a net_g net_b
+        set name [device_cell $type $w $l $nf]
+        set geometry [dict get $protos $name]
+        set bbox [dict get $geometry bbox]
+        set stripes [dict get $geometry stripes]
+        set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+        set offsets [list [expr {[dict get $geometry x_a] - [lindex $bbox 0]}] \
+            [expr {[dict get $geometry x_b] - [lindex $bbox 0]}] \
+            [expr {([lindex $stripes 0] + [lindex $stripes end]) / 2.0 - [lindex $bbox 0]}]]
+        set edge [expr {$edge_right - $width}]
+        while 1 {
+            set clear 1
+            foreach offset $offsets {
+                if {[crowded [expr {$edge + $offset}] $avoid]} { set clear 0 }
+            }
+            if {$clear} break
+            set edge [expr {$edge - 0.1}]
+        }
+        foreach {x mirrored nets} [list $edge 0 [lrange $entry 4 6] [expr {-$edge - $width}] 1 [lrange $twin 4 6]] {
+            lassign $nets net_a net_g net_b
+            set placed [place_device $type $w $l $nf $x $y $net_a $net_g $net_b $mirrored]
+            set top [expr {max($top, [lindex $placed 1])}]
+            foreach terminal [lrange $placed 2 end] {
+                lassign $terminal net px py
+                add_pin $channel $net $px $py
+            }
+        }
+        set low $edge
+        set edge_right [expr {$edge - $cell_gap}]
+    }
+
+    # tie the rings and take the tie to metal3 clear of the other row
+    set x_tie [expr {$low - 1.0}]
+    while {[crowded $x_tie $avoid]} { set x_tie [expr {$x_tie - 0.1}] }
+    paint_rect li [expr {$x_tie - 0.2}] [expr {$y - 0.085}] [expr {-$low}] [expr {$y + 0.085}]
+    mcon_via1 $x_tie $y
+    via2 $x_tie $y
+    add_pin $channel $body $x_tie $y
+    return [list [expr {-$low}] $top]
 }
 
 # Mirror a half row: reverse the order and draw each device mirrored
@@ -695,46 +781,54 @@ proc repeat_entry {count entry} {
 load sa_core
 set extent_right 0
 
-# comparator NMOS, signal nets on the upper straps and the latch inside
-set left {
+# Comparator: the NMOS row faces up and the PMOS row faces down into one
+# channel between them, so the latch nets need no spine.
+set nmos_left {
     {nfet_01v8 2 0.15 1 DP CLKB VSS}
     {nfet_01v8 0.5 0.15 1 OPB OP VSS}
     {nfet_01v8 1 0.15 1 OP CLKB VSS}
     {nfet_01v8 1 0.15 1 OP ON VSS}
 }
-set right {
+set nmos_right {
     {nfet_01v8 2 0.15 1 DN CLKB VSS}
     {nfet_01v8 0.5 0.15 1 ONB ON VSS}
     {nfet_01v8 1 0.15 1 ON CLKB VSS}
     {nfet_01v8 1 0.15 1 ON OP VSS}
 }
-puts "placing the comparator NMOS"
-lassign [split_row 0 0 $left [mirror_half $right] VSS [corridor_for {OP DP OPB CLKB ON DN ONB VSS}]] right_end top
-set extent_right [expr {max($extent_right, $right_end)}]
-# Twin nets take mirrored places in the stack, so each sees the same
-# neighbours, and the latch tracks are spread to cut their coupling.
-set y [expr {[make_channel 0 $top 1 {VSS OPB DP OP CLKB ON DN ONB} 1.0] + 0.5}]
 
-# comparator PMOS, the input pair as P N N P round the centre and the tail
-# in two fingers, one at each end
-set left {
+# PMOS: the input pair as P N N P round the centre, the tail in two fingers
+set pmos_left {
     {pfet_01v8 6 0.15 1 TAIL CLKB VDD}
     {pfet_01v8 2 0.15 1 OPB OP VDD}
     {pfet_01v8 4 0.15 1 OP ON DP}
     {pfet_01v8_lvt 10 0.5 1 DN TOPN TAIL}
     {pfet_01v8_lvt 10 0.5 1 DP TOPP TAIL}
 }
-set right {
+set pmos_right {
     {pfet_01v8 6 0.15 1 TAIL CLKB VDD}
     {pfet_01v8 2 0.15 1 ONB ON VDD}
     {pfet_01v8 4 0.15 1 ON OP DN}
     {pfet_01v8_lvt 10 0.5 1 DN TOPN TAIL}
     {pfet_01v8_lvt 10 0.5 1 DP TOPP TAIL}
 }
-puts "placing the comparator PMOS"
-lassign [split_row 1 $y $left [mirror_half $right] VDD [corridor_for {OP DP OPB CLKB VDD ON DN ONB VSS}]] right_end top
+set comparator_width [corridor_for {OPB VDD ONB VSS}]
+
+# Twin nets take mirrored places in the stack, so each sees the same
+# neighbours, and the latch tracks are spread to cut their coupling.
+set comparator_order {VSS TAIL OPB DP OP CLKB ON DN ONB VDD TOPP TOPN}
+set comparator_pitch 1.0
+
+puts "placing the comparator NMOS"
+set pmos_stubs [row_stubs $pmos_left [mirror_half $pmos_right] $comparator_width]
+lassign [split_row_clear 0 0 $nmos_left $nmos_right VSS $comparator_width $pmos_stubs] right_end nmos_top
 set extent_right [expr {max($extent_right, $right_end)}]
-set y [expr {[make_channel 1 $top 1 {TAIL OPB DP OP CLKB ON DN ONB VDD TOPP TOPN} 1.0] + 0.5}]
+set y_pmos [expr {$nmos_top + 0.9 + ([llength $comparator_order] - 1) * $comparator_pitch + 1.2}]
+
+puts "placing the comparator PMOS"
+lassign [split_row 0 $y_pmos $pmos_left [mirror_half $pmos_right] VDD $comparator_width -1] right_end top
+set extent_right [expr {max($extent_right, $right_end)}]
+make_channel 0 $nmos_top 1 $comparator_order $comparator_pitch
+set y [expr {$top + 1.0}]
 
 # gates of the reference switches and the comparator's logic
 set tap {tapvpwrvgnd_1}
