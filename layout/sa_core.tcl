@@ -378,6 +378,7 @@ proc make_channel {channel y direction {order {}} {pitch ""}} {
         }
         set nets $listed
     }
+
     # Keep the top plates on the far tracks, beside each other and a supply,
     # so that no switching net runs along one plate and not the other.
     if {[llength $order] == 0 && [lsearch $nets TOPP] >= 0} {

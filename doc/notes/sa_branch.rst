@@ -221,18 +221,22 @@ top   MIM array, 6 × 6 units, over a channel of its own
 Each transistor sits in its own guard ring, and the rings of a row are tied
 together along their lower edge in local interconnect. The right half of
 every row mirrors the left half: P-side devices on the left, N-side devices
-on the right. Above each row runs a channel of metal2 tracks, one track for
-each net of the row, and each terminal rises to its track on a metal3 stub.
-Nets that join several channels rise on metal3 spines in a corridor at the
-centre of the rows, P-side nets to the left and N-side nets to the right.
-The comparator's clock (CLKB) rises on the centre line itself.
+on the right. A channel of metal2 tracks, one track for each net, runs along
+each row, and each terminal reaches its track on a metal3 stub. Rows 3 to 5
+face up into a channel above them. Rows 1 and 2 face each other across one
+channel, so the latch nets (DP, DN, OP, ON) and the tail need no other wire,
+and each device of row 1 sits out from the centre until its stubs clear
+those of row 2. Nets that join several channels rise on metal3 spines in a
+corridor at the centre of the rows, P-side nets to the left and N-side nets
+to the right. The comparator's clock (CLKB) rises on the centre line itself.
 
 Common centroid
 ~~~~~~~~~~~~~~~
 
 The 16 active units form a 4 × 4 block, P units in columns 0 and 2 and N
-units in columns 1 and 3, so that each side's bit groups share the block's
-centroid along both axes:
+units in columns 1 and 3. Every bit group of a side has the centroid of that
+side's eight units, which lies half a column left (P) or right (N) of the
+block's centre:
 
 ======  ====  ====  ====  ====
 Row     0     1     2     3
@@ -260,11 +264,11 @@ The top plates of a column are strapped on metal4. Below row 0 the P columns
 are joined on metal3 and the N columns on metal4, and both plates leave the
 array through the centre gap. Below the array TOPP and TOPN run side by side
 on metal4, 0.8 µm either side of the centre line, down to the comparator,
-and they drop onto the far tracks of rows 2 and 4 next to each other and to
-a supply track, so that no switching net runs beside one plate only. Twin
-comparator nets (DP and DN, OP and ON, OPB and ONB) take mirrored places in
-their channels, their tracks reach equally far, and the stubs of the lower
-twin rise as far as the upper twin's track.
+and they drop onto the channels of rows 1 and 4, on tracks next to each
+other and to a supply track, so that no switching net runs beside one plate
+only. Twin comparator nets (DP and DN, OP and ON, OPB and ONB) take mirrored
+places in their channels, their tracks reach equally far, and the stubs of
+the nearer twin run as far as the other twin's track.
 
 Results
 ~~~~~~~
@@ -278,11 +282,11 @@ Item                                   Result
 =====================================  ==============================
 DRC, KLayout deck and Magic full rules 0 errors
 LVS, netgen                            match, 140 devices, 66 nets
-Area                                   24,619 µm² (150 µm × 164 µm)
-Extracted wiring, whole core           1,312 fF
-Wiring on TOPP, TOPN                   58.6 fF, 57.0 fF
-Wiring on OP, ON                       30.6 fF, 30.4 fF
-Wiring on DP, DN                       25.8 fF, 24.5 fF
+Area                                   23,286 µm² (150 µm × 156 µm)
+Extracted wiring, whole core           1,296 fF
+Wiring on TOPP, TOPN                   58.4 fF, 56.9 fF
+Wiring on OP, ON                       25.4 fF, 25.4 fF
+Wiring on DP, DN                       22.1 fF, 20.8 fF
 =====================================  ==============================
 
 The decision row uses ``benches/decision.sp``. It drives ``sa_core`` as
@@ -295,13 +299,13 @@ at half the supply.
 First decision, 1 mV above the flip      tt          ss_cold     ff_cold
 =======================================  ==========  ==========  ==========
 Schematic                                0.51 ns     1.05 ns     0.35 ns
-Extracted                                1.46 ns     3.52 ns     0.97 ns
+Extracted                                1.35 ns     3.23 ns     0.90 ns
 Limit                                    1.3 ns      1.3 ns      1.3 ns
 =======================================  ==========  ==========  ==========
 
-The row is missed at tt and at ss_cold. The extracted flip points lie 3.1 mV
-(tt), 2.2 mV (ss_cold) and 3.8 mV (ff_cold) above Vref/8. These layouts were
-tried, each judged at ss_cold:
+The row is missed at tt and at ss_cold. The extracted flip points lie 2.4 mV
+below (tt), 0.65 mV above (ss_cold) and 2.4 mV below (ff_cold) Vref/8. These
+layouts were tried, each judged at ss_cold:
 
 1. Spines at the right edge of the block. With the bench then deciding 1 mV
    above Vref/8 rather than above the core's own flip point: 1.77 ns.
@@ -313,11 +317,13 @@ tried, each judged at ss_cold:
 4. The tail split into one finger at each end, mirrored gate straps, twin
    tracks and stubs of equal reach: 3.52 ns, with the flip point 2.2 mV above
    Vref/8 (0.46 mV on the schematic).
+5. The comparator's two rows facing one channel, as drawn now: 3.23 ns, with
+   the flip point 0.65 mV above Vref/8.
 
-Without the capacitance of the comparator's own nets, the same extracted
-netlist decides in 1.03 ns with its flip point 0.05 mV above Vref/8, so the
+Without the capacitance of the comparator's own nets, the netlist of layout
+4 decides in 1.03 ns with its flip point 0.05 mV above Vref/8, so the
 DAC, the samplers and the top plates are not the cause. The StrongARM's
-latch nodes carry 25 fF to 31 fF of channel wiring against about 1 fF in the
+latch nodes carry 21 fF to 31 fF of channel wiring against about 1 fF in the
 schematic, and the latch devices (1 µm NMOS, 4 µm PMOS) cannot regenerate
 that load within 1.3 ns at ss_cold. Without the capacitance of OP and ON
 alone the decision takes 1.51 ns, and without that of DP and DN alone
@@ -335,11 +341,11 @@ bench, without mismatch, gave:
 =====================================  ==============  ==============
 Bench, corner                          Schematic       Extracted
 =====================================  ==============  ==============
-offset, ss_cold: offset_mv             0.44 mV         2.29 mV
-offset, ss_cold: CPU time              18.8 s          32.9 s
-conversion, tt: time_ns                18.0 ns         21.4 ns
+offset, ss_cold: offset_mv             0.44 mV         0.73 mV
+offset, ss_cold: CPU time              18.8 s          34.0 s
+conversion, tt: time_ns                18.0 ns         21.0 ns
 conversion, tt: unsettled_decisions    0               0
-conversion, tt: CPU time               147 s           171 s
+conversion, tt: CPU time               147 s           153 s
 =====================================  ==============  ==============
 
 Design problems met
@@ -390,8 +396,8 @@ Limitations
 * The reset takes 0.34 ns at ss_cold, against 0.3 ns planned in the timing
   table of the gangsample-frontend architecture. The decision is 0.24 ns faster than planned, so each
   decision still fits its share.
-* The first decision of the extracted core takes 3.52 ns at ss_cold, against
+* The first decision of the extracted core takes 3.23 ns at ss_cold, against
   the 1.3 ns row (see Layout). The comparator needs a compact layout of its
   own.
-* The core is 164 µm tall, and the comparator sits at its foot, about 100 µm
+* The core is 156 µm tall, and the comparator sits at its foot, about 100 µm
   from the array, so each top plate carries about 57 fF of wiring.
