@@ -327,9 +327,11 @@ latch nodes carry 21 fF to 31 fF of channel wiring against about 1 fF in the
 schematic, and the latch devices (1 µm NMOS, 4 µm PMOS) cannot regenerate
 that load within 1.3 ns at ss_cold. Without the capacitance of OP and ON
 alone the decision takes 1.51 ns, and without that of DP and DN alone
-3.10 ns, so the outputs' wiring matters most. A comparator drawn as one
-compact block, with DP, DN, OP and ON wired inside it over a few
-micrometres, is the fix that remains.
+3.10 ns, so the outputs' wiring matters most. Doubling the latch devices
+and the tail in the extracted netlist of layout 5 gives 2.52 ns, so sizing
+alone does not close the gap. A comparator drawn as one compact block, with
+DP, DN, OP and ON wired inside it over a few micrometres, is the fix that
+remains.
 
 Stage benches on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
