@@ -297,6 +297,8 @@ proc device_row {channel x y entries body {facing 1}} {
 
 # Standard cells
 
+# Each pin is reached at a point of its local interconnect, from the kit's
+# LEF, and leaves west, east or north so that no two stubs of a cell meet.
 set cell_pins [dict create \
     nand2_1 {A {1.105 1.20 e} B {0.26 1.19 w} Y {0.70 1.90 n}} \
     nor2_1 {A {1.12 1.20 e} B {0.26 1.20 w} Y {0.26 2.00 n}} \
