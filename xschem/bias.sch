@@ -52,28 +52,31 @@ C {lab_pin.sym} 20 330 0 1 {name=l20 sig_type=std_logic lab=REFGATE}
 C {lab_pin.sym} 20 270 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 300 0 0 {name=l22 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 300 0 1 {name=l23 sig_type=std_logic lab=VDD}
-T {10 uA into the VCMI reference
-string} 110 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 300 0 0 {name=MREFD L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10 uA through the replica diode,
+taken out again by MREFS} 110 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 300 0 0 {name=MREFD L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 270 0 1 {name=l24 sig_type=std_logic lab=REFGATE}
 C {lab_pin.sym} 540 330 0 1 {name=l25 sig_type=std_logic lab=REFTOP}
 C {lab_pin.sym} 500 300 0 0 {name=l26 sig_type=std_logic lab=REFGATE}
 C {lab_pin.sym} 540 300 0 1 {name=l27 sig_type=std_logic lab=VSS}
 T {replica of MFOL at equal density,
-so VCMI equals the string voltage} 630 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 300 0 0 {name=RREF1 W=1 L=76 model=res_high_po spiceprefix=X mult=1}
+so VCMI equals REFTOP. W=8 keeps
+REFGATE low enough for MPREF at
+ss, -40 C, 1.62 V} 630 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 300 0 0 {name=RREF1 W=1 L=33 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 270 0 0 {name=l28 sig_type=std_logic lab=REFTOP}
 C {lab_pin.sym} 1040 330 0 0 {name=l29 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1020 300 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {upper part of the 57 kOhm string,
-0.57 V at 10 uA} 1150 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1560 300 0 0 {name=RREF2 W=1 L=114 model=res_high_po spiceprefix=X mult=1}
+T {middle of the divider, 33 squares} 1150 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1560 300 0 0 {name=RREF2 W=1 L=62 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1560 270 0 0 {name=l31 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1560 330 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 300 0 0 {name=l33 sig_type=std_logic lab=VSS}
-T {lower part, VBPC tap at 0.6 of the
-string} 1670 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 300 0 0 {name=MFOL L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bottom of the divider, VBPC tap
+at 0.65 of REFTOP, which shares the
+PMOS headroom between input pair and
+cascode at ff, 85 C, 1.62 V} 1670 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 300 0 0 {name=MFOL L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 270 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2100 330 0 1 {name=l35 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 2060 300 0 0 {name=l36 sig_type=std_logic lab=REFGATE}
@@ -163,3 +166,18 @@ C {capa.sym} 1040 1200 0 0 {name=CWVCMREF m=1 value=3f footprint=1206 device="wi
 C {lab_pin.sym} 1040 1170 0 0 {name=l79 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 1040 1230 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {wire estimate} 1150 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2080 1200 0 0 {name=RDIV W=1 L=180 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 1170 0 0 {name=l81 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2080 1230 0 0 {name=l82 sig_type=std_logic lab=REFTOP}
+C {lab_pin.sym} 2060 1200 0 0 {name=l83 sig_type=std_logic lab=VSS}
+T {top of the divider, 180 squares.
+REFTOP = 0.345 VDD whatever the sheet
+resistance, about 20 uA at 1.8 V} 2190 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1200 0 0 {name=MREFS L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 1170 0 1 {name=l84 sig_type=std_logic lab=REFTOP}
+C {lab_pin.sym} 2620 1230 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2580 1200 0 0 {name=l86 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2620 1200 0 1 {name=l87 sig_type=std_logic lab=VSS}
+T {10 uA, unit VBN mirror. Sinks the
+replica current, which would otherwise
+add a sheet-dependent 0.2 V to REFTOP} 2710 1160 0 0 0.2 0.2 {}

@@ -132,12 +132,12 @@ C {lab_pin.sym} 430 -100 0 0 {name=l101 sig_type=std_logic lab=PHI2B}
 C {lab_pin.sym} 570 -120 0 1 {name=l102 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 570 -100 0 1 {name=l103 sig_type=std_logic lab=VSS}
 T {units=10: 0.1 ns with 500 fF, far inside the loop bandwidth} 570 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 140 0 0 {name=MTp L=0.15 W=24 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 140 0 0 {name=MTp L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l104 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} -20 140 0 0 {name=l105 sig_type=std_logic lab=PHI1E}
 C {lab_pin.sym} 20 170 0 1 {name=l106 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 20 140 0 1 {name=l107 sig_type=std_logic lab=VSS}
-T {lvt, 24 um: about 65 Ohm with 2 pF at ss, -40 C, 1.62 V, where the body effect leaves 0.28 V of overdrive at VCMI} 70 120 0 0 0.2 0.2 {}
+T {lvt, 12 um: about 0.25 ns with 2 pF at ss, -40 C, 1.62 V, close to the SA branch. Its channel charge splits with the input-dependent sampler resistance, so it is kept no wider} 70 120 0 0 0.2 0.2 {}
 C {sampler.sym} 300 140 0 0 {name=xsop units=16}
 C {lab_pin.sym} 230 120 0 0 {name=l108 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 370 120 0 1 {name=l109 sig_type=std_logic lab=OUTP}
@@ -252,7 +252,7 @@ C {lab_pin.sym} 1830 -120 0 0 {name=l194 sig_type=std_logic lab=PHI2}
 C {lab_pin.sym} 1830 -100 0 0 {name=l195 sig_type=std_logic lab=PHI2B}
 C {lab_pin.sym} 1970 -120 0 1 {name=l196 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1970 -100 0 1 {name=l197 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 140 0 0 {name=MTn L=0.15 W=24 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 140 0 0 {name=MTn L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 110 0 1 {name=l198 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 1380 140 0 0 {name=l199 sig_type=std_logic lab=PHI1E}
 C {lab_pin.sym} 1420 170 0 1 {name=l200 sig_type=std_logic lab=VCMI}
