@@ -120,3 +120,59 @@ with the measurement instant, not with the MDAC.
 The narrower switch lengthens the MDAC branch's time constant at the sampling instant to about
 0.36 ns at ss_cold, against about 0.16 ns for the SA branch. At 1.9 MHz and full scale the
 0.2 ns difference is worth about 2.4 mV of branch difference.
+
+Mismatch and the unit size
+--------------------------
+
+The mismatch bench (``benches/mismatch.sp``) converts −Vref, +Vref, −Vref/2, +Vref/2, −Vref/4
+and +Vref/4 after reset, with mismatch in every device. At ±Vref every unit goes to the same
+reference, so the residue error there splits into the offset (the mean of the two errors) and
+the gain part (half their difference). At ±Vref/2 and ±Vref/4 the code is ±2 and ±1 and the
+ideal residue is 0, so the error less the offset shows the capacitor ratios. Ten samples at tt
+(``signoff sim`` with ``--samples 10``, 2026-12-20, 89 to 116 CPU seconds a sample) give:
+
+======  ========  ========  ========  ========  ========  ========  ========
+Sample  Residue   Offset    Gain      +Vref/2   −Vref/2   +Vref/4   −Vref/4
+        (mV)      (mV)      part(mV)  (mV)      (mV)      (mV)      (mV)
+======  ========  ========  ========  ========  ========  ========  ========
+1       6.20      −6.05     0.15      0.54      −0.52     0.30      −0.27
+2       10.45     −10.35    0.10      0.22      −0.17     0.37      −0.34
+3       1.55      1.44      0.11      0.64      −0.58     0.18      −0.13
+4       14.44     14.36     0.08      0.02      0.02      0.16      −0.11
+5       0.90      −0.77     0.13      0.21      −0.15     0.27      −0.22
+6       7.38      −7.27     0.12      0.49      −0.47     0.16      −0.15
+7       16.09     15.99     0.11      0.29      −0.25     −0.03     0.07
+8       6.82      6.69      0.13      0.39      −0.36     0.41      −0.38
+9       4.54      4.46      0.08      0.09      −0.05     0.22      −0.20
+10      15.24     −15.14    0.10      0.58      −0.53     0.37      −0.36
+======  ========  ========  ========  ========  ========  ========  ========
+
+The gain part is at most 0.15 mV against the 3 mV row. The offset is the amplifier's input
+offset times about 4.5 and is the same for every code, so the back end sees it as an offset of
+the whole converter. The ratio errors are odd in the input (the same units go to opposite
+references for opposite inputs), and their spread, 0.13 mV at ±Vref/4 and 0.22 mV at ±Vref/2,
+is what the simulated capacitor statistics predict.
+
+Those statistics are not the ones the plan used. The kit's reference model of cap_mim_m3_1
+gives a mismatch σ of 2.8 % divided by the square root of the area in µm², 0.19 % for a 500 fF
+unit. The continuous models that every bench simulates give 0.47 % divided by the same root,
+0.032 % for a 500 fF unit, so these samples see a sixth of the planned spread. Each unit's
+residue jump has an error of about Vref times the unit σ, and one LSB at 10 bits is 7.8 mV at
+the residue. A draw of the six jumps, each unit's error appearing at two thresholds, gives:
+
+==========================  ==========  ==============  ============================
+Unit                        Unit σ      DNL σ (LSB)     Draws with |DNL| < 0.5 LSB
+==========================  ==========  ==============  ============================
+500 fF, 2.8 % statistic     0.19 %      0.24            90 %
+1 pF, 2.8 % statistic       0.13 %      0.17            99.0 %
+1.1 pF, 2.8 % statistic     0.13 %      0.16            99.4 %
+500 fF, 0.47 % statistic    0.032 %     0.04            100 %
+==========================  ==========  ==============  ============================
+
+The unit stays at 500 fF. Under the statistic that the simulations draw from, 500 fF meets the
+99 % DNL-yield row with a wide margin, and the ratio errors measured above (at most 0.64 mV,
+0.08 LSB) agree with it. Under the reference model's 2.8 %, the row needs units of 1.1 pF,
+which double the amplifier's load and the reference charge. The heavier load lowers the
+amplifier's output pole, and the amplify loop has 7.7° to spare over its 70° design margin at
+ff_cold, so that change would come with a larger second stage. It is not made until the
+project settles which of the two statistics stands.
