@@ -81,8 +81,9 @@ C {lab_pin.sym} 2100 270 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2100 330 0 1 {name=l35 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 2060 300 0 0 {name=l36 sig_type=std_logic lab=REFGATE}
 C {lab_pin.sym} 2100 300 0 1 {name=l37 sig_type=std_logic lab=VSS}
-T {source follower, 20 uA, drives
-VCMI and its decoupling} 2190 260 0 0 0.2 0.2 {}
+T {source follower, 20 uA at the
+density of MREFD, drives VCMI and
+its decoupling} 2190 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MFOLS L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 270 0 1 {name=l38 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 2620 330 0 1 {name=l39 sig_type=std_logic lab=VSS}

@@ -12,7 +12,7 @@ How the amplifier works
 -----------------------
 
 The first stage is a telescopic cascode. An lvt PMOS input pair (MINP, MINN)
-sits at VCMI, about 0.55 V, under a regular-Vt tail source (MTAIL). Its
+sits at VCMI (0.53 to 0.68 V over the corners) under a regular-Vt tail source (MTAIL). Its
 drains go through lvt PMOS cascodes (MPCP, MPCN, gates on VBPC) to the
 first-stage outputs MIDP and MIDN, which are loaded by NMOS cascodes (gates
 on VBNC) over NMOS current sources (MLOADP, MLOADN). The input pair has its
@@ -141,7 +141,7 @@ bias     Direction  Function
 VDD      supply
 VSS      supply
 IBIAS    input      10 µA pushed in from VDD
-VCMI     output     summing-node reset level, about 0.55 V
+VCMI     output     summing-node reset level, 0.345 of VDD
 VBN      output     NMOS mirror gate for L=1 devices
 VCMREF   output     CMFB reference
 VBP      output     to ``ota``
