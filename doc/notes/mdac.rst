@@ -97,7 +97,8 @@ the input. Fast edges and the 1.98 V gate swing at ff_cold make the charge large
 
 The switch is now 12 µm. That halves its charge and still gives 131 Ω at ss, −40 C, 1.62 V. The
 VCMI level also follows the supply now (see the amplifier note), which lowers the gate overdrive
-at 1.98 V by a further 0.19 V. With both changes the step bench gives:
+at 1.98 V by a further 0.19 V. With both changes the step bench gives (``signoff sim``,
+2026-12-20, 100 to 140 CPU seconds a run):
 
 .. list-table::
    :header-rows: 1
@@ -111,11 +112,18 @@ at 1.98 V by a further 0.19 V. With both changes the step bench gives:
    * - ss_cold
      - 0.43
      - 0.03
+   * - ss_hot
+     - 0.49
+     - 0.18
+   * - tt
+     - 0.11
+     - 0.12
 
-The ss_cold figure is read 0.5 ns before PHI2 crosses half the supply. There the output reset
-has already started to close, because PHI2B leads PHI2 on its slow edge. From 40 ns to 1 ns
-before that crossing the residue stays within 0.02 mV of its ideal value. The reading moves
-with the measurement instant, not with the MDAC.
+The ss_cold and ss_hot figures are read 0.5 ns before PHI2 crosses half the supply. Between
+20 ns and 1 ns before that crossing the residue holds still, with an error of 0.01 mV at ss_cold
+and 0.15 mV at ss_hot, and in the last 0.5 ns it moves by 0.2 to 0.35 mV as the slow edges that
+end PHI2 begin to act. That part of the figure moves with the measurement instant, not with the
+MDAC.
 
 The narrower switch lengthens the MDAC branch's time constant at the sampling instant to about
 0.36 ns at ss_cold, against about 0.16 ns for the SA branch. At 1.9 MHz and full scale the
