@@ -41,8 +41,8 @@ Devices
      - sampler, units = 4
      - VCM sits at mid-supply, where both halves of the gate are needed
    * - Top-plate switch
-     - nfet_01v8_lvt, 24 µm / 0.15 µm, 8 fingers
-     - about 65 Ω at ss, −40 C, 1.62 V, where the body effect leaves 0.28 V of overdrive
+     - nfet_01v8_lvt, 12 µm / 0.15 µm, 4 fingers
+     - 131 Ω at ss, −40 C, 1.62 V with VCMI at 0.53 V; no wider, because its channel charge sets a gain error (see below)
    * - Output reset
      - sampler, units = 16, on PHI2B
      - holds the output within 50 mV of VCM against the OTA's current between amplify phases
@@ -66,3 +66,121 @@ with its inputs floating and pushes its output current into the reset switch. Wi
 outputs moved 44 mV from VCM at tt (step bench, row hold_excursion, limit 50 mV). With 8 units
 they moved 60 mV at ss_cold and 50 mV at ss_hot in the first full sign-off run. With 16 units
 they move 36 mV at ss_cold and 28 mV at ss_hot (step bench, one corner each).
+
+The step bench at ff_cold showed a static gain error of +0.22 % (2.28 mV of the 3 mV residue
+limit, the same 10 ns before the end of PHI2) while ss_cold showed −0.02 %. Four short runs of
+the step bench at ff_cold, each with two conversions at −Vref and +Vref, found the cause:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (step, ff_cold, two conversions)
+     - Residue error
+   * - Top-plate switch 24 µm, as in the first cut
+     - 2.24 mV
+   * - PHI1 delayed by a further 0.7 ns behind PHI1E (300 fF added in clkgen)
+     - 2.43 mV
+   * - 200 Ω input source replaced by 20 Ω
+     - 0.72 mV
+   * - Top-plate switch 12 µm
+     - 0.98 mV
+   * - Top-plate switch 6 µm
+     - 0.23 mV
+
+The clock timing is not the cause. PHI1E is below 0.2 V 0.33 ns before PHI1 starts to fall at
+ff_cold, and moving PHI1 later changed nothing. The cause is the channel charge of the top-plate
+switch. When PHI1E falls, that charge divides between VCMI and the summing node, and the share
+that the summing node keeps depends on the impedance behind the bottom plates, which is the
+input source and the sampler. The sampler's on-resistance depends on the input level, so the P
+and N sides keep different charge for a full-scale input, and the difference is proportional to
+the input. Fast edges and the 1.98 V gate swing at ff_cold make the charge largest there.
+
+The switch is now 12 µm. That halves its charge and still gives 131 Ω at ss, −40 C, 1.62 V. The
+VCMI level also follows the supply now (see the amplifier note), which lowers the gate overdrive
+at 1.98 V by a further 0.19 V. With both changes the step bench gives (``signoff sim``,
+2026-12-20, 100 to 140 CPU seconds a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - residue_error_mv
+     - residue_error_early_mv
+   * - ff_cold
+     - 0.50
+     - 0.50
+   * - ss_cold
+     - 0.43
+     - 0.03
+   * - ss_hot
+     - 0.49
+     - 0.18
+   * - tt
+     - 0.11
+     - 0.12
+
+The ss_cold and ss_hot figures are read 0.5 ns before PHI2 crosses half the supply. Between
+20 ns and 1 ns before that crossing the residue holds still, with an error of 0.01 mV at ss_cold
+and 0.15 mV at ss_hot, and in the last 0.5 ns it moves by 0.2 to 0.35 mV as the slow edges that
+end PHI2 begin to act. That part of the figure moves with the measurement instant, not with the
+MDAC.
+
+The narrower switch lengthens the MDAC branch's time constant at the sampling instant to about
+0.36 ns at ss_cold, against about 0.16 ns for the SA branch. At 1.9 MHz and full scale the
+0.2 ns difference is worth about 2.4 mV of branch difference.
+
+Mismatch and the unit size
+--------------------------
+
+The mismatch bench (``benches/mismatch.sp``) converts −Vref, +Vref, −Vref/2, +Vref/2, −Vref/4
+and +Vref/4 after reset, with mismatch in every device. At ±Vref every unit goes to the same
+reference, so the residue error there splits into the offset (the mean of the two errors) and
+the gain part (half their difference). At ±Vref/2 and ±Vref/4 the code is ±2 and ±1 and the
+ideal residue is 0, so the error less the offset shows the capacitor ratios. Ten samples at tt
+(``signoff sim`` with ``--samples 10``, 2026-12-20, 89 to 116 CPU seconds a sample) give:
+
+======  ========  ========  ========  ========  ========  ========  ========
+Sample  Residue   Offset    Gain      +Vref/2   −Vref/2   +Vref/4   −Vref/4
+        (mV)      (mV)      part(mV)  (mV)      (mV)      (mV)      (mV)
+======  ========  ========  ========  ========  ========  ========  ========
+1       6.20      −6.05     0.15      0.54      −0.52     0.30      −0.27
+2       10.45     −10.35    0.10      0.22      −0.17     0.37      −0.34
+3       1.55      1.44      0.11      0.64      −0.58     0.18      −0.13
+4       14.44     14.36     0.08      0.02      0.02      0.16      −0.11
+5       0.90      −0.77     0.13      0.21      −0.15     0.27      −0.22
+6       7.38      −7.27     0.12      0.49      −0.47     0.16      −0.15
+7       16.09     15.99     0.11      0.29      −0.25     −0.03     0.07
+8       6.82      6.69      0.13      0.39      −0.36     0.41      −0.38
+9       4.54      4.46      0.08      0.09      −0.05     0.22      −0.20
+10      15.24     −15.14    0.10      0.58      −0.53     0.37      −0.36
+======  ========  ========  ========  ========  ========  ========  ========
+
+The gain part is at most 0.15 mV against the 3 mV row. The offset is the amplifier's input
+offset times about 4.5 and is the same for every code, so the back end sees it as an offset of
+the whole converter. The ratio errors are odd in the input (the same units go to opposite
+references for opposite inputs), and their spread, 0.13 mV at ±Vref/4 and 0.22 mV at ±Vref/2,
+is what the simulated capacitor statistics predict.
+
+Those statistics are not the ones the plan used. The kit's reference model of cap_mim_m3_1
+gives a mismatch σ of 2.8 % divided by the square root of the area in µm², 0.19 % for a 500 fF
+unit. The continuous models that every bench simulates give 0.47 % divided by the same root,
+0.032 % for a 500 fF unit, so these samples see a sixth of the planned spread. Each unit's
+residue jump has an error of about Vref times the unit σ, and one LSB at 10 bits is 7.8 mV at
+the residue. A draw of the six jumps, each unit's error appearing at two thresholds, gives:
+
+==========================  ==========  ==============  ============================
+Unit                        Unit σ      DNL σ (LSB)     Draws with |DNL| < 0.5 LSB
+==========================  ==========  ==============  ============================
+500 fF, 2.8 % statistic     0.19 %      0.24            90 %
+1 pF, 2.8 % statistic       0.13 %      0.17            99.0 %
+1.1 pF, 2.8 % statistic     0.13 %      0.16            99.4 %
+500 fF, 0.47 % statistic    0.032 %     0.04            100 %
+==========================  ==========  ==============  ============================
+
+The unit stays at 500 fF. Under the statistic that the simulations draw from, 500 fF meets the
+99 % DNL-yield row with a wide margin, and the ratio errors measured above (at most 0.64 mV,
+0.08 LSB) agree with it. Under the reference model's 2.8 %, the row needs units of 1.1 pF,
+which double the amplifier's load and the reference charge. The heavier load lowers the
+amplifier's output pole, and the amplify loop has 7.7° to spare over its 70° design margin at
+ff_cold, so that change would come with a larger second stage. It is not made until the
+project settles which of the two statistics stands.
