@@ -127,7 +127,9 @@ MDAC.
 
 The narrower switch lengthens the MDAC branch's time constant at the sampling instant to about
 0.36 ns at ss_cold, against about 0.16 ns for the SA branch. At 1.9 MHz and full scale the
-0.2 ns difference is worth about 2.4 mV of branch difference.
+0.2 ns difference is worth about 2.4 mV. The aperture bench gives a branch difference of
+2.52 mV at tt and 2.89 mV at ss_cold against the 15 mV row. At the crossing ff, 85 C, 1.62 V
+the step bench gives 0.53 mV.
 
 Mismatch and the unit size
 --------------------------
