@@ -84,7 +84,8 @@ other cells to mirror with L=1 devices. From VBN:
 VCMI follows the supply. That suits both of its users, because the
 top-plate switches need overdrive at 1.62 V and the amplifier's PMOS stack
 needs headroom there too, while at 1.98 V both have room to spare. An
-operating point of the bias cell alone, with the bench's 10 µA, gives:
+operating point of the bias cell alone with 10 µA (ngspice, 2026-12-20)
+gives:
 
 ========================  =========  =========
 Corner                    VCMI (V)   VBPC (V)
@@ -98,10 +99,10 @@ ff, 85 C, 1.62 V          0.550      0.360
 
 At ss, −40 C, 1.62 V the level is 13 mV below the first cut's, so the
 top-plate switches keep their overdrive, and the tail of the amplifier
-keeps 0.3 V. The remaining spread between ss and ff at 1.62 V (18 mV) comes
-from the replica current and its cancelling sink, which are not matched
-exactly. The bias cell draws 95 µA at tt and 1.8 V, the bench current
-included.
+keeps 0.3 V. At 85 C and 1.62 V the level moves by 6 mV between ss and ff,
+and at ss it moves by 12 mV between −40 and 85 C. Both come from the
+replica current and its cancelling sink, which are not matched exactly.
+The bias cell draws 95 µA at tt and 1.8 V, the bench current included.
 
 Ports
 -----
