@@ -112,9 +112,13 @@ first comparator clock against Vref/8 − Vin over the run (0.916 at tt), and st
 outside 0.5 to 1. A decision's final value is read 0.2 ns before the next DAC bit moves, or before
 PHI2 rises where no bit moves after the third decision, since PHI2 switches the shared references.
 
-The offset bench bisects the SA core's input over 0.5 V either side of Vref/8 in 15 steps
-(31 µV). A search fails when a bound gives the wrong decision, when Q and QN end less than VDD/2
-apart, or when the result ends at a bound.
+The offset bench bisects the SA core's input over 0.5 V either side of Vref/8 in 12 steps
+(0.24 mV). A search fails when a bound gives the wrong decision or no full decision (Q and QN
+less than VDD/2 apart), or when the result ends at a bound. A step inside the search is decided
+by the sign of Q − QN at the end of the run, even when the latch has not finished regenerating.
+An input within tens of µV of the flip point regenerates for longer than the run, so counting such
+a step as a failure made nominal searches at ss_cold fail on the extracted core (run of
+2026-12-20), while a stuck, dead or inverted comparator is caught at the bounds.
 
 Ramp staircase
 --------------
