@@ -122,10 +122,8 @@ These faults were found while the first cut was built. They change no block of t
        the architecture assumed (Blocks, VCMI).
      - serious
      - The MDAC's top-plate switches are lvt devices, which keep about 0.28 V of overdrive there.
-       The SA DAC's are still regular-Vt (14 µm), so the two branches' sampling time constants
-       differ at ss_cold.
-     - aperture bench at every corner (branch difference 1.76 mV worst, limit 15 mV); step bench
-       at ss_cold
+       The SA DAC's followed later (D5).
+     - aperture bench at every corner (row branch_difference); step bench at ss_cold
    * - D2
      - The stability bench's 1 TΩ ties cannot hold the summing nodes against the nA leakage of
        the off lvt top-plate switches. The operating point then lies 0.35 V from the transient.
@@ -138,3 +136,220 @@ These faults were found while the first cut was built. They change no block of t
      - serious
      - The residue is read 0.5 ns before that point, ahead of the switch edges.
      - stage and step benches
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole stage was reviewed against the plan and the specification by reading
+its netlists, benches and measurement code and by short simulations, and the cases of a second
+outside reading of the plan (O1 to O4) were checked in the same pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The residue was gone before a following stage could sample it. A copy of the stage on
+       inverted CLK samples d after CLK rises (d is the delay from CLK falling to PHI1E falling,
+       0.43 ns at ff_cold), and PHI2 fell 0.43 ns after CLK rose. Read at that instant the residue
+       was 137 mV off at ff_cold, while the step bench, reading before CLK rose, passed.
+     - serious
+     - clkgen holds the CLK input of the PHI2 gate with a starved stage (W 0.42 / L 2 µm PMOS on
+       a 3 × 3 µm MIM), so PHI2 falls 2.8 to 4.0 ns after CLK rises, 1.84 ns past a following
+       stage's sampling instant at ff_cold and 2.66 ns at ss_cold. PHI1 and PHI1E follow it.
+       Every whole-stage bench reads the code and the residue at CLK rising + d + 0.5 ns.
+     - clkgen bench at every corner with the blocks it drives as loads (rows
+       clock_hold_for_next_stage, at least 1 ns, and sampling_delay, 0.4 to 1 ns); stage, step,
+       ramp, aperture, mismatch and start-up benches read at the following stage's instant
+   * - R13
+     - Only the comparator was simulated with mismatch, so the amplifier's offset (six samples
+       at tt gave −7.7 to +17.5 mV of residue error) reached no row.
+     - serious
+     - The mismatch bench converts ±Vref, ±Vref/2 and ±Vref/4 with mismatch in every device, 10
+       samples at tt with fixed seeds, and prints the residue error, the offset, the gain part and
+       the capacitor-ratio error. The offset is the amplifier's input offset times about 4.5 and is
+       the same for every code, so it is an offset of the whole converter. Storing it on the summing
+       nodes is a later mode.
+     - mismatch bench (row mismatch_gain_part, at most 3 mV in every sample); the offsets are
+       listed in the README
+   * - R14
+     - The step bench at ff_cold read a static gain error of +0.22 % (2.28 mV of 3 mV) while
+       ss_cold read −0.02 %.
+     - serious
+     - The channel charge of the MDAC's top-plate switch splits between VCMI and the summing node
+       in a ratio set by the input-dependent sampler resistance, so the charge kept differs between
+       the P and N sides in proportion to the input. Runs at ff_cold with a 20 Ω source (0.72 mV)
+       and with 12 µm and 6 µm switches (0.98 and 0.23 mV) showed it, while a later PHI1 changed
+       nothing. The switch is now 12 µm, and VCMI follows the supply (0.345 VDD), which lowers the
+       overdrive at 1.98 V. The step bench reads 0.50 mV at ff_cold. The cause is written in the MDAC
+       note.
+     - step bench at every corner and at the crossings
+   * - R15
+     - The measurement tests built their expected waveforms from the code under test, and 30 of
+       49 mutations of the measurement code survived them.
+     - serious
+     - Every figure that the project computes has a known-answer test with values typed in, such
+       as residue(+0.30 Vref, D = +1) = +0.20 V and 11.9 mV for 1 ns of SA skew on the full-scale
+       1.9 MHz sine. Test signals lie off the tolerance boundaries. 24 mutations of the new code,
+       among them a gain of 2, a swapped edge, a late read and a doubled conversion time, each
+       failed a test.
+     - pytest (tests/test_measure.py)
+   * - R16
+     - Silent passes. A clock that stopped after two cycles gave no failure, start-up counted
+       conversions rather than cycles, a stuck or inverted comparator ended every offset search at a
+       bound (sigma 0), a phase margin of 180° plus the phase hid a sign slip, code moves after DONE
+       + 5 ns were ignored and a D line at mid-rail read as a bit.
+     - serious
+     - Every CLK fall after reset must give a complete conversion, and a missing one is a failure
+       or an error. Start-up counts clock cycles. The offset search covers ±0.5 V and fails when a
+       bound gives the wrong or no decision or the result ends at a bound. Each loop's phase at
+       100 Hz is printed and held within 20° of negative feedback. A code move while DONE is high and
+       a D line between 10 % and 90 % of VDD fail.
+     - pytest; rows step_conversions, offset_searches, code_held, amplify_loop_sign,
+       cm_loop_sign and local_cm_loop_sign. A slip that latches the amplifier (inputs swapped) reads
+       near 0° at 100 Hz, and is caught by the operating-point and margin rows instead
+   * - R17
+     - The unsettled-decision check was applied on the top plates, whose attenuation is about
+       0.92, so it was 8 % lenient, and the third decision's final value was read after PHI2 had
+       switched the shared references.
+     - minor
+     - The check is referred to the input through the attenuation measured in the same run (0.916
+       at tt), and the third decision's final value is read before PHI2 rises.
+     - conversion bench at every corner (row unsettled_decisions)
+   * - R18
+     - The stage holds the source as it was about 1.1 ns before PHI1E falls, so a moving input
+       compared with the source at the PHI1E edge reads a residue error although every code is
+       right.
+     - minor
+     - The aperture bench fits each branch's samples of the 1.9 MHz sine with a delay and prints
+       both delays, their mean (the aperture delay) and their difference. The ramp is a staircase that
+       is still at every sampling edge.
+     - aperture bench (figures aperture_delay_ns and branch_delay_difference_ns)
+   * - O1
+     - Nothing was said to set the common mode of the OTA's first-stage outputs.
+     - wrong
+     - The OTA has a local common-mode loop, sense devices on MIDP and MIDN mirrored into the load
+       gates, of negative sign. Its phase margin is now measured.
+     - stability bench at every corner (rows local_cm_loop_pm, at least 55°, and
+       local_cm_loop_sign); mismatch bench with amplifier mismatch (gain part at most 0.15 mV)
+   * - O2
+     - A following stage samples the residue after the amplify loop has opened.
+     - serious
+     - Same as R12.
+     - as R12
+   * - O3
+     - The conversion-time row could pass with the DAC unsettled.
+     - handled
+     - The project's row on unsettled decisions is judged at every corner, with the repairs of
+       R17.
+     - conversion bench (rows conversion_time and unsettled_decisions)
+   * - O4
+     - Equal slow bridge delays could hide an early comparator clock when sa_delay has not
+       recovered.
+     - wrong as stated
+     - sa_delay recovers within 0.2 ns of request-low time at ff_cold and ss_cold. The other half
+       stands: once the flow gives each path its own delay, the bridges carry the fastest request and
+       the slowest DAC bits.
+     - conversion bench with the flow's delays, not built until the SA control has been through
+       the flow (listed in signoff/pending)
+
+Review of the changed plan
+--------------------------
+
+The changes above were read once more against the specification and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - CI time. Four corners, the mismatch samples and the model's own ramp came to about 1100
+       clock cycles, 250 to 275 CPU minutes at 14 to 15 s a conversion.
+     - serious
+     - The ramp is a staircase with 15 mV steps within ±52.5 mV of each threshold and at both ends
+       and coarser steps between, 84 conversions a corner against 136. Three solver options were
+       tried on the step bench and none was kept (stage note).
+     - CI report: CPU minutes summed over the run (README)
+   * - R20
+     - The offset and gain split at ±Vref cannot see the MDAC capacitor ratios, because every
+       unit goes to one reference there.
+     - serious
+     - The mismatch samples also convert ±Vref/2 and ±Vref/4. Their ratio errors are at most 0.64
+       mV. The continuous models that every bench simulates give cap_mim_m3_1 a mismatch of 0.47 %
+       over the square root of the area in µm², a sixth of the 2.8 % in the kit's reference model
+       file. The unit stays at 500 fF (MDAC note), and the model will draw the units from both
+       statistics.
+     - mismatch bench; the model's DNL-yield row (not built yet)
+   * - R21
+     - Three hold rules disagreed, and a delay sized to a fixed 2 ns failed at ss_cold.
+     - serious
+     - One rule: PHI2 falls no earlier than CLK rising + d + 1.5 ns, checked at every corner
+       against the stage's own d.
+     - clkgen bench at every corner (row clock_hold_for_next_stage)
+   * - R22
+     - Listing sa_core in place of sa_dac and comparator left its schematic without their
+       subcircuits.
+     - serious
+     - sa_core has a [[cell]] entry whose schematic names the sa_core, sa_dac and comparator
+       netlists, in both configurations.
+     - sa_core DRC, LVS and extraction in CI (signoff/sa_core.toml)
+
+Findings while closing the corners
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D4
+     - Loaded with the blocks it drives rather than with estimated switch gates, the clock
+       generator gave only 0.13 ns between PHI2 falling and PHI1 rising at ff_cold, against the 0.2 ns
+       row.
+     - serious
+     - A clkdlybuf4s25_1 follows the clkdlybuf4s50_1 that holds PHI1 and PHI1E off after PHI2,
+       which gives 0.35 ns at ff_cold.
+     - clkgen bench with the MDAC, SA core and CMFB as loads (row clock_nonoverlap_amplify)
+   * - D5
+     - The SA DAC top-plate switches were regular-Vt devices with 0.16 V of overdrive at ss,
+       −40 C, 1.62 V.
+     - serious
+     - They are lvt devices sized to the MDAC branch's time constant.
+     - aperture bench (branch_delay_difference_ns and row branch_difference)
+   * - D6
+     - In the stability bench, with the summing nodes free, the first stage has a common-mode
+       path through the tail's output resistance whose gain near DC is above one, which turned the
+       local loop's low-frequency phase by 180° although the circuit settles normally. With only the
+       feedback units tied, the summing nodes followed the outputs one to one at DC.
+     - minor
+     - The sampling units are tied to their end-of-PHI2 voltages as well, and the local loop is
+       broken at the mirror drain.
+     - stability bench (rows local_cm_loop_pm and local_cm_loop_sign)
+   * - D7
+     - Magic loads the cell that an earlier run left in its folder and paints over it, which
+       hid the planted layout fault from LVS.
+     - minor
+     - The layout target empties build/layout before it draws.
+     - layout fault in signoff/sa_core.toml
+   * - D8
+     - The offset search counted an unfinished regeneration inside the search as a failure, so
+       nominal searches on the extracted core at ss_cold failed when a step landed within tens of µV
+       of the flip point.
+     - minor
+     - Inside the search a step is decided by the sign of Q − QN, and only the bounds must give a
+       full decision.
+     - offset bench (row offset_searches)
