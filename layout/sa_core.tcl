@@ -17,8 +17,8 @@ set spine_pitch 0.8
 # spines stop below the array's channel.
 set plate_x 0.8
 set spines_center {CLKB}
-set spines_left {OPB VDD OP DP PHI1 INP BOTP2 BOTP1 BOTP0 GPP2 GPP1 GPP0 GNP2 BOTPT GNP1 GNP0}
-set spines_right {ONB VSS ON DN PHI1B VCM INN BOTN2 BOTN1 GPN2 GPN1 GPN0 GNN2 BOTN0 BOTNT GNN1 GNN0}
+set spines_left {OPB VDD DP OP PHI1 INP BOTP2 BOTP1 BOTP0 GPP2 GPP1 GPP0 GNP2 BOTPT GNP1 GNP0}
+set spines_right {ONB VSS DN ON PHI1B VCM INN BOTN2 BOTN1 GPN2 GPN1 GPN0 GNN2 BOTN0 BOTNT GNN1 GNN0}
 
 # Half width of a row's corridor for the spines that pass through the row
 proc corridor_for {nets} {
@@ -122,20 +122,36 @@ proc read_rects {file layers} {
 
 set protos [dict create]
 
+# Gates are contacted at both ends unless a row asks for the end that faces
+# its channel (top or bottom).
+set gate_side both
+
 # Draw one kit device in a cell of its own and learn its geometry
 proc device_cell {type w l nf} {
-    global protos
+    global protos gate_side
     set name [string map {. p} "${type}_w${w}_l${l}_nf${nf}"]
+    set contacts [list topc 1 botc 1]
+    if {$gate_side eq "top"} {
+        append name _top
+        set contacts [list topc 1 botc 0]
+    } elseif {$gate_side eq "bottom"} {
+        append name _bottom
+        set contacts [list topc 0 botc 1]
+    }
     if {[dict exists $protos $name]} { return $name }
     load $name
     box 0 0 0 0
-    set parameters [dict merge [sky130::sky130_fd_pr__${type}_defaults] [list w $w l $l nf $nf m 1]]
+    set parameters [dict merge [sky130::sky130_fd_pr__${type}_defaults] [list w $w l $l nf $nf m 1] $contacts]
     sky130::sky130_fd_pr__${type}_draw $parameters
     save $name
     set shapes [read_rects $name.mag {ndiffc pdiffc polycont psubdiffcont nsubdiffcont nwell}]
     set stripes [lsort -real -unique [lmap r [concat [dict get $shapes ndiffc] [dict get $shapes pdiffc]] {
         expr {([lindex $r 0] + [lindex $r 2]) / 2.0}
     }]]
+
+    # A gate contacted at one end moves the fingers off the cell's centre.
+    set r [lindex [concat [dict get $shapes ndiffc] [dict get $shapes pdiffc]] 0]
+    set shift [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]
     set pads [lmap r [dict get $shapes polycont] {
         list [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]
     }]
@@ -157,7 +173,7 @@ proc device_cell {type w l nf} {
     set bbox [list [expr {min([lindex $bbox 0], $x_a - 0.2)}] [lindex $bbox 1] \
         [expr {max([lindex $bbox 2], $x_b + 0.2)}] $top]
     dict set protos $name [dict create stripes $stripes pads $pads ring_bottom $ring_bottom \
-        bbox $bbox fixed $fixed finger $finger x_a $x_a x_b $x_b]
+        bbox $bbox fixed $fixed finger $finger shift $shift x_a $x_a x_b $x_b]
     return $name
 }
 
@@ -184,8 +200,8 @@ proc place_device {type w l nf x y net_a net_g net_b {mirrored 0} {facing 1}} {
     place_cell $name $ox $oy $fixed
 
     # strap terminal A on the side that faces the channel, B on the other
-    set ya [expr {$oy + $facing * ($finger - 0.18)}]
-    set yb [expr {$oy - $facing * ($finger - 0.18)}]
+    set ya [expr {$oy + $shift + $facing * ($finger - 0.18)}]
+    set yb [expr {$oy + $shift - $facing * ($finger - 0.18)}]
     set parity [expr {$mirrored && $nf % 2 == 1}]
     set a_stripes {}
     set b_stripes {}
@@ -404,6 +420,17 @@ proc make_channel {channel y direction {order {}} {pitch ""}} {
     return [expr {$y + $direction * (0.9 + $k * $pitch + 0.6)}]
 }
 
+# Place of a net's spine in the corridor, or nothing
+proc spine_x {net} {
+    global spines_left spines_right spines_center spine_pitch
+    set left [lsearch $spines_left $net]
+    set right [lsearch $spines_right $net]
+    if {[lsearch $spines_center $net] >= 0} { return 0.0 }
+    if {$left >= 0} { return [expr {-1.6 - $left * $spine_pitch}] }
+    if {$right >= 0} { return [expr {1.6 + $right * $spine_pitch}] }
+    return ""
+}
+
 # Draw the stubs and tracks; tracks of nets in several channels reach their spine
 proc draw_channels {spine_start} {
     global pins channel_tracks stub_width spine_pitch vertical
@@ -413,19 +440,13 @@ proc draw_channels {spine_start} {
             dict lappend spans $net $ty
         }
     }
-    global spines_left spines_right spines_center
     set spines [dict create]
     set x $spine_start
     dict for {net levels} $spans {
         if {[llength $levels] < 2 || [lsearch {TOPP TOPN} $net] >= 0} continue
-        set left [lsearch $spines_left $net]
-        set right [lsearch $spines_right $net]
-        if {[lsearch $spines_center $net] >= 0} {
-            dict set spines $net 0.0
-        } elseif {$left >= 0} {
-            dict set spines $net [expr {-1.6 - $left * $spine_pitch}]
-        } elseif {$right >= 0} {
-            dict set spines $net [expr {1.6 + $right * $spine_pitch}]
+        set sx [spine_x $net]
+        if {$sx ne ""} {
+            dict set spines $net $sx
         } else {
             puts "net $net has no place in the corridor, so it rises at x = $x"
             dict set spines $net $x
@@ -685,65 +706,117 @@ proc split_row {channel y left right body half_width {facing 1}} {
     return [device_row $channel $x_start $y $entries $body $facing]
 }
 
-# Stub positions that split_row would give a row, without drawing it
-proc row_stubs {left right half_width} {
-    global protos cell_gap
+# Stubs of one device with its left edge at x, as a list of x and net
+proc device_stubs {entry x mirrored} {
+    global protos
+    lassign $entry type w l nf net_a net_g net_b
+    set name [device_cell $type $w $l $nf]
+    set geometry [dict get $protos $name]
+    set stripes [dict get $geometry stripes]
+    set ox [expr {$x - [lindex [dict get $geometry bbox] 0]}]
+    set xa [expr {$ox + [dict get $geometry x_a]}]
+    set xb [expr {$ox + [dict get $geometry x_b]}]
+    if {$mirrored} { lassign [list $xb $xa] xa xb }
+    set xg [expr {$ox + ([lindex $stripes 0] + [lindex $stripes end]) / 2.0}]
+    return [list [list $xa $net_a] [list $xg $net_g] [list $xb $net_b]]
+}
+
+# Width of one device
+proc device_width {entry} {
+    global protos
+    lassign $entry type w l nf
+    set name [device_cell $type $w $l $nf]
+    set bbox [dict get $protos $name bbox]
+    return [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+}
+
+# Height of a row above its ring bottoms
+proc row_height {entries} {
+    global protos
+    set height 0
+    foreach entry $entries {
+        lassign $entry type w l nf
+        set name [device_cell $type $w $l $nf]
+        set geometry [dict get $protos $name]
+        set height [expr {max($height, [lindex [dict get $geometry bbox] 3] - [dict get $geometry ring_bottom])}]
+    }
+    return $height
+}
+
+# Stubs that split_row would give a row, as x and net
+proc row_stubs {left right half_width body} {
+    global cell_gap
     set x [expr {-[row_width $left] + $cell_gap - $half_width}]
-    set stubs [list [expr {$x - 1.0}]]
+    set stubs [list [list [expr {$x - 1.0}] $body]]
     foreach entry [concat $left [list [list gap [expr {2 * $half_width - $cell_gap}]]] $right] {
         if {[lindex $entry 0] eq "gap"} {
             set x [expr {$x + [lindex $entry 1]}]
             continue
         }
-        lassign $entry type w l nf
-        set name [device_cell $type $w $l $nf]
-        set geometry [dict get $protos $name]
-        set bbox [dict get $geometry bbox]
-        set stripes [dict get $geometry stripes]
-        set ox [expr {$x - [lindex $bbox 0]}]
-        lappend stubs [expr {$ox + [dict get $geometry x_a]}] [expr {$ox + [dict get $geometry x_b]}] \
-            [expr {$ox + ([lindex $stripes 0] + [lindex $stripes end]) / 2.0}]
-        set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $cell_gap}]
+        set mirrored [lindex $entry 7]
+        if {$mirrored eq ""} { set mirrored 0 }
+        set stubs [concat $stubs [device_stubs $entry $x $mirrored]]
+        set x [expr {$x + [device_width $entry] + $cell_gap}]
     }
     return $stubs
 }
 
-# Whether a stub at x comes within a stub pitch of any in a list
-proc crowded {x stubs} {
-    foreach other $stubs {
-        if {abs($x - $other) < 0.8} { return 1 }
+# Track of a net in the comparator's lower channel, or its twin's where
+# that is higher (a stub from below) or lower (a stub from above)
+proc twin_track {net side} {
+    global latch_tracks
+    set twins {DP DN DN DP OP ON ON OP OPB ONB ONB OPB}
+    set ty [dict get $latch_tracks $net]
+    if {[dict exists $twins $net]} {
+        set other [dict get $latch_tracks [dict get $twins $net]]
+        set ty [expr {$side eq "higher" ? max($ty, $other) : min($ty, $other)}]
+    }
+    return $ty
+}
+
+# Whether a stub rising from below to its track meets a stub or spine that
+# comes down from above to a lower level
+proc blocked {stubs obstacles} {
+    foreach stub $stubs {
+        lassign $stub x net
+        set top [expr {[twin_track $net higher] + 0.2}]
+        foreach obstacle $obstacles {
+            lassign $obstacle ox bottom
+            if {abs($x - $ox) >= 0.8} continue
+            if {$top + 0.35 > $bottom} { return 1 }
+        }
     }
     return 0
 }
 
-# Place a mirrored row from the centre outwards, each device moved out until
-# its stubs clear those of the row that shares its channel
-proc split_row_clear {channel y left right body half_width avoid} {
-    global protos cell_gap
-    set edge_right [expr {-$half_width}]
+# Place a mirrored row under the row that shares its channel, from the
+# centre outwards. Each device goes as near the centre as its stubs allow,
+# since a stub may pass under one from above that stops at a higher track.
+proc split_row_under {channel y left right body obstacles} {
+    global cell_gap
+    set edge_right [expr {-$cell_gap / 2.0}]
     set low 0
     set top $y
     foreach entry [lreverse $left] twin [lreverse $right] {
-        lassign $entry type w l nf net_a net_g net_b
-        set name [device_cell $type $w $l $nf]
-        set geometry [dict get $protos $name]
-        set bbox [dict get $geometry bbox]
-        set stripes [dict get $geometry stripes]
-        set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-        set offsets [list [expr {[dict get $geometry x_a] - [lindex $bbox 0]}] \
-            [expr {[dict get $geometry x_b] - [lindex $bbox 0]}] \
-            [expr {([lindex $stripes 0] + [lindex $stripes end]) / 2.0 - [lindex $bbox 0]}]]
+        set width [device_width $entry]
         set edge [expr {$edge_right - $width}]
         while 1 {
-            set clear 1
-            foreach offset $offsets {
-                if {[crowded [expr {$edge + $offset}] $avoid]} { set clear 0 }
+            set found -1
+            foreach mirrored {0 1} {
+                set stubs [concat [device_stubs $entry $edge $mirrored] \
+                    [device_stubs $twin [expr {-$edge - $width}] [expr {1 - $mirrored}]]]
+                if {![blocked $stubs $obstacles]} {
+                    set found $mirrored
+                    break
+                }
             }
-            if {$clear} break
+            if {$found >= 0} break
             set edge [expr {$edge - 0.1}]
         }
-        foreach {x mirrored nets} [list $edge 0 [lrange $entry 4 6] [expr {-$edge - $width}] 1 [lrange $twin 4 6]] {
+        foreach {x mirrored nets} [list $edge $found [lrange $entry 4 6] \
+            [expr {-$edge - $width}] [expr {1 - $found}] [lrange $twin 4 6]] {
             lassign $nets net_a net_g net_b
+            lassign $entry type w l nf
             set placed [place_device $type $w $l $nf $x $y $net_a $net_g $net_b $mirrored]
             set top [expr {max($top, [lindex $placed 1])}]
             foreach terminal [lrange $placed 2 end] {
@@ -755,9 +828,9 @@ proc split_row_clear {channel y left right body half_width avoid} {
         set edge_right [expr {$edge - $cell_gap}]
     }
 
-    # tie the rings and take the tie to metal3 clear of the other row
+    # tie the rings and take the tie to metal3 clear of the row above
     set x_tie [expr {$low - 1.0}]
-    while {[crowded $x_tie $avoid]} { set x_tie [expr {$x_tie - 0.1}] }
+    while {[blocked [list [list $x_tie $body]] $obstacles]} { set x_tie [expr {$x_tie - 0.1}] }
     paint_rect li [expr {$x_tie - 0.2}] [expr {$y - 0.085}] [expr {-$low}] [expr {$y + 0.085}]
     mcon_via1 $x_tie $y
     via2 $x_tie $y
@@ -784,53 +857,94 @@ proc repeat_entry {count entry} {
 load sa_core
 set extent_right 0
 
-# Comparator: the NMOS row faces up and the PMOS row faces down into one
-# channel between them, so the latch nets need no spine.
+# Comparator: the NMOS row and the latch PMOS row face one channel, which
+# holds the latch nets, and the input pair and tail face a second channel
+# above the latch PMOS.
 set nmos_left {
     {nfet_01v8 2 0.15 1 DP CLKB VSS}
-    {nfet_01v8 0.5 0.15 1 OPB OP VSS}
+    {nfet_01v8 1 0.15 1 OPB OP VSS}
     {nfet_01v8 1 0.15 1 OP CLKB VSS}
-    {nfet_01v8 1 0.15 1 OP ON VSS}
+    {nfet_01v8_lvt 1.5 0.15 2 VSS ON OP}
 }
 set nmos_right {
     {nfet_01v8 2 0.15 1 DN CLKB VSS}
-    {nfet_01v8 0.5 0.15 1 ONB ON VSS}
+    {nfet_01v8 1 0.15 1 ONB ON VSS}
     {nfet_01v8 1 0.15 1 ON CLKB VSS}
-    {nfet_01v8 1 0.15 1 ON OP VSS}
+    {nfet_01v8_lvt 1.5 0.15 2 VSS OP ON}
 }
 
-# PMOS: the input pair as P N N P round the centre, the tail in two fingers
-set pmos_left {
-    {pfet_01v8 6 0.15 1 TAIL CLKB VDD}
-    {pfet_01v8 2 0.15 1 OPB OP VDD}
-    {pfet_01v8 4 0.15 1 OP ON DP}
-    {pfet_01v8_lvt 10 0.5 1 DN TOPN TAIL}
-    {pfet_01v8_lvt 10 0.5 1 DP TOPP TAIL}
+# Two-finger devices keep the latch nodes on their shared middle stripe.
+set latch_left {
+    {pfet_01v8 2 0.15 2 VDD OP OPB}
+    {pfet_01v8 4 0.15 2 DP ON OP}
 }
-set pmos_right {
-    {pfet_01v8 6 0.15 1 TAIL CLKB VDD}
-    {pfet_01v8 2 0.15 1 ONB ON VDD}
-    {pfet_01v8 4 0.15 1 ON OP DN}
-    {pfet_01v8_lvt 10 0.5 1 DN TOPN TAIL}
-    {pfet_01v8_lvt 10 0.5 1 DP TOPP TAIL}
+set latch_right {
+    {pfet_01v8 2 0.15 2 VDD ON ONB}
+    {pfet_01v8 4 0.15 2 DN OP ON}
 }
-set comparator_width [corridor_for {OPB VDD ONB VSS}]
 
-# Twin nets take mirrored places in the stack, so each sees the same
-# neighbours, and the latch tracks are spread to cut their coupling.
-set comparator_order {VSS TAIL OPB DP OP CLKB ON DN ONB VDD TOPP TOPN}
-set comparator_pitch 1.0
+# input pair as N P P N round the centre, the tail at both ends
+set input_left {
+    {pfet_01v8 6 0.15 2 VDD CLKB TAIL}
+    {pfet_01v8_lvt 7 0.35 2 TAIL TOPN DN}
+    {pfet_01v8_lvt 7 0.35 2 TAIL TOPP DP}
+}
+set input_right $input_left
+
+# Twins take mirrored places, OP and ON either side of VSS, and
+# the nets that leave the lower channel take its upper tracks, so that the
+# NMOS row can pass under their stubs.
+set latch_order {OPB OP VSS ON ONB CLKB DP DN VDD}
+set input_order {DP DN TAIL CLKB VDD TOPP TOPN}
+set comparator_pitch 0.8
+
+# Contact each comparator gate at the end that faces its channel only. The
+# strap that joins the far contacts runs beside a drain, and on the latch
+# devices it coupled OP to ON by 4.4 fF.
+set gate_side top
+
+# find the lower channel's tracks before the NMOS row is placed
+set nmos_top [row_height $nmos_left]
+set latch_tracks [dict create]
+set k 0
+foreach net $latch_order {
+    dict set latch_tracks $net [on_grid [expr {$nmos_top + 0.9 + $k * $comparator_pitch}]]
+    incr k
+}
+set y_latch [expr {$nmos_top + 0.9 + ([llength $latch_order] - 1) * $comparator_pitch + 1.2}]
+set latch_half [corridor_for {OPB VDD DP ONB VSS DN}]
+set gate_side bottom
+
+# collect what comes down into the lower channel from above
+set obstacles {}
+foreach stub [row_stubs $latch_left [mirror_half $latch_right] $latch_half VDD] {
+    lassign $stub x net
+    lappend obstacles [list $x [expr {[twin_track $net lower] - 0.2}]]
+}
+foreach net {CLKB OPB ONB VDD VSS DP DN} {
+    lappend obstacles [list [spine_x $net] [expr {[dict get $latch_tracks $net] - 0.2}]]
+}
 
 puts "placing the comparator NMOS"
-set pmos_stubs [row_stubs $pmos_left [mirror_half $pmos_right] $comparator_width]
-lassign [split_row_clear 0 0 $nmos_left $nmos_right VSS $comparator_width $pmos_stubs] right_end nmos_top
+set gate_side top
+lassign [split_row_under 0 0 $nmos_left $nmos_right VSS $obstacles] right_end -
 set extent_right [expr {max($extent_right, $right_end)}]
-set y_pmos [expr {$nmos_top + 0.9 + ([llength $comparator_order] - 1) * $comparator_pitch + 1.2}]
 
-puts "placing the comparator PMOS"
-lassign [split_row 0 $y_pmos $pmos_left [mirror_half $pmos_right] VDD $comparator_width -1] right_end top
+puts "placing the comparator latch PMOS"
+set gate_side bottom
+lassign [split_row 0 $y_latch $latch_left [mirror_half $latch_right] VDD $latch_half -1] right_end top
 set extent_right [expr {max($extent_right, $right_end)}]
-make_channel 0 $nmos_top 1 $comparator_order $comparator_pitch
+make_channel 0 $nmos_top 1 $latch_order $comparator_pitch
+
+set y_input [expr {$top + 0.9 + ([llength $input_order] - 1) * $comparator_pitch + 1.2}]
+
+puts "placing the comparator input pair and tail"
+set gate_side both
+lassign [split_row 1 $y_input $input_left [mirror_half $input_right] VDD [corridor_for {OPB VDD ONB VSS}] -1] \
+    right_end input_top
+set extent_right [expr {max($extent_right, $right_end)}]
+make_channel 1 $top 1 $input_order $comparator_pitch
+set top $input_top
 set y [expr {$top + 1.0}]
 
 # gates of the reference switches and the comparator's logic
@@ -865,13 +979,13 @@ set left [concat \
         [concat $sampler_n {2 INP PHI1 BOTP0}] [concat $sampler_n {2 INP PHI1 BOTPT}] \
         [concat $sampler_n {2 VCM PHI1B BOTPT}]] \
     [repeat_entry 4 {nfet_01v8 1 0.15 1 REFN GNP2 BOTP2}] [repeat_entry 2 {nfet_01v8 1 0.15 1 REFN GNP1 BOTP1}] \
-    [list {nfet_01v8 1 0.15 1 REFN GNP0 BOTP0} {nfet_01v8_lvt 2.5 0.15 2 VCMI PHI1E TOPP}]]
+    [list {nfet_01v8 1 0.15 1 REFN GNP0 BOTP0} {nfet_01v8_lvt 1.75 0.15 2 VCMI PHI1E TOPP}]]
 set right [concat \
     [list [concat $sampler_n {8 INN PHI1 BOTN2}] [concat $sampler_n {4 INN PHI1 BOTN1}] \
         [concat $sampler_n {2 INN PHI1 BOTN0}] [concat $sampler_n {2 INN PHI1 BOTNT}] \
         [concat $sampler_n {2 VCM PHI1B BOTNT}]] \
     [repeat_entry 4 {nfet_01v8 1 0.15 1 REFN GNN2 BOTN2}] [repeat_entry 2 {nfet_01v8 1 0.15 1 REFN GNN1 BOTN1}] \
-    [list {nfet_01v8 1 0.15 1 REFN GNN0 BOTN0} {nfet_01v8_lvt 2.5 0.15 2 VCMI PHI1E TOPN}]]
+    [list {nfet_01v8 1 0.15 1 REFN GNN0 BOTN0} {nfet_01v8_lvt 1.75 0.15 2 VCMI PHI1E TOPN}]]
 puts "placing the DAC NMOS"
 lassign [split_row 3 $y $left [mirror_half $right] VSS $corridor] right_end top
 set extent_right [expr {max($extent_right, $right_end)}]

@@ -18,9 +18,9 @@ C {lab_pin.sym} 220 0 0 0 {name=l1 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 300 0 0 1 {name=l2 sig_type=std_logic lab=CLKB}
 T {drives the tail and four reset gates} 200 40 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MT
-W=12
+W=24
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -35,11 +35,11 @@ C {lab_pin.sym} 220 230 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 180 200 0 0 {name=l4 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 220 170 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 200 0 1 {name=l6 sig_type=std_logic lab=VDD}
-T {tail: 1.06 ns decision at ss, -40 C for 1 mV} 290 230 0 0 0.18 0.18 {}
+T {tail: 24 um charges the extracted TAIL and pair drains quickly} 290 230 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 200 0 0 {name=MIP
-W=20
-L=0.5
-nf=2
+W=28
+L=0.35
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -54,11 +54,11 @@ C {lab_pin.sym} 640 230 0 1 {name=l7 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 600 200 0 0 {name=l8 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 640 170 0 1 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 640 200 0 1 {name=l10 sig_type=std_logic lab=VDD}
-T {W.L = 10 um2: 4.9 mV offset sigma for the pair} 710 230 0 0 0.18 0.18 {}
+T {W.L = 9.8 um2 keeps the offset, L at the lvt minimum for drive} 710 230 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 200 0 0 {name=MIN
-W=20
-L=0.5
-nf=2
+W=28
+L=0.35
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -75,9 +75,9 @@ C {lab_pin.sym} 1060 170 0 1 {name=l13 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1060 200 0 1 {name=l14 sig_type=std_logic lab=VDD}
 T {matched to MIP} 1130 230 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MLPP
-W=4
+W=8
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -92,11 +92,11 @@ C {lab_pin.sym} 220 430 0 1 {name=l15 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 180 400 0 0 {name=l16 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 220 370 0 1 {name=l17 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 220 400 0 1 {name=l18 sig_type=std_logic lab=VDD}
-T {4 um: refers a quarter of its own offset to the input} 290 430 0 0 0.18 0.18 {}
+T {8 um: regenerates against the extracted OP wiring} 290 430 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 400 0 0 {name=MLPN
-W=4
+W=8
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -112,10 +112,10 @@ C {lab_pin.sym} 600 400 0 0 {name=l20 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 640 370 0 1 {name=l21 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 640 400 0 1 {name=l22 sig_type=std_logic lab=VDD}
 T {matched to MLPP} 710 430 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=MLNP
-W=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 400 0 0 {name=MLNP
+W=3
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -123,18 +123,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1060 370 0 1 {name=l23 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 1020 400 0 0 {name=l24 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 1060 430 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 400 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {offset through it is under 1 % of its own} 1130 430 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 400 0 0 {name=MLNN
-W=1
+T {lvt: well on at the undecided level at ss, -40 C} 1130 430 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 400 0 0 {name=MLNN
+W=3
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -142,7 +142,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1480 370 0 1 {name=l27 sig_type=std_logic lab=ON}
@@ -227,9 +227,9 @@ C {lab_pin.sym} 1480 630 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 600 0 1 {name=l46 sig_type=std_logic lab=VSS}
 T {matched to MROP} 1550 630 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MDPP
-W=2
+W=4
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -244,9 +244,9 @@ C {lab_pin.sym} 220 830 0 1 {name=l47 sig_type=std_logic lab=OPB}
 C {lab_pin.sym} 180 800 0 0 {name=l48 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 220 770 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 800 0 1 {name=l50 sig_type=std_logic lab=VDD}
-T {4:1 against MDPN: trips at 0.77 V to 0.97 V, above the undecided output level} 290 830 0 0 0.18 0.18 {}
+T {4:1 against MDPN: trips above the undecided output level} 290 830 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 800 0 0 {name=MDPN
-W=0.5
+W=1
 L=0.15
 nf=1
 mult=1
@@ -263,11 +263,11 @@ C {lab_pin.sym} 640 770 0 1 {name=l51 sig_type=std_logic lab=OPB}
 C {lab_pin.sym} 600 800 0 0 {name=l52 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 640 830 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 800 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {weak pull-down, 1:4 against MDPP, sets the high trip} 710 830 0 0 0.18 0.18 {}
+T {1:4 against MDPP, sets the high trip, pulls OPB down} 710 830 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 800 0 0 {name=MDNP
-W=2
+W=4
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -284,7 +284,7 @@ C {lab_pin.sym} 1060 770 0 1 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 800 0 1 {name=l58 sig_type=std_logic lab=VDD}
 T {matched to MDPP, so both outputs see the same load} 1130 830 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 800 0 0 {name=MDNN
-W=0.5
+W=1
 L=0.15
 nf=1
 mult=1

@@ -457,7 +457,7 @@ C {lab_pin.sym} 640 2230 0 1 {name=l175 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 640 2200 0 1 {name=l176 sig_type=std_logic lab=VSS}
 T {1.3 kOhm a unit from 0.3 V at ss, -40 C} 710 2230 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2400 0 0 {name=MTP
-W=5
+W=3.5
 L=0.15
 nf=2
 mult=1
@@ -474,9 +474,9 @@ C {lab_pin.sym} 220 2370 0 1 {name=l177 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 180 2400 0 0 {name=l178 sig_type=std_logic lab=PHI1E}
 C {lab_pin.sym} 220 2430 0 1 {name=l179 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 220 2400 0 1 {name=l180 sig_type=std_logic lab=VSS}
-T {lvt, 5 um: the MDAC switch scaled by the top-plate capacitance, so both branches sample with one R.C} 290 2430 0 0 0.18 0.18 {}
+T {lvt, 3.5 um: samples with the MDAC switch's delay, counting the extracted top-plate wiring} 290 2430 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 2400 0 0 {name=MTN
-W=5
+W=3.5
 L=0.15
 nf=2
 mult=1
