@@ -317,9 +317,13 @@ proc device_row {channel x y entries body {facing 1}} {
 # LEF, and leaves west, east or north so that no two stubs of a cell meet.
 set cell_pins [dict create \
     nand2_1 {A {1.105 1.20 e} B {0.26 1.19 w} Y {0.70 1.90 n}} \
-    nor2_1 {A {1.12 1.20 e} B {0.26 1.20 w} Y {0.26 2.00 n}} \
+    nand2_2 {A {1.60 1.20 e} B {0.26 1.20 w} Y {1.52 2.05 n}} \
+    nand2_4 {A {3.90 1.20 e} B {0.26 1.20 w} Y {2.36 2.05 n}} \
+    nor2_2 {A {0.30 1.175 w} B {1.60 1.175 e} Y {1.54 1.93 n}} \
+    nor2_4 {A {0.30 1.175 w} B {3.32 1.175 e} Y {2.80 1.595 n}} \
     inv_4 {A {0.30 1.20 w} Y {1.57 2.05 n}}]
-set cell_width [dict create nand2_1 1.38 nor2_1 1.38 inv_4 2.30 tapvpwrvgnd_1 0.46]
+set cell_width [dict create nand2_1 1.38 nand2_2 2.30 nand2_4 4.14 nor2_2 2.30 nor2_4 4.14 inv_4 2.30 \
+    tapvpwrvgnd_1 0.46]
 
 # Place kit cells in a row, each with its pins lifted to metal3 beside it
 proc cell_row {channel x y entries} {
@@ -947,18 +951,21 @@ make_channel 1 $top 1 $input_order $comparator_pitch
 set top $input_top
 set y [expr {$top + 1.0}]
 
-# gates of the reference switches and the comparator's logic
+# Gates of the reference switches and the comparator's logic. Each switch
+# gate is sized to its switches and wiring, and bit 2 sits next to the
+# comparator's cells, nearest the corridor, since its gate nets are the
+# heaviest and its switches lie near the centre.
 set tap {tapvpwrvgnd_1}
 set left [list $tap \
-    {nand2_1 A B2 B PHI1B Y GPP2} {nor2_1 A B2 B PHI1 Y GNP2} $tap \
-    {nand2_1 A B1 B PHI1B Y GPP1} {nor2_1 A B1 B PHI1 Y GNP1} $tap \
-    {nand2_1 A B0 B PHI1B Y GPP0} {nor2_1 A B0 B PHI1 Y GNP0} $tap \
+    {nand2_2 A B0 B PHI1B Y GPP0} {nor2_2 A B0 B PHI1 Y GNP0} $tap \
+    {nand2_2 A B1 B PHI1B Y GPP1} {nor2_2 A B1 B PHI1 Y GNP1} $tap \
+    {nand2_4 A B2 B PHI1B Y GPP2} {nor2_4 A B2 B PHI1 Y GNP2} $tap \
     {inv_4 A CKC Y CLKB} {nand2_1 A OPB B QN Y Q} $tap]
 set right [list $tap \
     {nand2_1 A ONB B Q Y QN} {nand2_1 A OPB B ONB Y READY} $tap \
-    {nand2_1 A B0N B PHI1B Y GPN0} {nor2_1 A B0N B PHI1 Y GNN0} $tap \
-    {nand2_1 A B1N B PHI1B Y GPN1} {nor2_1 A B1N B PHI1 Y GNN1} $tap \
-    {nand2_1 A B2N B PHI1B Y GPN2} {nor2_1 A B2N B PHI1 Y GNN2} $tap]
+    {nand2_4 A B2N B PHI1B Y GPN2} {nor2_4 A B2N B PHI1 Y GNN2} $tap \
+    {nand2_2 A B1N B PHI1B Y GPN1} {nor2_2 A B1N B PHI1 Y GNN1} $tap \
+    {nand2_2 A B0N B PHI1B Y GPN0} {nor2_2 A B0N B PHI1 Y GNN0} $tap]
 set width 0
 foreach entry $left {
     set kind [lindex $entry 0]

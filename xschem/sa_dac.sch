@@ -168,12 +168,14 @@ C {lab_pin.sym} 1870 1020 0 0 {name=l90 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 2010 1000 0 1 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2010 1020 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {VCM switch: sampler unit on the inverse phase} 1880 1050 0 0 0.18 0.18 {}
-C {sky130_stdcells/nand2_1.sym} 260 1200 0 0 {name=xgpP2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_4.sym} 260 1200 0 0 {name=xgpP2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {nand2_4: four units for 4 REFP switches and about 37 fF of gate wiring} 200 1260 0 0 0.18 0.18 {}
 C {lab_pin.sym} 200 1180 0 0 {name=l93 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 200 1220 0 0 {name=l94 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} 320 1200 0 1 {name=l95 sig_type=std_logic lab=GPP2}
 T {REFP gate: low only when the bit is set and PHI1 is low} 200 1240 0 0 0.18 0.18 {}
-C {sky130_stdcells/nor2_1.sym} 680 1200 0 0 {name=xgnP2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor2_4.sym} 680 1200 0 0 {name=xgnP2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {nor2_4: four units for 4 REFN switches and about 31 fF of gate wiring} 620 1260 0 0 0.18 0.18 {}
 C {lab_pin.sym} 620 1180 0 0 {name=l96 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 620 1220 0 0 {name=l97 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 740 1200 0 1 {name=l98 sig_type=std_logic lab=GNP2}
@@ -216,12 +218,14 @@ C {lab_pin.sym} 1440 1200 0 0 {name=l104 sig_type=std_logic lab=GNP2}
 C {lab_pin.sym} 1480 1230 0 1 {name=l105 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 1480 1200 0 1 {name=l106 sig_type=std_logic lab=VSS}
 T {1.3 kOhm a unit from 0.3 V at ss, -40 C} 1550 1230 0 0 0.18 0.18 {}
-C {sky130_stdcells/nand2_1.sym} 1940 1200 0 0 {name=xgpP1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_2.sym} 1940 1200 0 0 {name=xgpP1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {nand2_2: two units for 2 REFP switches and about 29 fF of gate wiring} 1880 1260 0 0 0.18 0.18 {}
 C {lab_pin.sym} 1880 1180 0 0 {name=l107 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 1880 1220 0 0 {name=l108 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} 2000 1200 0 1 {name=l109 sig_type=std_logic lab=GPP1}
 T {REFP gate: low only when the bit is set and PHI1 is low} 1880 1240 0 0 0.18 0.18 {}
-C {sky130_stdcells/nor2_1.sym} 260 1400 0 0 {name=xgnP1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor2_2.sym} 260 1400 0 0 {name=xgnP1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {nor2_2: two units for 2 REFN switches and about 21 fF of gate wiring} 200 1460 0 0 0.18 0.18 {}
 C {lab_pin.sym} 200 1380 0 0 {name=l110 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 200 1420 0 0 {name=l111 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 320 1400 0 1 {name=l112 sig_type=std_logic lab=GNP1}
@@ -264,12 +268,14 @@ C {lab_pin.sym} 1020 1400 0 0 {name=l118 sig_type=std_logic lab=GNP1}
 C {lab_pin.sym} 1060 1430 0 1 {name=l119 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 1060 1400 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {1.3 kOhm a unit from 0.3 V at ss, -40 C} 1130 1430 0 0 0.18 0.18 {}
-C {sky130_stdcells/nand2_1.sym} 1520 1400 0 0 {name=xgpP0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_2.sym} 1520 1400 0 0 {name=xgpP0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {nand2_2: two units, since the wiring (about 27 fF) outweighs the one REFP switch} 1460 1460 0 0 0.18 0.18 {}
 C {lab_pin.sym} 1460 1380 0 0 {name=l121 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 1460 1420 0 0 {name=l122 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} 1580 1400 0 1 {name=l123 sig_type=std_logic lab=GPP0}
 T {REFP gate: low only when the bit is set and PHI1 is low} 1460 1440 0 0 0.18 0.18 {}
-C {sky130_stdcells/nor2_1.sym} 1940 1400 0 0 {name=xgnP0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor2_2.sym} 1940 1400 0 0 {name=xgnP0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {nor2_2: two units, since the wiring (about 18 fF) outweighs the one REFN switch} 1880 1460 0 0 0.18 0.18 {}
 C {lab_pin.sym} 1880 1380 0 0 {name=l124 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 1880 1420 0 0 {name=l125 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 2000 1400 0 1 {name=l126 sig_type=std_logic lab=GNP0}
@@ -312,12 +318,14 @@ C {lab_pin.sym} 600 1600 0 0 {name=l132 sig_type=std_logic lab=GNP0}
 C {lab_pin.sym} 640 1630 0 1 {name=l133 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 640 1600 0 1 {name=l134 sig_type=std_logic lab=VSS}
 T {1.3 kOhm a unit from 0.3 V at ss, -40 C} 710 1630 0 0 0.18 0.18 {}
-C {sky130_stdcells/nand2_1.sym} 260 1800 0 0 {name=xgpN2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_4.sym} 260 1800 0 0 {name=xgpN2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {nand2_4: four units for 4 REFP switches and about 37 fF of gate wiring} 200 1860 0 0 0.18 0.18 {}
 C {lab_pin.sym} 200 1780 0 0 {name=l135 sig_type=std_logic lab=B2N}
 C {lab_pin.sym} 200 1820 0 0 {name=l136 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} 320 1800 0 1 {name=l137 sig_type=std_logic lab=GPN2}
 T {REFP gate: low only when the bit is set and PHI1 is low} 200 1840 0 0 0.18 0.18 {}
-C {sky130_stdcells/nor2_1.sym} 680 1800 0 0 {name=xgnN2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor2_4.sym} 680 1800 0 0 {name=xgnN2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {nor2_4: four units for 4 REFN switches and about 31 fF of gate wiring} 620 1860 0 0 0.18 0.18 {}
 C {lab_pin.sym} 620 1780 0 0 {name=l138 sig_type=std_logic lab=B2N}
 C {lab_pin.sym} 620 1820 0 0 {name=l139 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 740 1800 0 1 {name=l140 sig_type=std_logic lab=GNN2}
@@ -360,12 +368,14 @@ C {lab_pin.sym} 1440 1800 0 0 {name=l146 sig_type=std_logic lab=GNN2}
 C {lab_pin.sym} 1480 1830 0 1 {name=l147 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 1480 1800 0 1 {name=l148 sig_type=std_logic lab=VSS}
 T {1.3 kOhm a unit from 0.3 V at ss, -40 C} 1550 1830 0 0 0.18 0.18 {}
-C {sky130_stdcells/nand2_1.sym} 1940 1800 0 0 {name=xgpN1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_2.sym} 1940 1800 0 0 {name=xgpN1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {nand2_2: two units for 2 REFP switches and about 29 fF of gate wiring} 1880 1860 0 0 0.18 0.18 {}
 C {lab_pin.sym} 1880 1780 0 0 {name=l149 sig_type=std_logic lab=B1N}
 C {lab_pin.sym} 1880 1820 0 0 {name=l150 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} 2000 1800 0 1 {name=l151 sig_type=std_logic lab=GPN1}
 T {REFP gate: low only when the bit is set and PHI1 is low} 1880 1840 0 0 0.18 0.18 {}
-C {sky130_stdcells/nor2_1.sym} 260 2000 0 0 {name=xgnN1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor2_2.sym} 260 2000 0 0 {name=xgnN1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {nor2_2: two units for 2 REFN switches and about 21 fF of gate wiring} 200 2060 0 0 0.18 0.18 {}
 C {lab_pin.sym} 200 1980 0 0 {name=l152 sig_type=std_logic lab=B1N}
 C {lab_pin.sym} 200 2020 0 0 {name=l153 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 320 2000 0 1 {name=l154 sig_type=std_logic lab=GNN1}
@@ -408,12 +418,14 @@ C {lab_pin.sym} 1020 2000 0 0 {name=l160 sig_type=std_logic lab=GNN1}
 C {lab_pin.sym} 1060 2030 0 1 {name=l161 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 1060 2000 0 1 {name=l162 sig_type=std_logic lab=VSS}
 T {1.3 kOhm a unit from 0.3 V at ss, -40 C} 1130 2030 0 0 0.18 0.18 {}
-C {sky130_stdcells/nand2_1.sym} 1520 2000 0 0 {name=xgpN0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_2.sym} 1520 2000 0 0 {name=xgpN0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {nand2_2: two units, since the wiring (about 27 fF) outweighs the one REFP switch} 1460 2060 0 0 0.18 0.18 {}
 C {lab_pin.sym} 1460 1980 0 0 {name=l163 sig_type=std_logic lab=B0N}
 C {lab_pin.sym} 1460 2020 0 0 {name=l164 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} 1580 2000 0 1 {name=l165 sig_type=std_logic lab=GPN0}
 T {REFP gate: low only when the bit is set and PHI1 is low} 1460 2040 0 0 0.18 0.18 {}
-C {sky130_stdcells/nor2_1.sym} 1940 2000 0 0 {name=xgnN0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor2_2.sym} 1940 2000 0 0 {name=xgnN0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {nor2_2: two units, since the wiring (about 18 fF) outweighs the one REFN switch} 1880 2060 0 0 0.18 0.18 {}
 C {lab_pin.sym} 1880 1980 0 0 {name=l166 sig_type=std_logic lab=B0N}
 C {lab_pin.sym} 1880 2020 0 0 {name=l167 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 2000 2000 0 1 {name=l168 sig_type=std_logic lab=GNN0}
