@@ -350,6 +350,70 @@ conversion, tt: unsettled_decisions    0               0
 conversion, tt: CPU time               147 s           153 s
 =====================================  ==============  ==============
 
+Reference switch drivers
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each reference switch gate has a kit NAND2 (REFP) or NOR2 (REFN) sized to
+the switches it drives and to the wiring of its gate net: nand2_4 and nor2_4
+for bit 2, nand2_2 and nor2_2 for bits 1 and 0. In the logic row the bit-2
+gates sit next to the comparator's cells, nearest the corridor, and the
+bit-0 gates farthest out. The logic function is unchanged, so no reference
+switch can close while PHI1 is high.
+
+The first layout used nand2_1 and nor2_1, as the first schematic did, and
+the conversion bench on the extracted core counted decisions taken before
+the DAC had settled within Vref/64 (unsettled_decisions, at most 0): 4 at
+ss_cold, 14 at ss_hot and 3 at ff, 85 C, 1.62 V. At ss_hot the second
+decision after a bit-2 flip was off by up to 360 mV. The schematic gate nets
+carry no wiring, but the extracted ones carry 14 fF to 40 fF. The pull-up of
+nor2_1 is two 1 µm hvt PMOS in series, so at ss_hot GNP2 took about 1.3 ns
+to rise, and the bit-2 REFN switches conducted only about 1.2 ns after B2
+fell. The bottom plates were then still 1.1 V from REFN when ``sa_delay``
+clocked the comparator, about 2 ns after the bit moved. The REFP gates from
+nand2_1 were slow in the same way.
+
+Moving the bit-2 gates next to the corridor shortens their channel tracks
+only, since most of the wiring lies on the spines and in the DAC channels,
+and the bit-1 and bit-0 nets grow by what bit 2 loses. The extracted wiring
+of each gate net, from the decision bench at ss_cold
+(``signoff sim signoff/sa_core.toml decision``) at commit 88a9057 and at
+commit 6dce520, is:
+
+======== ============= =============
+Net      First layout  Sized gates
+======== ============= =============
+GPP2     39.8 fF       36.3 fF
+GPN2     39.0 fF       37.0 fF
+GNP2     30.3 fF       28.1 fF
+GNN2     32.1 fF       31.4 fF
+GPP1     28.2 fF       29.4 fF
+GPN1     26.6 fF       27.8 fF
+GNP1     20.3 fF       21.3 fF
+GNN1     19.9 fF       20.7 fF
+GPP0     20.7 fF       27.2 fF
+GPN0     17.9 fF       22.0 fF
+GNP0     14.0 fF       18.3 fF
+GNN0     12.9 fF       15.8 fF
+======== ============= =============
+
+The conversion bench, run once per corner without mismatch on the extracted
+core at commit 6dce520, now settles before every decision. The row
+unsettled_decisions allows none, and conversion_time allows 40 ns.
+
+====================================  ===================  ========
+Run, corner                           unsettled_decisions  time_ns
+====================================  ===================  ========
+gangsample conversion, ss_hot         0 (was 14)           22.7
+gangsample conversion, ss_cold        0 (was 4)            27.1
+crossings conversion, ff_hot_low      0 (was 3)            18.9
+====================================  ===================  ========
+
+``signoff run signoff/sa_core.toml`` at commit 6dce520 gave DRC 0, LVS
+matched (140 devices, 66 nets), an area of 24,022 µm² and the planted
+top-plate fault caught by LVS. Its decision_time row is missed at ss_cold
+with 1.64 ns, the same as at commit 88a9057 (1.64 ns), so the comparator's
+timing is not changed by the sized gates.
+
 Design problems met
 -------------------
 
