@@ -406,6 +406,8 @@ Run, corner                           unsettled_decisions  time_ns
 gangsample conversion, ss_hot         0 (was 14)           22.7
 gangsample conversion, ss_cold        0 (was 4)            27.1
 crossings conversion, ff_hot_low      0 (was 3)            18.9
+gangsample conversion, tt             0                    20.0
+gangsample conversion, ff_cold        0                    19.5
 ====================================  ===================  ========
 
 ``signoff run signoff/sa_core.toml`` at commit 6dce520 gave DRC 0, LVS
