@@ -898,8 +898,8 @@ set latch_order {OPB OP VSS ON ONB CLKB DP DN VDD}
 set input_order {DP DN TAIL CLKB VDD TOPP TOPN}
 set comparator_pitch 0.8
 
-# Contact each comparator gate at the end that faces its channel only. The
-# strap that joins the far contacts runs beside a drain, and on the latch
+# Contact the gates of the NMOS and latch rows at the channel end only. The
+# kit's strap to the far contacts runs beside a drain, and on the latch
 # devices it coupled OP to ON by 4.4 fF.
 set gate_side top
 

@@ -65,12 +65,13 @@ is low, four NMOS switches hold the input-pair drains (DP, DN) and the outputs
 (OP, ON) at ground. When CLK rises, the tail turns on, the drains charge, the
 cross-coupled PMOS pair (MLPP, MLPN) passes the current to the outputs, and
 the cross-coupled NMOS pair (MLNP, MLNN) regenerates. OP ends high when INP was
-above INN.
+above INN. The latch NMOS devices are lvt. While the latch is undecided at
+ss_cold, both outputs sit close to the regular-Vt threshold, where an lvt
+device still has useful gain.
 
 Each output drives a skewed inverter (strong PMOS, weak NMOS). It trips at
-0.77 V (ss_cold) to 0.97 V (ff_cold), above the level at which both outputs
-sit while the latch is undecided. With a 1 µV input, READY rises only once
-the outputs are more than 1.5 V apart, at every corner. The inverted
+0.77 V (ss_cold) to 0.96 V (ff_cold), above the level at which both outputs
+sit while the latch is undecided. The inverted
 outputs OPB and ONB set a NAND SR latch (Q, QN), which holds the decision
 while the StrongARM resets, and a third NAND forms READY. READY therefore
 rises once one output has decided and falls once both have been reset, as the
@@ -108,25 +109,27 @@ sa_core        VDD VSS INP INN REFP REFN VCM VCMI PHI1 PHI1B PHI1E B2 B1 B0 B2N 
 Sizes
 -----
 
-==========================  ==========================================  ===========================================
-Device                      Size                                        Reason
-==========================  ==========================================  ===========================================
-sampler M1 (nfet lvt)       8 µm × units, 2 × units fingers, L 0.15     conducts up to 0.9 V at ss_cold
-sampler M2 (pfet lvt)       14 µm × units, 2 × units fingers, L 0.35    with M1, at most 1.87 kΩ over 0.3 V to 1.3 V
-                                                                        at ss_cold, 94 ps into 50 fF
-DAC unit (cap_mim_m3_1)     4.85 µm × 4.85 µm                           50 fF, one instance per unit for matching
-REFP switch (pfet)          4 µm / 0.15 per unit                        2.4 kΩ from 1.3 V at ss_cold
-REFN switch (nfet)          1 µm / 0.15 per unit                        1.3 kΩ from 0.3 V at ss_cold
-top-plate switch (nfet lvt) 5 µm / 0.15, 2 fingers                      the MDAC switch (24 µm on 2 pF) scaled to
-                                                                        about 440 fF, so both branches have one R·C
-comparator input pair       20 µm / 0.5 lvt, 2 fingers                  W·L = 10 µm², 4.9 mV offset sigma for the pair
-comparator tail             12 µm / 0.15                                1.06 ns decision at ss_cold for 1 mV
-latch PMOS                  4 µm / 0.15                                 refers 26 % of its own offset to the input
-latch NMOS                  1 µm / 0.15                                 refers under 1 % of its own offset
-reset, drains and outputs   2 µm and 1 µm / 0.15                        reset in 0.34 ns at ss_cold
-skewed inverters            2 µm pfet, 0.5 µm nfet                      trip above the undecided output level
-delay mirrors MS1, MS2      1 µm / 1                                    2.5 µA each from the 4/1 diode at 10 µA
-==========================  ==========================================  ===========================================
+============================  ==========================================  ===========================================
+Device                        Size                                        Reason
+============================  ==========================================  ===========================================
+sampler M1 (nfet lvt)         8 µm × units, 2 × units fingers, L 0.15     conducts up to 0.9 V at ss_cold
+sampler M2 (pfet lvt)         14 µm × units, 2 × units fingers, L 0.35    with M1, at most 1.87 kΩ over 0.3 V to 1.3 V
+                                                                          at ss_cold, 94 ps into 50 fF
+DAC unit (cap_mim_m3_1)       4.85 µm × 4.85 µm                           50 fF, one instance per unit for matching
+REFP switch (pfet)            4 µm / 0.15 per unit                        2.4 kΩ from 1.3 V at ss_cold
+REFN switch (nfet)            1 µm / 0.15 per unit                        1.3 kΩ from 0.3 V at ss_cold
+top-plate switch (nfet lvt)   3.5 µm / 0.15, 2 fingers                    samples with the delay of the MDAC switch
+                                                                          (12 µm), counting the extracted top plates
+comparator input pair         28 µm / 0.35 lvt, 4 fingers                 W·L = 9.8 µm² keeps the offset, L at the lvt
+                                                                          minimum doubles the drive of 20 µm / 0.5
+comparator tail               24 µm / 0.15, 4 fingers                     charges TAIL and the extracted pair drains
+latch PMOS                    8 µm / 0.15, 2 fingers                      regenerates against the extracted OP wiring
+latch NMOS (lvt)              3 µm / 0.15, 2 fingers                      well on at the undecided output level
+reset, drains and outputs     2 µm and 1 µm / 0.15                        reset in 0.34 ns at ss_cold (first sizing)
+skewed inverters              4 µm pfet (2 fingers), 1 µm nfet            trip above the undecided output level, and
+                                                                          pull OPB and ONB down through their wiring
+delay mirrors MS1, MS2        1 µm / 1                                    2.5 µA each from the 4/1 diode at 10 µA
+============================  ==========================================  ===========================================
 
 The schematics carry no wire estimates. The wiring comes from the layout,
 whose extracted netlist the whole-stage benches simulate.
@@ -134,38 +137,30 @@ whose extracted netlist the whole-stage benches simulate.
 Measured performance
 --------------------
 
-The figures below are schematic figures. The offset comes from the sign-off
-testbench ``benches/offset.sp``, run with the kit's model sections added. The
-others come from testbenches of the single cells with ideal clocks and bits,
-which are not kept in the project. The local runs used the kit's tt, ss and ff
-sections with nominal resistor and capacitor values, and the ``_mm`` sections
-with ``.option seed`` 1 to 30 for mismatch.
+The figures below are schematic figures. They come from testbenches of the
+single cells with ideal clocks and bits, which are not kept in the project.
+The local runs used the kit's tt, ss and ff sections with nominal resistor
+and capacitor values. The comparator's figures, which come from the sign-off
+benches, are given under Layout.
 
 ================================================  ========  ==========  ==========  ==========
 Figure                                            tt        ss_cold     ss_hot      ff_cold
 ================================================  ========  ==========  ==========  ==========
 sampler worst R over 0.3 V to 1.3 V               572 Ω     1874 Ω      962 Ω       359 Ω
 sampler R·C into 50 fF                            29 ps     94 ps       48 ps       18 ps
-comparator, CLK to READY, 1 mV input              0.53 ns   1.06 ns     0.79 ns     0.41 ns
-comparator, CLK falling to READY falling          0.24 ns   0.34 ns     0.33 ns     0.19 ns
 sa_delay, rising edge                             1.85 ns   2.98 ns                 2.20 ns
 sa_delay, falling edge                            0.11 ns   0.17 ns                 0.08 ns
 DAC within Vref/64, code (1,0,0) to (0,1,0)       0.54 ns   0.79 ns                 0.45 ns
 DAC within Vref/64 after PHI1 falls               0.58 ns   0.85 ns                 0.47 ns
-offset_mv, no mismatch                            0.63      0.54        -0.15       1.22
-offset sigma, 30 samples                                    5.7 mV      6.1 mV
 ================================================  ========  ==========  ==========  ==========
 
-The comparator and delay figures are timed between 50 % points, with 100 ps input
-edges, and the comparator figures with 450 fF on each input. The DAC settling
-is timed from the 50 % point of the bit edge or of PHI1 (1 ns edges), with
-the input at 0.3 V, and includes the NAND2 and NOR2 gates. The offset sigma
-meets the 8 mV target and the specification's 15 mV limit at both slow
-corners, with means of −0.6 mV (ss_cold) and −1.1 mV (ss_hot) and no sample
-beyond 17 mV.
+The delay figures are timed between 50 % points, with 100 ps input edges. The
+DAC settling is timed from the 50 % point of the bit edge or of PHI1 (1 ns
+edges), with the input at 0.3 V, and includes the NAND2 and NOR2 gates.
 
-At tt the comparator draws 57 µA when clocked every 5 ns, so three decisions
-per 250 ns conversion cost about 6 µW.
+With its first sizing, the comparator drew 57 µA at tt when clocked every
+5 ns, about 6 µW for three decisions per 250 ns conversion. The second sizing
+doubles the tail, so expect about twice that.
 
 The offset testbench
 --------------------
@@ -204,31 +199,48 @@ The picture comes from ``doc/img/layout_png.py``, run on the GDS that
 Floorplan
 ~~~~~~~~~
 
-From the bottom up, the core is built of five rows of devices and the
+From the bottom up, the core is built of six rows of devices and the
 capacitor array:
 
-====  ================================================================
+====  ====================================================================
 Row   Contents
-====  ================================================================
-1     comparator NMOS: reset, drain and output switches, latch NMOS
-2     comparator PMOS: tail, input pair, latch PMOS, skewed inverters
-3     kit cells: reference-switch gates, clock inverter, SR latch, READY
-4     DAC NMOS: input samplers, REFN switches, top-plate switches
-5     DAC PMOS: input samplers, REFP switches
+====  ====================================================================
+1     comparator NMOS: latch NMOS, output and drain resets, inverter NMOS
+2     comparator latch PMOS and inverter PMOS
+3     comparator input pair and tail
+4     kit cells: reference-switch gates, clock inverter, SR latch, READY
+5     DAC NMOS: input samplers, REFN switches, top-plate switches
+6     DAC PMOS: input samplers, REFP switches
 top   MIM array, 6 × 6 units, over a channel of its own
-====  ================================================================
+====  ====================================================================
 
 Each transistor sits in its own guard ring, and the rings of a row are tied
 together along their lower edge in local interconnect. The right half of
 every row mirrors the left half: P-side devices on the left, N-side devices
 on the right. A channel of metal2 tracks, one track for each net, runs along
-each row, and each terminal reaches its track on a metal3 stub. Rows 3 to 5
-face up into a channel above them. Rows 1 and 2 face each other across one
-channel, so the latch nets (DP, DN, OP, ON) and the tail need no other wire,
-and each device of row 1 sits out from the centre until its stubs clear
-those of row 2. Nets that join several channels rise on metal3 spines in a
-corridor at the centre of the rows, P-side nets to the left and N-side nets
-to the right. The comparator's clock (CLKB) rises on the centre line itself.
+each row, and each terminal reaches its track on a metal3 stub. Rows 4 to 6
+face up into a channel above them. Nets that join several channels rise on
+metal3 spines in a corridor at the centre of the rows, P-side nets to the
+left and N-side nets to the right. The comparator's clock (CLKB) rises on the
+centre line itself.
+
+The comparator is drawn as one block of three rows round two channels of
+0.8 µm pitch. Rows 1 and 2 face each other across the lower channel, which
+holds OP, ON, their inverted copies, DP, DN, CLKB and the supplies. Row 3
+faces down into the upper channel, which holds TAIL, DP, DN, CLKB, VDD and the
+top plates, so the tail and the input pair share no channel with the latch.
+The latch devices are the innermost of rows 1 and 2, either side of the
+spine corridor. A stub of row 1 may pass under a stub of row 2, or under a spine,
+that stops at a higher track. The script places each device of row 1 as near
+the centre as this allows, and it gives the nets that leave the lower channel
+its upper tracks. OP and ON run either side of the VSS track, with OPB and
+ONB outside them.
+
+Each gate in rows 1 and 2 is contacted only at the end that faces its
+channel.
+The kit joins contacts at both ends with a metal1 strap beside a drain, which
+coupled OP to ON by 4.4 fF on the latch devices. The latch nodes of the
+two-finger devices sit on the shared middle stripe.
 
 Common centroid
 ~~~~~~~~~~~~~~~
@@ -264,7 +276,7 @@ The top plates of a column are strapped on metal4. Below row 0 the P columns
 are joined on metal3 and the N columns on metal4, and both plates leave the
 array through the centre gap. Below the array TOPP and TOPN run side by side
 on metal4, 0.8 µm either side of the centre line, down to the comparator,
-and they drop onto the channels of rows 1 and 4, on tracks next to each
+and they drop onto the channels of rows 3 and 5, on tracks next to each
 other and to a supply track, so that no switching net runs beside one plate
 only. Twin comparator nets (DP and DN, OP and ON, OPB and ONB) take mirrored
 places in their channels, their tracks reach equally far, and the stubs of
@@ -273,39 +285,43 @@ the nearer twin run as far as the other twin's track.
 Results
 ~~~~~~~
 
-The figures come from ``signoff run signoff/sa_core.toml`` and from
-``build/extracted/sa_core.spice`` on 2026-12-20, at the commit that adds this
-section.
+The figures come from ``signoff run signoff/sa_core.toml`` and from its
+extracted netlist, run on 2026-12-20 at the commit that adds the second pass
+of the comparator (3.3 CPU minutes for the whole run).
 
-=====================================  ==============================
-Item                                   Result
-=====================================  ==============================
-DRC, KLayout deck and Magic full rules 0 errors
-LVS, netgen                            match, 140 devices, 66 nets
-Area                                   23,286 µm² (150 µm × 156 µm)
-Extracted wiring, whole core           1,296 fF
-Wiring on TOPP, TOPN                   58.4 fF, 56.9 fF
-Wiring on OP, ON                       25.4 fF, 25.4 fF
-Wiring on DP, DN                       22.1 fF, 20.8 fF
-=====================================  ==============================
+========================================  ==============================
+Item                                      Result
+========================================  ==============================
+DRC, KLayout deck and Magic full rules    0 errors
+LVS, netgen                               match, 140 devices, 66 nets
+Area                                      24,022 µm² (150 µm × 160 µm)
+Extracted wiring, whole core              1,292 fF
+Wiring on TOPP, TOPN                      58.1 fF, 56.3 fF
+Wiring on OP, ON                          20.5 fF, 20.4 fF
+Wiring on DP, DN                          20.9 fF, 21.1 fF
+Wiring on TAIL, CLKB                      31.9 fF, 36.2 fF
+Wiring on OPB, ONB                        27.4 fF, 25.1 fF
+Planted layout fault                      caught by LVS
+========================================  ==============================
 
 The decision row uses ``benches/decision.sp``. It drives ``sa_core`` as
 ``benches/offset.sp`` does, finds the input that flips the first decision by
 bisection over 105 mV to 145 mV in 11 steps, and then decides 1 mV above that
 point. It prints ``delay_ns``, the time from CKC rising to READY rising, both
-at half the supply.
+at half the supply. The schematic figures come from ``signoff sim
+signoff/sa_core.toml decision --schematic`` with the same sizes.
 
 =======================================  ==========  ==========  ==========
 First decision, 1 mV above the flip      tt          ss_cold     ff_cold
 =======================================  ==========  ==========  ==========
-Schematic                                0.51 ns     1.05 ns     0.35 ns
-Extracted                                1.35 ns     3.23 ns     0.90 ns
+Schematic                                0.40 ns     0.84 ns     0.29 ns
+Extracted                                0.75 ns     1.64 ns     0.53 ns
+Flip point less Vref/8, extracted        +1.9 mV     −1.1 mV     +2.8 mV
 Limit                                    1.3 ns      1.3 ns      1.3 ns
 =======================================  ==========  ==========  ==========
 
-The row is missed at tt and at ss_cold. The extracted flip points lie 2.4 mV
-below (tt), 0.65 mV above (ss_cold) and 2.4 mV below (ff_cold) Vref/8. These
-layouts were tried, each judged at ss_cold:
+The row is met at tt and ff_cold and missed at ss_cold, where it takes
+1.64 ns. The first cut tried these layouts, each judged at ss_cold:
 
 1. Spines at the right edge of the block. With the bench then deciding 1 mV
    above Vref/8 rather than above the core's own flip point: 1.77 ns.
@@ -317,38 +333,115 @@ layouts were tried, each judged at ss_cold:
 4. The tail split into one finger at each end, mirrored gate straps, twin
    tracks and stubs of equal reach: 3.52 ns, with the flip point 2.2 mV above
    Vref/8 (0.46 mV on the schematic).
-5. The comparator's two rows facing one channel, as drawn now: 3.23 ns, with
-   the flip point 0.65 mV above Vref/8.
+5. The comparator's two rows facing one channel: 3.23 ns, with the flip
+   point 0.65 mV above Vref/8.
 
-Without the capacitance of the comparator's own nets, the netlist of layout
-4 decides in 1.03 ns with its flip point 0.05 mV above Vref/8, so the
-DAC, the samplers and the top plates are not the cause. The StrongARM's
-latch nodes carry 21 fF to 31 fF of channel wiring against about 1 fF in the
-schematic, and the latch devices (1 µm NMOS, 4 µm PMOS) cannot regenerate
-that load within 1.3 ns at ss_cold. Without the capacitance of OP and ON
-alone the decision takes 1.51 ns, and without that of DP and DN alone
-3.10 ns, so the outputs' wiring matters most. Doubling the latch devices
-and the tail in the extracted netlist of layout 5 gives 2.52 ns, so sizing
-alone does not close the gap. A comparator drawn as one compact block, with
-DP, DN, OP and ON wired inside it over a few micrometres, is the fix that
-remains.
+The first cut's latch nodes carried 21 fF to 31 fF of channel wiring against
+about 1 fF in the schematic, and without the capacitance of the comparator's
+own nets the core decided in 1.03 ns. The second pass made three attempts at
+the row, each judged at ss_cold:
+
+6. The comparator as a block of three rows round two channels, with the
+   input pair and tail in a row of their own and row 1 placed under the
+   stubs of row 2: 2.90 ns, flip point 2.5 mV above Vref/8, OP and ON at
+   17.0 fF.
+7. Gates contacted at one end only, and OP and ON on separate tracks either
+   side of VSS: 2.51 ns, flip point 0.8 mV above Vref/8, OP and ON at
+   16.4 fF. With OP and ON apart but with unlike neighbours (OPB beside OP,
+   CLKB beside ON), the decision took 2.35 ns, but the flip point moved
+   13.4 mV below Vref/8, so that order was not kept.
+8. Layout 7 with the comparator resized (see Sizes): lvt latch NMOS of 3 µm,
+   latch PMOS of 8 µm, inverters of 4 µm and 1 µm, tail of 24 µm and an input
+   pair of 28 µm / 0.35: 1.64 ns, flip point 1.1 mV below Vref/8, OP and ON
+   at 20.5 fF.
+
+Layout 8 is the one drawn now, and the row stays missed by 0.34 ns at
+ss_cold. Runs of the extracted netlists of layouts 6 and 7, with the
+bisection of the decision bench and the devices resized in the netlist
+without redrawing, show what the rest of the gap is made of:
+
+===========================================================================  ==========
+Extracted netlist and change                                                 ss_cold
+===========================================================================  ==========
+layout 6 as drawn                                                            2.86 ns
+layout 6, OP to ON coupling (4.5 fF) removed                                 1.98 ns
+layout 6, CLKB coupling to DP and DN removed                                 2.90 ns
+layout 6, lvt latch NMOS 3 µm, latch PMOS 8 µm, inverters 4 µm and 1 µm      1.90 ns
+layout 6, the same sizes, comparator wiring scaled to 60 %                   1.46 ns
+layout 6, the same sizes, comparator wiring scaled to 40 %                   1.26 ns
+layout 7 as drawn                                                            2.49 ns
+layout 7, the same sizes                                                     1.82 ns
+layout 7, the same sizes, pair 28 µm / 0.35 and tail 24 µm                   1.50 ns
+===========================================================================  ==========
+
+With the first cut's sizes, the slow part of the decision is the
+regeneration. OP and ON sit near 0.65 V, close to the NMOS threshold at
+ss_cold, for about 1.4 ns before they part. The coupling between OP and ON
+counts twice there, because the two nodes move apart. The row therefore
+needs both stronger latch devices and much less wiring on OP, ON, OPB and
+ONB, to about 40 % of what layout 8 carries. Kit devices in guard rings of
+their own, joined through a metal2 channel, leave about 20 fF on each latch
+node. A hand-drawn latch with shared diffusions, cross-coupled on metal1
+within a few micrometres, is the fix that remains.
 
 Stage benches on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff/gangsample.toml`` lists ``sa_core`` with its layout, so every bench
-that holds the SA core simulates the extracted netlist. One run of each
-bench, without mismatch, gave:
+that holds the SA core simulates the extracted netlist. The runs below were
+made on 2026-12-20 with the layout and sizes of the commit that adds the
+second pass of the comparator.
 
-=====================================  ==============  ==============
-Bench, corner                          Schematic       Extracted
-=====================================  ==============  ==============
-offset, ss_cold: offset_mv             0.44 mV         0.73 mV
-offset, ss_cold: CPU time              18.8 s          34.0 s
-conversion, tt: time_ns                18.0 ns         21.0 ns
-conversion, tt: unsettled_decisions    0               0
-conversion, tt: CPU time               147 s           153 s
-=====================================  ==============  ==============
+The top-plate switches set the SA branch's sampling delay, which the
+aperture bench compares with the MDAC's. The MDAC switch is 12 µm, so the
+SA switch was resized with the extracted top plates in place:
+
+==========================  ============  =============  ==========================  =============  ========
+Top-plate switch, corner    sa_delay_ns   mdac_delay_ns  branch_delay_difference_ns  difference_mv  CPU time
+==========================  ============  =============  ==========================  =============  ========
+5 µm (first cut), ss_cold   1.284         1.380          −0.096                      1.23           351 s
+2.5 µm, ss_cold             1.494         1.379          +0.115                      1.70           379 s
+3.5 µm, ss_cold             1.369         1.379          −0.011                      0.34           370 s
+3.5 µm, tt                  1.281         1.316          −0.035                      0.72           315 s
+==========================  ============  =============  ==========================  =============  ========
+
+The figures come from ``signoff sim signoff/gangsample.toml aperture``.
+The 5 µm run used the first cut's comparator.
+
+=======================================  ==============  ==============
+Bench and figure, ss_cold                Main line       Second pass
+=======================================  ==============  ==============
+conversion: time_ns                      31.3 ns         27.0 ns
+conversion: unsettled_decisions          4               3
+conversion: late_code_moves              0               0
+conversion: CPU time                     203 s           192 s
+=======================================  ==============  ==============
+
+The main line is the first cut with the halved MDAC switch, built from the
+commit that the second pass starts from. The offset bench was run with 30
+mismatch samples at each slow corner:
+
+==============================  =====================  =====================
+Offset, 30 samples              ss_cold                ss_hot
+==============================  =====================  =====================
+sigma                           6.90 mV                7.42 mV
+mean                            −1.34 mV               +1.29 mV
+range                           −19.5 mV to 12.2 mV    −19.0 mV to 15.8 mV
+failed searches                 0                      0
+CPU time                        1,726 s                1,712 s
+==============================  =====================  =====================
+
+Both meet the 15 mV limit. The first sizing gave 5.7 mV and 6.1 mV on the
+schematic.
+
+The conversion row of unsettled decisions is missed at ss_cold, by the main
+line and by the second pass alike. Each miss is the second decision of a
+conversion with a negative input (−300 mV, −626 mV and −950 mV), where B2
+falls and B1 rises together. For about 3 ns after the bits move, both top
+plates rise by about 0.35 V in common mode and come back, so the top-plate
+difference is still moving when the comparator is clocked, 3.1 ns after the
+bits. The DAC's own differential step takes under 1 ns, so the common-mode
+excursion is the part to explain. Its cause has not been found.
 
 Design problems met
 -------------------
@@ -386,6 +479,16 @@ Design problems met
 * ``make layout`` run a second time painted over the Magic cells of the run
   before, so a changed script could leave old wiring in place. The target
   now empties ``build/layout`` first.
+* The kit contacts a gate at both ends of its fingers and joins the far
+  contacts with a metal1 strap that runs beside a drain. On the latch devices
+  this coupled OP to ON by 4.4 fF, and the decision at ss_cold took 0.9 ns
+  longer because of it. The comparator's gates are now contacted at one end.
+* A gate contacted at one end moves the kit's fingers off the centre of the
+  cell, and the straps drawn at the old centre broke the metal1 spacing rule
+  (m1.2) in the latch row. The script now reads the fingers' offset from the
+  drawn cell.
+* With OP beside OPB and ON beside CLKB in the lower channel, the flip point
+  moved 13.4 mV below Vref/8. OP and ON now have mirrored neighbours.
 
 Limitations
 -----------
@@ -395,11 +498,13 @@ Limitations
   at ss and 1.62 V. The three passes of a conversion take about 3 ns more at
   ss_cold than the 2 ns each that was planned, although the DAC needs only
   about 1 ns there.
-* The reset takes 0.34 ns at ss_cold, against 0.3 ns planned in the timing
-  table of the gangsample-frontend architecture. The decision is 0.24 ns faster than planned, so each
-  decision still fits its share.
-* The first decision of the extracted core takes 3.23 ns at ss_cold, against
-  the 1.3 ns row (see Layout). The comparator needs a compact layout of its
-  own.
-* The core is 156 µm tall, and the comparator sits at its foot, about 100 µm
+* The reset took 0.34 ns at ss_cold with the first sizing, against 0.3 ns
+  planned in the timing table of the gangsample-frontend architecture. The
+  second sizing puts more capacitance on DP, DN, OP and ON behind the same
+  reset devices, and its reset time has not been measured.
+* The first decision of the extracted core takes 1.64 ns at ss_cold, against
+  the 1.3 ns row (see Layout). The latch needs a hand-drawn layout of its own.
+* At ss_cold the conversion bench finds decisions taken before the DAC has
+  settled (see Stage benches on the extracted core).
+* The core is 160 µm tall, and the comparator sits at its foot, about 100 µm
   from the array, so each top plate carries about 57 fF of wiring.
