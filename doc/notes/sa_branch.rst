@@ -175,9 +175,10 @@ The deck searches the differential input that flips the first decision by
 bisection over 25 mV to 225 mV in 11 steps (0.1 mV), with ``alterparam`` and
 ``reset`` inside one ngspice session, and reports each step as it runs. It
 prints one figure, ``offset_mv``, the flip point minus Vref/8 (125 mV). The
-deck neither seeds itself nor sets the temperature or models. Each run takes
-18 s to 20 s of CPU time (18.1 s at tt, 20.4 s at ss_cold), so 30 samples at
-both slow corners take about 20 CPU minutes.
+deck neither seeds itself nor sets the temperature or models. On the
+schematic each run takes 18 s to 20 s of CPU time. On the extracted core it
+takes about 57 s, so 30 samples at both slow corners take about 57 CPU
+minutes.
 
 Layout
 ------
