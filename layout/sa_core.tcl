@@ -317,9 +317,9 @@ proc device_row {channel x y entries body {facing 1}} {
 # LEF, and leaves west, east or north so that no two stubs of a cell meet.
 set cell_pins [dict create \
     nand2_1 {A {1.105 1.20 e} B {0.26 1.19 w} Y {0.70 1.90 n}} \
-    nor2_1 {A {1.12 1.20 e} B {0.26 1.20 w} Y {0.26 2.00 n}} \
+    nor2_2 {A {0.30 1.175 w} B {1.45 1.175 e} Y {1.54 1.90 n}} \
     inv_4 {A {0.30 1.20 w} Y {1.57 2.05 n}}]
-set cell_width [dict create nand2_1 1.38 nor2_1 1.38 inv_4 2.30 tapvpwrvgnd_1 0.46]
+set cell_width [dict create nand2_1 1.38 nor2_2 2.30 inv_4 2.30 tapvpwrvgnd_1 0.46]
 
 # Place kit cells in a row, each with its pins lifted to metal3 beside it
 proc cell_row {channel x y entries} {
@@ -950,15 +950,15 @@ set y [expr {$top + 1.0}]
 # gates of the reference switches and the comparator's logic
 set tap {tapvpwrvgnd_1}
 set left [list $tap \
-    {nand2_1 A B2 B PHI1B Y GPP2} {nor2_1 A B2 B PHI1 Y GNP2} $tap \
-    {nand2_1 A B1 B PHI1B Y GPP1} {nor2_1 A B1 B PHI1 Y GNP1} $tap \
-    {nand2_1 A B0 B PHI1B Y GPP0} {nor2_1 A B0 B PHI1 Y GNP0} $tap \
+    {nand2_1 A B2 B PHI1B Y GPP2} {nor2_2 A B2 B PHI1 Y GNP2} $tap \
+    {nand2_1 A B1 B PHI1B Y GPP1} {nor2_2 A B1 B PHI1 Y GNP1} $tap \
+    {nand2_1 A B0 B PHI1B Y GPP0} {nor2_2 A B0 B PHI1 Y GNP0} $tap \
     {inv_4 A CKC Y CLKB} {nand2_1 A OPB B QN Y Q} $tap]
 set right [list $tap \
     {nand2_1 A ONB B Q Y QN} {nand2_1 A OPB B ONB Y READY} $tap \
-    {nand2_1 A B0N B PHI1B Y GPN0} {nor2_1 A B0N B PHI1 Y GNN0} $tap \
-    {nand2_1 A B1N B PHI1B Y GPN1} {nor2_1 A B1N B PHI1 Y GNN1} $tap \
-    {nand2_1 A B2N B PHI1B Y GPN2} {nor2_1 A B2N B PHI1 Y GNN2} $tap]
+    {nand2_1 A B0N B PHI1B Y GPN0} {nor2_2 A B0N B PHI1 Y GNN0} $tap \
+    {nand2_1 A B1N B PHI1B Y GPN1} {nor2_2 A B1N B PHI1 Y GNN1} $tap \
+    {nand2_1 A B2N B PHI1B Y GPN2} {nor2_2 A B2N B PHI1 Y GNN2} $tap]
 set width 0
 foreach entry $left {
     set kind [lindex $entry 0]

@@ -42,9 +42,9 @@ unit group k goes to REFP (1.3 V) through a PMOS when Bk is 1 and to REFN
 (0.3 V) through an NMOS when Bk is 0. The N side does the reverse, using BkN.
 The termination unit on each side goes to VCM (0.8 V) through a transmission
 gate, which is a ``sampler`` unit clocked on the inverse phase. Each reference
-switch is gated locally by a kit NAND2 (PMOS gate, inputs Bk and PHI1B) or NOR2
-(NMOS gate, inputs Bk and PHI1), so no reference switch can close while PHI1 is
-high.
+switch is gated locally by a kit NAND2 (PMOS gate, inputs Bk and PHI1B) or a
+NOR2 of drive 2 (NMOS gate, inputs Bk and PHI1), so no reference switch can
+close while PHI1 is high.
 
 After switching, the differential top-plate voltage is
 
@@ -156,7 +156,8 @@ DAC within Vref/64 after PHI1 falls               0.58 ns   0.85 ns             
 
 The delay figures are timed between 50 % points, with 100 ps input edges. The
 DAC settling is timed from the 50 % point of the bit edge or of PHI1 (1 ns
-edges), with the input at 0.3 V, and includes the NAND2 and NOR2 gates.
+edges), with the input at 0.3 V, and includes the NAND2 and NOR2_1 gates of
+the first cut.
 
 With its first sizing, the comparator drew 57 µA at tt when clocked every
 5 ns, about 6 µW for three decisions per 250 ns conversion. The second sizing
@@ -390,8 +391,7 @@ Stage benches on the extracted core
 
 ``signoff/gangsample.toml`` lists ``sa_core`` with its layout, so every bench
 that holds the SA core simulates the extracted netlist. The runs below were
-made on 2026-12-20 with the layout and sizes of the commit that adds the
-second pass of the comparator.
+made on 2026-12-20 with the layout and sizes of the second pass.
 
 The top-plate switches set the SA branch's sampling delay, which the
 aperture bench compares with the MDAC's. The MDAC switch is 12 µm, so the
@@ -409,18 +409,24 @@ Top-plate switch, corner    sa_delay_ns   mdac_delay_ns  branch_delay_difference
 The figures come from ``signoff sim signoff/gangsample.toml aperture``.
 The 5 µm run used the first cut's comparator.
 
-=======================================  ==============  ==============
-Bench and figure, ss_cold                Main line       Second pass
-=======================================  ==============  ==============
-conversion: time_ns                      31.3 ns         27.0 ns
-conversion: unsettled_decisions          4               3
-conversion: late_code_moves              0               0
-conversion: CPU time                     203 s           192 s
-=======================================  ==============  ==============
+=======================================  ==========  ==========  ==========
+Conversion bench, ss_cold                Main line   NOR2_1      NOR2_2
+=======================================  ==========  ==========  ==========
+time_ns                                  31.3 ns     27.0 ns     27.0 ns
+unsettled_decisions                      4           3           0
+late_code_moves                          0           0           0
+CPU time                                 203 s       192 s       202 s
+=======================================  ==========  ==========  ==========
 
 The main line is the first cut with the halved MDAC switch, built from the
-commit that the second pass starts from. The offset bench was run with 30
-mismatch samples at each slow corner:
+commit that the second pass starts from. The other two columns are the
+second pass with the REFN gates drawn as NOR2_1 and as NOR2_2 (see Design
+problems met). With NOR2_1, the second pass gave 0 unsettled decisions at
+tt (20.0 ns, 166 s) and its schematic gave 0 at ss_cold (23.9 ns), so the
+misses came from the extracted wiring at the slow corner.
+
+The offset bench was run with 30 mismatch samples at each slow corner, with
+the NOR2_1 gates:
 
 ==============================  =====================  =====================
 Offset, 30 samples              ss_cold                ss_hot
@@ -435,14 +441,8 @@ CPU time                        1,726 s                1,712 s
 Both meet the 15 mV limit. The first sizing gave 5.7 mV and 6.1 mV on the
 schematic.
 
-The conversion row of unsettled decisions is missed at ss_cold, by the main
-line and by the second pass alike. Each miss is the second decision of a
-conversion with a negative input (−300 mV, −626 mV and −950 mV), where B2
-falls and B1 rises together. For about 3 ns after the bits move, both top
-plates rise by about 0.35 V in common mode and come back, so the top-plate
-difference is still moving when the comparator is clocked, 3.1 ns after the
-bits. The DAC's own differential step takes under 1 ns, so the common-mode
-excursion is the part to explain. Its cause has not been found.
+The REFN gates do not take part in the offset bench's decision, which comes
+5 ns after its only bit edges.
 
 Design problems met
 -------------------
@@ -490,6 +490,15 @@ Design problems met
   drawn cell.
 * With OP beside OPB and ON beside CLKB in the lower channel, the flip point
   moved 13.4 mV below Vref/8. OP and ON now have mirrored neighbours.
+* On the extracted core at ss_cold, the conversion bench found 3 or 4
+  decisions taken before the DAC had settled, each the second decision of a
+  conversion with a negative input, where B2 falls and B1 rises together.
+  For about 3 ns after the bits moved, both top plates rose by about 0.35 V
+  in common mode and came back. Every bit edge that turns an REFN switch on
+  comes from a NOR2_1, whose two series hvt PMOS devices charged 14 fF to
+  32 fF of extracted gate wiring slowly at ss and −40 C, while the REFP
+  switches turned on at once. The REFN gates are now NOR2_2, and no decision
+  is taken early.
 
 Limitations
 -----------
@@ -505,7 +514,5 @@ Limitations
   reset devices, and its reset time has not been measured.
 * The first decision of the extracted core takes 1.64 ns at ss_cold, against
   the 1.3 ns row (see Layout). The latch needs a hand-drawn layout of its own.
-* At ss_cold the conversion bench finds decisions taken before the DAC has
-  settled (see Stage benches on the extracted core).
 * The core is 160 µm tall, and the comparator sits at its foot, about 100 µm
   from the array, so each top plate carries about 57 fF of wiring.
