@@ -288,8 +288,8 @@ Results
 ~~~~~~~
 
 The figures come from ``signoff run signoff/sa_core.toml`` and from its
-extracted netlist, run on 2026-12-20 at the commit that adds the second pass
-of the comparator (3.3 CPU minutes for the whole run).
+extracted netlist, run on 2026-12-20 with the layout of the second pass and
+its NOR2_2 gates (3.9 CPU minutes for the whole run).
 
 ========================================  ==============================
 Item                                      Result
@@ -297,7 +297,7 @@ Item                                      Result
 DRC, KLayout deck and Magic full rules    0 errors
 LVS, netgen                               match, 140 devices, 66 nets
 Area                                      24,022 µm² (150 µm × 160 µm)
-Extracted wiring, whole core              1,292 fF
+Extracted wiring, whole core              1,294 fF
 Wiring on TOPP, TOPN                      58.1 fF, 56.3 fF
 Wiring on OP, ON                          20.5 fF, 20.4 fF
 Wiring on DP, DN                          20.9 fF, 21.1 fF
@@ -318,7 +318,7 @@ First decision, 1 mV above the flip      tt          ss_cold     ff_cold
 =======================================  ==========  ==========  ==========
 Schematic                                0.40 ns     0.84 ns     0.29 ns
 Extracted                                0.75 ns     1.64 ns     0.53 ns
-Flip point less Vref/8, extracted        +1.9 mV     −1.1 mV     +2.8 mV
+Flip point less Vref/8, extracted        +2.0 mV     −1.0 mV     +2.9 mV
 Limit                                    1.3 ns      1.3 ns      1.3 ns
 =======================================  ==========  ==========  ==========
 
@@ -369,8 +369,9 @@ layout 6 as drawn                                                            2.8
 layout 6, OP to ON coupling (4.5 fF) removed                                 1.98 ns
 layout 6, CLKB coupling to DP and DN removed                                 2.90 ns
 layout 6, lvt latch NMOS 3 µm, latch PMOS 8 µm, inverters 4 µm and 1 µm      1.90 ns
-layout 6, the same sizes, comparator wiring scaled to 60 %                   1.46 ns
-layout 6, the same sizes, comparator wiring scaled to 40 %                   1.26 ns
+layout 6, the same sizes, comparator wiring scaled to 60 %                   1.55 ns
+layout 6, the same sizes, comparator wiring scaled to 40 %                   1.38 ns
+layout 6, the same sizes, comparator wiring scaled to 25 %                   1.25 ns
 layout 7 as drawn                                                            2.49 ns
 layout 7, the same sizes                                                     1.82 ns
 layout 7, the same sizes, pair 28 µm / 0.35 and tail 24 µm                   1.50 ns
@@ -380,8 +381,8 @@ With the first cut's sizes, the slow part of the decision is the
 regeneration. OP and ON sit near 0.65 V, close to the NMOS threshold at
 ss_cold, for about 1.4 ns before they part. The coupling between OP and ON
 counts twice there, because the two nodes move apart. The row therefore
-needs both stronger latch devices and much less wiring on OP, ON, OPB and
-ONB, to about 40 % of what layout 8 carries. Kit devices in guard rings of
+needs both stronger latch devices and much less wiring on the comparator's
+nets, about a quarter of what layout 6 carries. Kit devices in guard rings of
 their own, joined through a metal2 channel, leave about 20 fF on each latch
 node. A hand-drawn latch with shared diffusions, cross-coupled on metal1
 within a few micrometres, is the fix that remains.
@@ -402,12 +403,15 @@ Top-plate switch, corner    sa_delay_ns   mdac_delay_ns  branch_delay_difference
 ==========================  ============  =============  ==========================  =============  ========
 5 µm (first cut), ss_cold   1.284         1.380          −0.096                      1.23           351 s
 2.5 µm, ss_cold             1.494         1.379          +0.115                      1.70           379 s
-3.5 µm, ss_cold             1.369         1.379          −0.011                      0.34           370 s
-3.5 µm, tt                  1.281         1.316          −0.035                      0.72           315 s
+3.5 µm, ss_cold             1.368         1.379          −0.012                      0.40           296 s
+3.5 µm, tt                  1.282         1.316          −0.034                      0.72           289 s
 ==========================  ============  =============  ==========================  =============  ========
 
 The figures come from ``signoff sim signoff/gangsample.toml aperture``.
-The 5 µm run used the first cut's comparator.
+The 5 µm run used the first cut's comparator, the 2.5 µm run the resized
+comparator with NOR2_1 gates, and the 3.5 µm runs the layout as drawn now.
+With NOR2_1 gates, 3.5 µm gave −0.011 ns and 0.34 mV at ss_cold and −0.035 ns
+and 0.72 mV at tt.
 
 =======================================  ==========  ==========  ==========
 Conversion bench, ss_cold                Main line   NOR2_1      NOR2_2
