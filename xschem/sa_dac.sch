@@ -177,7 +177,7 @@ C {sky130_stdcells/nor2_2.sym} 680 1200 0 0 {name=xgnP2 VGND=VSS VNB=VSS VPB=VDD
 C {lab_pin.sym} 620 1180 0 0 {name=l96 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 620 1220 0 0 {name=l97 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 740 1200 0 1 {name=l98 sig_type=std_logic lab=GNP2}
-T {REFN gate: high only when the bit is clear and PHI1 is low; drive 2 lifts the extracted gate wiring in time at ss, -40 C} 620 1240 0 0 0.18 0.18 {}
+T {REFN gate: high only when the bit is clear and PHI1 is low, drive 2 for the extracted gate wiring at ss, -40 C} 620 1240 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1200 0 0 {name=MPP2
 W=4
 L=0.15
@@ -225,7 +225,7 @@ C {sky130_stdcells/nor2_2.sym} 260 1400 0 0 {name=xgnP1 VGND=VSS VNB=VSS VPB=VDD
 C {lab_pin.sym} 200 1380 0 0 {name=l110 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 200 1420 0 0 {name=l111 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 320 1400 0 1 {name=l112 sig_type=std_logic lab=GNP1}
-T {REFN gate: high only when the bit is clear and PHI1 is low; drive 2 lifts the extracted gate wiring in time at ss, -40 C} 200 1440 0 0 0.18 0.18 {}
+T {REFN gate: high only when the bit is clear and PHI1 is low, drive 2 for the extracted gate wiring at ss, -40 C} 200 1440 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 1400 0 0 {name=MPP1
 W=4
 L=0.15
@@ -273,7 +273,7 @@ C {sky130_stdcells/nor2_2.sym} 1940 1400 0 0 {name=xgnP0 VGND=VSS VNB=VSS VPB=VD
 C {lab_pin.sym} 1880 1380 0 0 {name=l124 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 1880 1420 0 0 {name=l125 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 2000 1400 0 1 {name=l126 sig_type=std_logic lab=GNP0}
-T {REFN gate: high only when the bit is clear and PHI1 is low; drive 2 lifts the extracted gate wiring in time at ss, -40 C} 1880 1440 0 0 0.18 0.18 {}
+T {REFN gate: high only when the bit is clear and PHI1 is low, drive 2 for the extracted gate wiring at ss, -40 C} 1880 1440 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1600 0 0 {name=MPP0
 W=4
 L=0.15
@@ -321,7 +321,7 @@ C {sky130_stdcells/nor2_2.sym} 680 1800 0 0 {name=xgnN2 VGND=VSS VNB=VSS VPB=VDD
 C {lab_pin.sym} 620 1780 0 0 {name=l138 sig_type=std_logic lab=B2N}
 C {lab_pin.sym} 620 1820 0 0 {name=l139 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 740 1800 0 1 {name=l140 sig_type=std_logic lab=GNN2}
-T {REFN gate: high only when the bit is clear and PHI1 is low; drive 2 lifts the extracted gate wiring in time at ss, -40 C} 620 1840 0 0 0.18 0.18 {}
+T {REFN gate: high only when the bit is clear and PHI1 is low, drive 2 for the extracted gate wiring at ss, -40 C} 620 1840 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1800 0 0 {name=MPN2
 W=4
 L=0.15
@@ -369,7 +369,7 @@ C {sky130_stdcells/nor2_2.sym} 260 2000 0 0 {name=xgnN1 VGND=VSS VNB=VSS VPB=VDD
 C {lab_pin.sym} 200 1980 0 0 {name=l152 sig_type=std_logic lab=B1N}
 C {lab_pin.sym} 200 2020 0 0 {name=l153 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 320 2000 0 1 {name=l154 sig_type=std_logic lab=GNN1}
-T {REFN gate: high only when the bit is clear and PHI1 is low; drive 2 lifts the extracted gate wiring in time at ss, -40 C} 200 2040 0 0 0.18 0.18 {}
+T {REFN gate: high only when the bit is clear and PHI1 is low, drive 2 for the extracted gate wiring at ss, -40 C} 200 2040 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 2000 0 0 {name=MPN1
 W=4
 L=0.15
@@ -417,7 +417,7 @@ C {sky130_stdcells/nor2_2.sym} 1940 2000 0 0 {name=xgnN0 VGND=VSS VNB=VSS VPB=VD
 C {lab_pin.sym} 1880 1980 0 0 {name=l166 sig_type=std_logic lab=B0N}
 C {lab_pin.sym} 1880 2020 0 0 {name=l167 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 2000 2000 0 1 {name=l168 sig_type=std_logic lab=GNN0}
-T {REFN gate: high only when the bit is clear and PHI1 is low; drive 2 lifts the extracted gate wiring in time at ss, -40 C} 1880 2040 0 0 0.18 0.18 {}
+T {REFN gate: high only when the bit is clear and PHI1 is low, drive 2 for the extracted gate wiring at ss, -40 C} 1880 2040 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2200 0 0 {name=MPN0
 W=4
 L=0.15
