@@ -332,26 +332,6 @@ Findings while closing the corners
        the extracted top-plate wiring. The branch delays differ by 0.012 ns at ss_cold and 0.034 ns
        at tt, and the branch difference is 0.40 and 0.72 mV.
      - aperture bench (branch_delay_difference_ns and row branch_difference)
-   * - D9
-     - On the extracted SA core the reference switch gates carry 14 to 40 fF of wiring, and the
-       series hvt pull-up of nor2_1 took about 1.3 ns to turn the bit-2 REFN switches on at ss_hot.
-       The conversion bench counted 4 decisions taken before the DAC settled at ss_cold, 14 at
-       ss_hot and 3 at ff, 85 C, 1.62 V.
-     - serious
-     - Each gate has a kit NAND2 or NOR2 sized to its switches and wiring, the 4x cells for bit 2
-       and the 2x cells for bits 1 and 0. No decision is taken early at ss_cold, ss_hot, tt,
-       ff_cold or ff, 85 C, 1.62 V.
-     - conversion bench at every corner and at the crossings (row unsettled_decisions)
-   * - D10
-     - The first decision of the extracted SA core took 3.23 ns at ss_cold against the plan's
-       1.3 ns, because the comparator's latch nodes carried about 25 fF of wiring against 1 fF in
-       the schematic.
-     - serious
-     - The comparator was redrawn as a compact block of three rows round two channels and resized.
-       Three recorded attempts gave 2.90, 2.51 and 1.64 ns at ss_cold (tt 0.75 ns, ff_cold
-       0.53 ns). The row needs about a quarter of the present wiring, a hand-drawn latch with
-       shared diffusions. The conversion time is met with it (27.1 ns at ss_cold).
-     - sa_core configuration (row decision_time, listed in signoff/pending with its best figure)
    * - D6
      - In the stability bench, with the summing nodes free, the first stage has a common-mode
        path through the tail's output resistance whose gain near DC is above one, which turned the
@@ -375,3 +355,23 @@ Findings while closing the corners
      - Inside the search a step is decided by the sign of Q − QN, and only the bounds must give a
        full decision.
      - offset bench (row offset_searches)
+   * - D9
+     - On the extracted SA core the reference switch gates carry 14 to 40 fF of wiring, and the
+       series hvt pull-up of nor2_1 took about 1.3 ns to turn the bit-2 REFN switches on at ss_hot.
+       The conversion bench counted 4 decisions taken before the DAC settled at ss_cold, 14 at
+       ss_hot and 3 at ff, 85 C, 1.62 V.
+     - serious
+     - Each gate has a kit NAND2 or NOR2 sized to its switches and wiring, the 4x cells for bit 2
+       and the 2x cells for bits 1 and 0. No decision is taken early at ss_cold, ss_hot, tt,
+       ff_cold or ff, 85 C, 1.62 V.
+     - conversion bench at every corner and at the crossings (row unsettled_decisions)
+   * - D10
+     - The first decision of the extracted SA core took 3.23 ns at ss_cold against the plan's
+       1.3 ns, because the comparator's latch nodes carried about 25 fF of wiring against 1 fF in
+       the schematic.
+     - serious
+     - The comparator was redrawn as a compact block of three rows round two channels and resized.
+       Three recorded attempts gave 2.90, 2.51 and 1.64 ns at ss_cold (tt 0.75 ns, ff_cold
+       0.53 ns). The row needs about a quarter of the present wiring, a hand-drawn latch with
+       shared diffusions. The conversion time is met with it (27.1 ns at ss_cold).
+     - sa_core configuration (row decision_time, listed in signoff/pending with its best figure)
