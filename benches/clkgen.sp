@@ -42,7 +42,7 @@ cready ready 0 5f
 .control
 set num_threads=1
 save VDD CLK DONE PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B
-tran 10p 660n 0 20p
+tran 10p 425n 0 50p
 
 * Find the second clock period
 let half = mean(v(VDD)) / 2

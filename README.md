@@ -97,6 +97,10 @@ make test
 `.ci/run` installs the Python packages of `requirements.txt` and the system packages, then calls
 `make test`.
 
+`make layout` draws the SA core with Magic into `build/layout/`, and `make crossings` runs each
+block's shortest bench and the step bench at the crossings of the specification's ranges
+(`crossings/crossings.toml`), outside CI. Its results are in `doc/crossings.rst`.
+
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: sampler, sa_dac, comparator, sa_delay, mdac, ota, cmfb, bias, clkgen |
@@ -104,8 +108,11 @@ make test
 | `rtl/` | sa_ctrl and its co-simulation wrapper |
 | `benches/` | ngspice testbenches, one a figure group |
 | `gangsample/` | measurement code that reads the benches' raw files |
-| `signoff/` | the sign-off configuration, its locked limits and the list of open items |
-| `doc/` | the design review and a design note for each block |
+| `layout/` | the Magic script that draws the SA core |
+| `signoff/` | the sign-off configurations (the stage, and the drawn SA core), the locked limits and the list of open items |
+| `crossings/` | the configuration of the crossing runs |
+| `tests/` | measurement tests, their cases, and the planted faults (`tests/faults/`) |
+| `doc/` | the design review, the crossing runs, a design note for each block and the layout picture |
 
 ## Ports
 
@@ -116,8 +123,8 @@ make test
 | REFP, REFN | input | 1.3 V, 0.3 V | Vref = 1 V differential |
 | VCM | input | 0.8 V | input, reference and output common mode |
 | IBIAS | input | 10 µA | pushed into a diode-connected NMOS |
-| CLK | input | 4 MHz, 50 % | high tracks, the falling edge samples |
+| CLK | input | 4 MHz, 50 % | high tracks, the falling edge samples (aperture delay in the results) |
 | RSTN | input | low for two cycles at start | resets the SA control |
-| OUTP, OUTN | output | VCM ± 0.5 V | residue, valid at the end of PHI2 |
+| OUTP, OUTN | output | VCM ± 0.5 V | residue into 1 pF, held until at least d + 1.5 ns after CLK rises (d: CLK falling to PHI1E falling, 0.4 to 1 ns) |
 | D2, D1, D0 | output | two's complement | −3 to +3, valid while DONE is high |
 | DONE | output | | high from the end of conversion to the next tracking phase |
