@@ -197,6 +197,18 @@ figures move by less than 0.1 mV.
      - 0.672 mV
      - no
 
+A bound of 4 ns on the time step (``.tran 1n 2.1u 0 4n``) was tried later on the step bench, with
+the deck and its unchanged twin run side by side (runs of 2026-12-21 at commit 401dbf8). It cut the
+analysis time by 10 % (137 to 123 s at tt, 131 to 118 s at ss_hot), and every residue moved by
+less than 5 µV. It meets the 0.1 mV rule but is not applied yet, since the CI run that the README
+reports was made without it.
+
+In the CI run of commit 5b9303e the runs add up to about 355 CPU-minutes over 50.6 minutes of wall
+time, and a conversion costs 27 to 37 CPU-seconds with 16 runs side by side, twice the first cut's
+13.9 s. Run side by side on an otherwise idle machine, the stage bench at tt takes 152 s of analysis
+for the first cut, 170 s now on the schematic and 208 s with the extracted SA core, so the
+extraction and the added blocks explain only part of it.
+
 Design failures
 ---------------
 
