@@ -171,7 +171,7 @@ residue jump has an error of about Vref times the unit σ, and one LSB at 10 bit
 the residue. A draw of the six jumps, each unit's error appearing at two thresholds, gives:
 
 ==========================  ==========  ==============  ============================
-Unit                        Unit σ      DNL σ (LSB)     Draws with |DNL| < 0.5 LSB
+Unit                        Unit σ      DNL σ (LSB)     Draws with \|DNL\| < 0.5 LSB
 ==========================  ==========  ==============  ============================
 500 fF, 2.8 % statistic     0.19 %      0.24            90 %
 1 pF, 2.8 % statistic       0.13 %      0.17            99.0 %
