@@ -166,7 +166,7 @@ The OTA first gave 71.2 dB at ff, 85 C, 1.62 V, below the 74 dB that its gain ro
 The cascode bias tap was moved, and it now gives 75.5 dB there (amplifier note).
 
 The first crossing run of the conversion bench on the extracted SA core (2026-12-20, commit
-5e857d2 with the first layout) counted 3 decisions taken before the DAC settled at ff_hot_low and
+d29debc with the first layout) counted 3 decisions taken before the DAC settled at ff_hot_low and
 1 at ss_passives_low. The same fault showed at ss_cold and ss_hot, and its cause was the slow
 gates of the reference switches. Their drivers are now sized to their load (design review, D9),
 and the conversion bench counts no unsettled decision at any corner or crossing.
