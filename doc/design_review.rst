@@ -277,9 +277,11 @@ The changes above were read once more against the specification and the plan.
        clock cycles, 250 to 275 CPU minutes at 14 to 15 s a conversion.
      - serious
      - The ramp is a staircase with 15 mV steps within ±52.5 mV of each threshold and at both ends
-       and coarser steps between, 84 conversions a corner against 136. Three solver options were
-       tried on the step bench and none was kept (stage note).
-     - CI report: CPU minutes summed over the run (README)
+       and coarser steps between, 84 conversions a corner against 136, and the clkgen bench stops
+       after its second cycle. Four solver options were tried on the step bench (stage note). The
+       clean-clone CI run still took 50.6 minutes and about 355 CPU-minutes, because a conversion
+       costs twice the first cut's there, so the fault stays open.
+     - CI report: CPU minutes summed over the run (README, CI time); listed in signoff/pending
    * - R20
      - The offset and gain split at ±Vref cannot see the MDAC capacitor ratios, because every
        unit goes to one reference there.
