@@ -115,7 +115,7 @@ gain part is held to 3 mV in every sample.
 
 The CI run above took 50.6 minutes of wall time on 8 cores, and its runs add up to about 355
 CPU-minutes, each run's time taken from its folder's first and last file. Both miss the plan's
-30 minutes and 200 CPU-minutes, and on a 2-core machine the run would pass CI's 120 minutes, so the
+30 minutes and 200 CPU-minutes, and on a 2-core machine the run would exceed CI's 120 minutes, so the
 cost is listed in `signoff/pending`. The ramp alone takes 154 CPU-minutes although it converts 84
 levels a corner against 136 before. A conversion costs 27 to 37 CPU-seconds in this run (16 runs
 side by side) against 13.9 s in the first cut's CI run. With three runs side by side on an
@@ -143,7 +143,8 @@ ff_cold it then took 112 s against 462 s, and its figures moved by at most 13 ps
 
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Verilator and the sign-off tool
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Magic, Netgen, KLayout and
+the sign-off tool
 `signoff`, which the project does not contain. Only a run whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
