@@ -144,8 +144,7 @@ ff_cold it then took 112 s against 462 s, and its figures moved by at most 13 ps
 ## Using it
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Magic, Netgen, KLayout and
-the sign-off tool
-`signoff`, which the project does not contain. Only a run whose last line is `SIGNOFF PASS` is
+the sign-off tool `signoff`, which the project does not contain. Only a run whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
 Run the stage at typical and print its conversions:
