@@ -67,7 +67,7 @@ def reset_release(waves):
 
 
 def clock_slots(waves, start):
-    """CLK falls after start that a periodic clock gives while the run lasts, and the period.
+    """CLK falls after start that a periodic clock gives while the run lasts, the period and the falls found.
 
     Each slot is taken from the first two CLK falls, so a clock that stops still leaves its
     slots, and each one that finds no CLK fall near it becomes a missing conversion.
@@ -79,7 +79,7 @@ def clock_slots(waves, start):
     period = float(falls[1] - falls[0])
     first = int(np.floor((start - falls[0]) / period)) + 1
     last = int(np.floor((time[-1] - falls[0] - period / 2 - SLOT_END_MARGIN) / period))
-    return falls[0] + period * np.arange(max(first, 0), last + 1), period
+    return falls[0] + period * np.arange(max(first, 0), last + 1), period, falls
 
 
 def find(waves, start=None):
@@ -88,12 +88,11 @@ def find(waves, start=None):
     half = vdd / 2
     if start is None:
         start = reset_release(waves)
-    slots, period = clock_slots(waves, start)
+    slots, period, clock_falls = clock_slots(waves, start)
     if not slots.size:
         raise WaveformError(f"no CLK fall after {start * 1e9:.1f} ns")
 
     # find the edges
-    clock_falls = crossings(time, waves["v(clk)"], half, -1)
     clock_rises = crossings(time, waves["v(clk)"], half, +1)
     sampling = crossings(time, waves["v(xdut.phi1e)"], half, -1)
     amplify = crossings(time, waves["v(xdut.phi2)"], half, +1)

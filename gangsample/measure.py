@@ -11,7 +11,7 @@ import numpy as np
 from . import conversions as found
 from . import transfer
 from .rawfile import RawFileError, read
-from .waveform import WaveformError, crossings, sample
+from .waveform import WaveformError, crossings, first_after, sample
 
 STAGE_TOLERANCE = 10e-3
 RAMP_LEAD_IN = 2
@@ -149,8 +149,7 @@ def aperture(waves):
     omega, source = source_phasor(time, found.differential(waves, "sinp", "sinn"))
 
     # SA branch: top plates at the first comparator clock, code (+1, -1, -1)
-    first = np.array([clocks[clocks > moment][0] for moment in sampled])
-    sa_value = sample(time, top, first)
+    sa_value = sample(time, top, first_after(clocks, sampled))
     sa_gain, sa_delay = branch_fit(sampled, sa_value, omega, source)
     sa_sample = vref / 8 + sa_value / sa_gain
 
@@ -257,10 +256,7 @@ def conversion(waves):
 
 def sa_attenuation(conversions, requests, time, top):
     """Slope of the top-plate difference at the first comparator clock against Vref/8 - Vin."""
-    first = [requests[requests > item.sampled] for item in conversions]
-    if any(not clocks.size for clocks in first):
-        raise WaveformError("a conversion has no comparator clock")
-    value = sample(time, top, [clocks[0] for clocks in first])
+    value = sample(time, top, first_after(requests, [item.sampled for item in conversions]))
     drive = np.array([item.vref / 8 - item.vin for item in conversions])
     if np.ptp(drive) < 0.1:
         raise WaveformError("the inputs span too little to fit the SA attenuation")
