@@ -56,11 +56,13 @@ CROSSING_BENCHES := ota stability clkgen offset step conversion
 CROSSING_CORNERS := ff_hot_low ss_passives_low ff_passives_high
 crossings: build
 	@mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  echo "$$bench $$corner"; done; done | xargs -P 4 -n 2 sh -c \
 	  'echo "crossing $$0 at $$1"; signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 \
-	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
-	@grep -h -e '^row ' -e ': .*=' build/crossings/*.log
+	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; code=$$?; \
+	    echo "$$0 $$1 exit $$code"; exit $$code' || status=1; \
+	  grep -h -e '^row ' -e ': .*=' build/crossings/*.log; \
+	  test $$status -eq 0 || { echo "a crossing run failed"; exit 1; }
 
 # Compile the SA control for d_cosim
 cosim: build/sa_ctrl_cosim.so
