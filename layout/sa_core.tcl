@@ -856,6 +856,33 @@ proc repeat_entry {count entry} {
     return [lrepeat $count $entry]
 }
 
+# List one side's DAC devices of one type, bit 2 first
+proc dac_half {side type} {
+    if {$type eq "nmos"} {
+        set sampler {nfet_01v8_lvt 4 0.15}
+        lassign {PHI1 PHI1B} track hold
+        set switch {nfet_01v8 1 0.15 1 REFN}
+        set gate GN$side
+    } else {
+        set sampler {pfet_01v8_lvt 7 0.35}
+        lassign {PHI1B PHI1} track hold
+        set switch {pfet_01v8 4 0.15 1 REFP}
+        set gate GP$side
+    }
+    set entries {}
+    foreach {units bottom} [list 8 BOT${side}2 4 BOT${side}1 2 BOT${side}0 2 BOT${side}T] {
+        lappend entries [concat $sampler [list $units IN$side $track $bottom]]
+    }
+    lappend entries [concat $sampler [list 2 VCM $hold BOT${side}T]]
+    foreach {count bit} {4 2 2 1 1 0} {
+        set entries [concat $entries [repeat_entry $count [concat $switch [list $gate$bit BOT$side$bit]]]]
+    }
+    if {$type eq "nmos"} {
+        lappend entries [list nfet_01v8_lvt 1.75 0.15 2 VCMI PHI1E TOP$side]
+    }
+    return $entries
+}
+
 # Floorplan
 
 load sa_core
@@ -980,38 +1007,16 @@ set extent_right [expr {max($extent_right, $right_end)}]
 set y [expr {[make_channel 2 $top 1] + 0.5}]
 
 # DAC NMOS: samplers, REFN switches and the top-plate switch
-set sampler_n {nfet_01v8_lvt 4 0.15}
-set left [concat \
-    [list [concat $sampler_n {8 INP PHI1 BOTP2}] [concat $sampler_n {4 INP PHI1 BOTP1}] \
-        [concat $sampler_n {2 INP PHI1 BOTP0}] [concat $sampler_n {2 INP PHI1 BOTPT}] \
-        [concat $sampler_n {2 VCM PHI1B BOTPT}]] \
-    [repeat_entry 4 {nfet_01v8 1 0.15 1 REFN GNP2 BOTP2}] [repeat_entry 2 {nfet_01v8 1 0.15 1 REFN GNP1 BOTP1}] \
-    [list {nfet_01v8 1 0.15 1 REFN GNP0 BOTP0} {nfet_01v8_lvt 1.75 0.15 2 VCMI PHI1E TOPP}]]
-set right [concat \
-    [list [concat $sampler_n {8 INN PHI1 BOTN2}] [concat $sampler_n {4 INN PHI1 BOTN1}] \
-        [concat $sampler_n {2 INN PHI1 BOTN0}] [concat $sampler_n {2 INN PHI1 BOTNT}] \
-        [concat $sampler_n {2 VCM PHI1B BOTNT}]] \
-    [repeat_entry 4 {nfet_01v8 1 0.15 1 REFN GNN2 BOTN2}] [repeat_entry 2 {nfet_01v8 1 0.15 1 REFN GNN1 BOTN1}] \
-    [list {nfet_01v8 1 0.15 1 REFN GNN0 BOTN0} {nfet_01v8_lvt 1.75 0.15 2 VCMI PHI1E TOPN}]]
+set left [dac_half P nmos]
+set right [dac_half N nmos]
 puts "placing the DAC NMOS"
 lassign [split_row 3 $y $left [mirror_half $right] VSS $corridor] right_end top
 set extent_right [expr {max($extent_right, $right_end)}]
 set y [expr {[make_channel 3 $top 1] + 0.5}]
 
 # DAC PMOS: samplers and REFP switches
-set sampler_p {pfet_01v8_lvt 7 0.35}
-set left [concat \
-    [list [concat $sampler_p {8 INP PHI1B BOTP2}] [concat $sampler_p {4 INP PHI1B BOTP1}] \
-        [concat $sampler_p {2 INP PHI1B BOTP0}] [concat $sampler_p {2 INP PHI1B BOTPT}] \
-        [concat $sampler_p {2 VCM PHI1 BOTPT}]] \
-    [repeat_entry 4 {pfet_01v8 4 0.15 1 REFP GPP2 BOTP2}] [repeat_entry 2 {pfet_01v8 4 0.15 1 REFP GPP1 BOTP1}] \
-    [list {pfet_01v8 4 0.15 1 REFP GPP0 BOTP0}]]
-set right [concat \
-    [list [concat $sampler_p {8 INN PHI1B BOTN2}] [concat $sampler_p {4 INN PHI1B BOTN1}] \
-        [concat $sampler_p {2 INN PHI1B BOTN0}] [concat $sampler_p {2 INN PHI1B BOTNT}] \
-        [concat $sampler_p {2 VCM PHI1 BOTNT}]] \
-    [repeat_entry 4 {pfet_01v8 4 0.15 1 REFP GPN2 BOTN2}] [repeat_entry 2 {pfet_01v8 4 0.15 1 REFP GPN1 BOTN1}] \
-    [list {pfet_01v8 4 0.15 1 REFP GPN0 BOTN0}]]
+set left [dac_half P pmos]
+set right [dac_half N pmos]
 puts "placing the DAC PMOS"
 lassign [split_row 4 $y $left [mirror_half $right] VDD $corridor] right_end top
 set extent_right [expr {max($extent_right, $right_end)}]
