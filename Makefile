@@ -7,14 +7,14 @@ PYTHON ?= python3
 COSIM_SOURCES := rtl/sa_ctrl_cosim.sv rtl/sa_ctrl.sv
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all stage build netlists cosim layout test pytest signoff crossings clean
+.PHONY: all stage build netlists cosim layout extraction test pytest signoff crossings clean
 
 # Run the stage at typical and show its conversions
 all stage: build
 	signoff sim $(CONFIG) stage --corner tt
 	@cat build/signoff/gangsample.sim.stage/spec/stage/tt/post.log
 
-build: netlists cosim layout
+build: netlists cosim layout extraction
 
 netlists: $(NETLISTS)
 
@@ -42,6 +42,18 @@ build/layout/sa_core.gds: layout/sa_core.tcl
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/sa_core.tcl \
 		> magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# Extract the SA core with capacitance and merge its parallel fingers
+# Magic writes each finger as a device of its own, and the merged netlist
+# that the benches simulate has about a third of the devices.
+extraction: build/layout/sa_core.merged.spice
+
+build/layout/sa_core.merged.spice: build/layout/sa_core.gds layout/extract.tcl layout/merge_fingers.py spice/sa_core.spice
+	@echo "extracting $@"
+	cd build/layout && magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/extract.tcl \
+		> extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/sa_core.spice spice/sa_core.spice $@
 
 # Sign off every configuration
 signoff:
