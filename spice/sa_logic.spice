@@ -28,21 +28,24 @@ adrive [req_d b2_d b1_d b0_d b2n_d b1n_d b0n_d up1_d up2_d up3_d dn1_d dn2_d
 .model drive_bridge dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=100p t_fall=100p)
 
-* Buffer every output with kit cells
-* The DAC and thermometer bits drive switch gates, so they get the larger cell.
+* Buffer every output with kit cells, each the smallest that drives its load
+* The SA DAC bits drive one NAND2 and one NOR2 input of the reference-switch
+* drivers (17 fF for bit 2, 9 fF for bits 1 and 0, Liberty pin capacitance)
+* and get buf_2. The thermometer bits drive a NAND2_1 and a NOR2_1 input in the
+* MDAC (5 fF) and get buf_1. The code and DONE leave the stage on buf_2.
 xreq  req_a  VSS VSS VDD VDD REQ  sky130_fd_sc_hd__buf_2
-xb2   b2_a   VSS VSS VDD VDD B2   sky130_fd_sc_hd__buf_4
-xb1   b1_a   VSS VSS VDD VDD B1   sky130_fd_sc_hd__buf_4
-xb0   b0_a   VSS VSS VDD VDD B0   sky130_fd_sc_hd__buf_4
-xb2n  b2n_a  VSS VSS VDD VDD B2N  sky130_fd_sc_hd__buf_4
-xb1n  b1n_a  VSS VSS VDD VDD B1N  sky130_fd_sc_hd__buf_4
-xb0n  b0n_a  VSS VSS VDD VDD B0N  sky130_fd_sc_hd__buf_4
-xup1  up1_a  VSS VSS VDD VDD UP1  sky130_fd_sc_hd__buf_4
-xup2  up2_a  VSS VSS VDD VDD UP2  sky130_fd_sc_hd__buf_4
-xup3  up3_a  VSS VSS VDD VDD UP3  sky130_fd_sc_hd__buf_4
-xdn1  dn1_a  VSS VSS VDD VDD DN1  sky130_fd_sc_hd__buf_4
-xdn2  dn2_a  VSS VSS VDD VDD DN2  sky130_fd_sc_hd__buf_4
-xdn3  dn3_a  VSS VSS VDD VDD DN3  sky130_fd_sc_hd__buf_4
+xb2   b2_a   VSS VSS VDD VDD B2   sky130_fd_sc_hd__buf_2
+xb1   b1_a   VSS VSS VDD VDD B1   sky130_fd_sc_hd__buf_2
+xb0   b0_a   VSS VSS VDD VDD B0   sky130_fd_sc_hd__buf_2
+xb2n  b2n_a  VSS VSS VDD VDD B2N  sky130_fd_sc_hd__buf_2
+xb1n  b1n_a  VSS VSS VDD VDD B1N  sky130_fd_sc_hd__buf_2
+xb0n  b0n_a  VSS VSS VDD VDD B0N  sky130_fd_sc_hd__buf_2
+xup1  up1_a  VSS VSS VDD VDD UP1  sky130_fd_sc_hd__buf_1
+xup2  up2_a  VSS VSS VDD VDD UP2  sky130_fd_sc_hd__buf_1
+xup3  up3_a  VSS VSS VDD VDD UP3  sky130_fd_sc_hd__buf_1
+xdn1  dn1_a  VSS VSS VDD VDD DN1  sky130_fd_sc_hd__buf_1
+xdn2  dn2_a  VSS VSS VDD VDD DN2  sky130_fd_sc_hd__buf_1
+xdn3  dn3_a  VSS VSS VDD VDD DN3  sky130_fd_sc_hd__buf_1
 xd2   d2_a   VSS VSS VDD VDD D2   sky130_fd_sc_hd__buf_2
 xd1   d1_a   VSS VSS VDD VDD D1   sky130_fd_sc_hd__buf_2
 xd0   d0_a   VSS VSS VDD VDD D0   sky130_fd_sc_hd__buf_2
