@@ -12,7 +12,7 @@ vinn sinn 0 sin({vcm_level} {-amplitude/2} {frequency})
 
 .save v(vdd) v(rstn) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn) v(xdut.ckc) v(xdut.ready) v(xdut.xsa.topp) v(xdut.xsa.topn) v(clk)
 .option klu
-.tran 1n 4.6u
+.tran 1n 4.6u 0 4n
 
 .control
 set num_threads=1

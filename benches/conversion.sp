@@ -19,7 +19,7 @@ vinn sinn 0 pwl(0 {vcm_level-l0/2} {t0+1*period} {vcm_level-l0/2} {t0+1*period+1
 
 .save v(vdd) v(rstn) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn) v(xdut.ckc) v(xdut.ready) v(xdut.xsa.topp) v(xdut.xsa.topn) v(clk) v(done) v(xdut.up1) v(xdut.up2) v(xdut.up3) v(xdut.dn1) v(xdut.dn2) v(xdut.dn3) v(xdut.b2) v(xdut.b1) v(xdut.b0)
 .option klu
-.tran 1n 2.6u
+.tran 1n 2.6u 0 4n
 
 .control
 set num_threads=1

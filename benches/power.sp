@@ -21,7 +21,7 @@ breference reference_power 0 v='-1e6*(v(srefp)*i(vrefp)+v(srefn)*i(vrefn))'
 
 .save v(supply_power) v(reference_power) v(clk)
 .option klu
-.tran 1n 1.75u
+.tran 1n 1.75u 0 4n
 
 .control
 set num_threads=1

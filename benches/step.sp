@@ -17,7 +17,7 @@ vinn sinn 0 pwl(0 {vcm_level-l0/2} {t0+1*period} {vcm_level-l0/2} {t0+1*period+1
 
 .save v(vdd) v(rstn) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn) v(xdut.phi1) v(vcm) v(clk)
 .option klu
-.tran 1n 2.1u
+.tran 1n 2.1u 0 4n
 
 .control
 set num_threads=1
