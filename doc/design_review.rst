@@ -278,10 +278,14 @@ The changes above were read once more against the specification and the plan.
      - serious
      - The ramp is a staircase with 15 mV steps within ±52.5 mV of each threshold and at both ends
        and coarser steps between, 84 conversions a corner against 136, and the clkgen bench stops
-       after its second cycle. Four solver options were tried on the step bench (stage note). The
-       clean-clone CI run still took 50.6 minutes and about 355 CPU-minutes, because a conversion
-       costs twice the first cut's there, so the fault stays open.
-     - CI report: CPU minutes summed over the run (README, CI time); listed in signoff/pending
+       after its second cycle. A profile put three quarters of the time in device evaluation, so
+       the SA core's extracted fingers are merged into one device each (282 transistors to 111),
+       the SA control's output cells are sized to their loads, and the stage benches run with
+       reltol 2e-3 and a 4 ns step bound, each residue moving by at most 0.04 mV (stage note). A
+       conversion now costs about 12 CPU-seconds in CI against 25. The model's own ramp of
+       32 conversions, its block runs and the logic flow have to fit the remaining 40 minutes.
+     - Clean-clone CI run of commit 7828fef: 22.7 minutes of wall time and 160.5 CPU-minutes of
+       whole-stage runs (README, CI time)
    * - R20
      - The offset and gain split at ±Vref cannot see the MDAC capacitor ratios, because every
        unit goes to one reference there.

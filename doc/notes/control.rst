@@ -272,9 +272,12 @@ Co-simulation
 
 ``spice/sa_logic.spice`` holds the subcircuit sa_logic. An adc_bridge senses the
 four inputs at half the supply, a d_cosim instance runs the Verilated model, and
-a dac_bridge drives each output into a kit buffer (buf_4 for the DAC and
-thermometer bits, buf_2 for the others). The bridge thresholds and levels follow
-``.param vdd``, which ngspice evaluates in the model lines.
+a dac_bridge drives each output into the smallest kit buffer that drives its
+load. The DAC bits drive a NAND2 and a NOR2 input of the reference-switch drivers
+(17 fF for bit 2) and get buf_2, the thermometer bits drive a NAND2_1 and a NOR2_1
+input in the MDAC (5 fF) and get buf_1, and REQ, D and DONE get buf_2. The bridge
+thresholds and levels follow ``.param vdd``, which ngspice evaluates in the model
+lines.
 
 The logic's path delay sits in the input bridge as the parameter
 ``logic_delay`` (default 1 ns, the kit's slow Liberty figure). Every input is

@@ -198,6 +198,26 @@ devices. The logic gates are the kit's ``sky130_fd_sc_hd`` cells.
 The picture comes from ``doc/img/layout_png.py``, run on the GDS that
 ``make layout`` wrote from the script as committed on 2026-12-20.
 
+Extracted netlist
+~~~~~~~~~~~~~~~~~
+
+The benches simulate Magic's extraction of the drawn cell with capacitance
+only, every capacitor kept, as ``layout/extract.tcl`` writes it. ``make
+extraction`` then merges its parallel fingers with ``layout/merge_fingers.py``.
+Magic writes each finger as a transistor of its own, 282 in all. Fingers with
+the same gate, bulk, model, width and length between the same two nodes become
+one device whose ``m`` and ``mult`` equal their count, 111 devices in all. Each
+node keeps the sum of its fingers' junction areas and perimeters, and ``mult``
+makes the kit scale the mismatch draw as it does for that many fingers. Magic's
+own ``ext2spice merge`` keeps one finger's junction area for the whole group,
+so it is not used. Both sign-off configurations simulate the merged netlist
+(``extracted``), and their pex check matches it against the schematic.
+
+On the merged netlist the decision row reads 1.63 ns at ss_cold against
+1.64 ns on the per-finger one (``signoff run signoff/sa_core.toml`` of
+2026-12-21 at commit d3d1661), and a conversion of the whole stage costs about
+a quarter less (Stage note, Simulation settings).
+
 Floorplan
 ~~~~~~~~~
 

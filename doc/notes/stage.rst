@@ -165,9 +165,10 @@ conversions), 16.2 to 21.7 s a conversion as the load of the machine varied.
 Simulation settings
 -------------------
 
-Every transient of the whole stage runs with KLU and a print step of 1 ns. The print step also
-bounds the time step, and a 0.1 ns step cost 39 s of CPU per conversion at tt against 12 s with
-1 ns and KLU, with the same residues to 10 µV. The stability bench uses the same settings.
+Every transient of the whole stage runs with KLU, a print step of 1 ns, a step bound of 4 ns and
+reltol 2e-3. The print step once bounded the time step too, and a 0.1 ns step cost 39 s of CPU
+per conversion at tt against 12 s with 1 ns and KLU, with the same residues to 10 µV. The
+stability bench keeps KLU and the 1 ns step with the default tolerances.
 
 Three solver options were tried on the step bench at tt (runs of 2026-12-20 at commit badbad4,
 91 s of analysis for the plain deck on a loaded machine). They are kept only where the step
@@ -200,14 +201,70 @@ figures move by less than 0.1 mV.
 A bound of 4 ns on the time step (``.tran 1n 2.1u 0 4n``) was tried later on the step bench, with
 the deck and its unchanged twin run side by side (runs of 2026-12-21 at commit 401dbf8). It cut the
 analysis time by 10 % (137 to 123 s at tt, 131 to 118 s at ss_hot), and every residue moved by
-less than 5 µV. It meets the 0.1 mV rule but is not applied yet, since the CI run that the README
-reports was made without it.
+less than 5 µV.
 
-In the CI run of commit 5b9303e the runs add up to about 355 CPU-minutes over 50.6 minutes of wall
-time, and a conversion costs 27 to 37 CPU-seconds with 16 runs side by side, twice the first cut's
-13.9 s. Run side by side on an otherwise idle machine, the stage bench at tt takes 152 s of analysis
-for the first cut, 170 s now on the schematic and 208 s with the extracted SA core, so the
-extraction and the added blocks explain only part of it.
+In the CI run of commit 5b9303e the runs added up to about 355 CPU-minutes over 50.6 minutes of
+wall time, and a conversion cost 27 to 37 CPU-seconds with 16 runs side by side, twice the first
+cut's 13.9 s. A profile of the step bench showed where the time goes. Three quarters of it is
+device evaluation, and the stage held 692 transistors, of which 282 were the SA core's extracted
+fingers and 150 the output cells of the SA control. Removing the extracted capacitors changed
+nothing (134 s against 135 s), while every transistor removed saved about as much as its share.
+The accepted time points cluster at the edges: 47 % lie in the first 30 ns after CLK falls, where
+the SA conversion runs, and 20 % in the 20 ns around CLK rising.
+
+Four changes were then tried on copies of the step run at tt, run four or five side by side
+(2026-12-21, analysis times comparable only within one batch):
+
+.. list-table:: Changes tried on the step bench at tt
+   :header-rows: 1
+
+   * - Change
+     - Analysis time
+     - Largest residue move
+     - Kept
+   * - none
+     - 180 s
+     - 
+     - 
+   * - 4 ns step bound
+     - 160 s
+     - 0.01 mV
+     - yes
+   * - ``reltol=2e-3``
+     - 148 s
+     - 0.02 mV
+     - yes
+   * - both
+     - 130 s, then 147 s in the next batch
+     - 0.02 mV
+     - yes
+   * - both, and the SA control's outputs on buf_2 and buf_1
+     - 131 s
+     - 0.01 mV
+     - yes
+   * - both, and the SA core's fingers merged
+     - 111 s
+     - 0.01 mV
+     - yes
+   * - all of these
+     - 95 s
+     - 0.01 mV
+     - yes
+   * - all, with a 10 ns step bound
+     - 176 s against 177 s
+     - 0.09 mV
+     - no
+   * - all, with ``reltol=3e-3``
+     - 148 s against 177 s
+     - 0.02 mV
+     - not yet
+
+The kept changes were then checked at every corner on the step and stage benches against the
+previous commit (5302f78), 16 runs side by side. Every code stayed the same and every residue
+moved by at most 0.04 mV (ff_cold stage), inside the 0.1 mV allowed for a change of solver
+settings. ``reltol`` sits in ``benches/fixture.inc`` and the step bound in each deck's ``.tran``
+line. In the CI run of commit 7828fef a conversion costs about 12 CPU-seconds, and the whole CI
+took 22.7 minutes and 160.5 CPU-minutes (README, CI time).
 
 Design failures
 ---------------

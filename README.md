@@ -20,27 +20,28 @@ Vref/8, so the back end corrects the code.
 
 ## Results
 
-Figures of the clean-clone CI run of commit 5b9303e (`bash .ci/run` with an empty HOME, which ran
+Figures of the clean-clone CI run of commit 7828fef (`bash .ci/run` with an empty HOME, which ran
 `signoff run` on `signoff/gangsample.toml` and `signoff/sa_core.toml`, four corners: tt, ss_cold,
 ss_hot, ff_cold). Both configurations ended SIGNOFF OPEN, with every failure listed in
 `signoff/pending`. The tables are the run's own `spec/table.md` with a column added for the source
 of each figure. signoff calls every run that holds a schematic cell "on the schematic". In the
 whole-stage benches the SA core is the extracted layout (capacitance only) and every other block is
-its schematic with estimated wire loads. The offset bench holds the extracted SA core alone.
+its schematic with estimated wire loads. The extracted SA core is Magic's extraction with its
+parallel fingers merged (`make extraction`). The offset bench holds the extracted SA core alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | Whole stage converts and amplifies (conversions failed), typical corner | at most 0 | 0 |  | tt | 0 | 0 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | Whole stage converts and amplifies (conversions failed), every corner | at most 0 | 0 |  | tt | 0 | 0 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
-| Residue error at the end of the amplify phase, full-scale step | at most 3 | 0.25453 | mV | ss_hot | 0.058553 | 0.25453 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
+| Residue error at the end of the amplify phase, full-scale step | at most 3 | 0.25288 | mV | ss_hot | 0.051397 | 0.25288 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | Slow ramp over 0.95 Vref: every decision within Vref/8 of its threshold | at most 125 | 15 | mV | tt segment=0 | 15 | 15 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
-| Slow ramp over 0.95 Vref: no residue beyond Vref | at most 1000 | 800.21 | mV | ff_cold segment=0 | 469.89 | 800.21 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
-| Comparator input-referred offset sigma, untrimmed, extracted SA core | at most 15 | 5.9331 | mV | ss_hot, sigma of 30 samples | 5.2913 | 5.9331 | extracted SA core | met |
-| Sampled difference between the extracted SA branch and the MDAC branch, 1.9 MHz full-scale sine | at most 15 | 0.88459 | mV | ff_cold | 0.47755 | 0.88459 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
-| Three decisions complete with the DAC settled, from the sampling edge, extracted | at most 40 | 27.051 | ns | ss_cold | 19.484 | 27.051 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
+| Slow ramp over 0.95 Vref: no residue beyond Vref | at most 1000 | 800.21 | mV | ff_cold segment=3 | 469.89 | 800.21 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
+| Comparator input-referred offset sigma, untrimmed, extracted SA core | at most 15 | 6.9094 | mV | ss_hot, sigma of 30 samples | 6.6004 | 6.9094 | extracted SA core | met |
+| Sampled difference between the extracted SA branch and the MDAC branch, 1.9 MHz full-scale sine | at most 15 | 0.99648 | mV | ff_cold | 0.53932 | 0.99648 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
+| Three decisions complete with the DAC settled, from the sampling edge, extracted | at most 40 | 27.081 | ns | ss_cold | 19.418 | 27.081 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | Phase margin of the amplify loop | at least 55 | 77.666 | deg | ff_cold | 77.666 | 94.57 | schematic | met on the schematic |
 | Phase margin of the common-mode loop | at least 55 | 96.831 | deg | ff_cold | 96.831 | 100.68 | schematic | met on the schematic |
-| Supply power at 1.8 V | at most 4 | 1.1767 | mW | tt | 1.1767 | 1.1767 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
+| Supply power at 1.8 V | at most 4 | 1.1759 | mW | tt | 1.1759 | 1.1759 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | Conversions after the supply ramp until every conversion is correct | at most 8 | 0 | cycles | tt | 0 | 0 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | Model residue against the transistors across the ramp | at most 1.5 |  | mV |  |  |  | not built | not measured |
 | ENOB at 1.9 MHz with an ideal 8-bit back end and digital correction, model | at least 9.3 |  | bits |  |  |  | not built | not measured (stretch) |
@@ -50,11 +51,11 @@ its schematic with estimated wire loads. The offset bench holds the extracted SA
 | Worst setup slack of the routed SA control, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not built | not measured |
 | Worst hold slack of the routed SA control, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not built | not measured |
 | Routing and DRC violations of the routed SA control | at most 0 |  |  |  |  |  | not built | not measured |
-| Largest output distance from VCM while the code is formed | at most 50 | 35.201 | mV | ss_cold | 7.18 | 35.201 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
+| Largest output distance from VCM while the code is formed | at most 50 | 35.247 | mV | ss_cold | 7.1508 | 35.247 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | CLK falls of the step bench that give no complete conversion | at most 0 | 0 |  | tt | 0 | 0 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | Conversions whose D or thermometer lines move while DONE is high | at most 0 | 0 |  | tt | 0 | 0 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | Offset searches that end at a bound, get the wrong decision at a bound, or see no full decision | at most 0 | 0 |  | ss_cold sample 1 | 0 | 0 | extracted SA core | met |
-| Half the difference of the residue errors at +Vref and -Vref, each mismatch sample | at most 3 | 0.045857 | mV | tt sample 4 | 0.015133 | 0.045857 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
+| Half the difference of the residue errors at +Vref and -Vref, each mismatch sample | at most 3 | 0.051547 | mV | tt sample 9 | 0.00032775 | 0.051547 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | Decisions taken before the DAC settled within Vref/64 | at most 0 | 0 |  | tt | 0 | 0 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | Design phase margin of the amplify loop, which keeps the settling error under 0.1 mV per volt | at least 70 | 77.666 | deg | ff_cold | 77.666 | 94.57 | schematic | met on the schematic |
 | Crossover of the amplify loop | at least 17.6 | 28.216 | MHz | ss_hot | 28.216 | 51.839 | schematic | met on the schematic |
@@ -66,17 +67,17 @@ its schematic with estimated wire loads. The offset bench holds the extracted SA
 | OTA gain with the outputs at 0.3 V and 1.3 V | at least 74 | 89.385 | dB | ss_cold | 89.385 | 89.385 | schematic | met on the schematic |
 | OTA gain with the outputs at 1.3 V and 0.3 V | at least 74 | 89.385 | dB | ss_cold | 89.385 | 89.385 | schematic | met on the schematic |
 | OTA devices out of saturation with the outputs at the extremes | at most 0 | 0 |  | ss_cold | 0 | 0 | schematic | met on the schematic |
-| Gap between phi2 falling and phi1 rising | at least 0.2 | 0.351 | ns | ff_cold | 0.351 | 1.1421 | schematic | met on the schematic |
-| Gap between phi1 falling and phi2 rising | at least 0.2 | 23.311 | ns | ss_cold | 23.311 | 24.641 | schematic | met on the schematic |
-| PHI2 falling after a following stage on inverted CLK samples (CLK rising + d + 0.5 ns) | at least 1 | 1.854 | ns | ff_cold | 1.854 | 2.7025 | schematic | met on the schematic |
-| Delay d from CLK falling to PHI1E falling, on which a following stage's hold is timed | at least 0.4, at most 1 | 0.438 | ns | ff_cold | 0.438 | 0.8114 | schematic | met on the schematic |
+| Gap between phi2 falling and phi1 rising | at least 0.2 | 0.3527 | ns | ff_cold | 0.3527 | 1.1349 | schematic | met on the schematic |
+| Gap between phi1 falling and phi2 rising | at least 0.2 | 23.333 | ns | ss_cold | 23.333 | 24.635 | schematic | met on the schematic |
+| PHI2 falling after a following stage on inverted CLK samples (CLK rising + d + 0.5 ns) | at least 1 | 1.8521 | ns | ff_cold | 1.8521 | 2.7044 | schematic | met on the schematic |
+| Delay d from CLK falling to PHI1E falling, on which a following stage's hold is timed | at least 0.4, at most 1 | 0.4383 | ns | ff_cold | 0.4383 | 0.81 | schematic | met on the schematic |
 
 The SA core's own configuration (DRC in the kit's KLayout deck and Magic's full rules, netgen LVS,
 extraction with capacitance only, the planted layout fault) passed every check but one row:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| First decision, comparator clock rising to READY rising, 1 mV above the threshold | at most 1.3 | 1.639 | ns | ss_cold | 0.52618 | 1.639 | missed |
+| First decision, comparator clock rising to READY rising, 1 mV above the threshold | at most 1.3 | 1.6328 | ns | ss_cold | 0.52987 | 1.6328 | missed |
 
 The row is listed in `signoff/pending` with its three recorded attempts (SA branch note). The core
 is 24,022 µm², and each top plate carries 56 to 58 fF of wiring.
@@ -88,10 +89,10 @@ from PHI1E falling through the 200 Ω source, and the two branches' delays.
 
 | Corner | Aperture delay, ns | SA branch, ns | MDAC branch, ns | Branch difference, mV |
 |---|---|---|---|---|
-| tt | 1.299 | 1.282 | 1.316 | 0.80 |
-| ss_cold | 1.373 | 1.368 | 1.379 | 0.48 |
-| ss_hot | 1.617 | 1.599 | 1.634 | 0.65 |
-| ff_cold | 1.096 | 1.083 | 1.108 | 0.88 |
+| tt | 1.302 | 1.284 | 1.320 | 0.87 |
+| ss_cold | 1.377 | 1.370 | 1.383 | 0.54 |
+| ss_hot | 1.621 | 1.602 | 1.640 | 0.73 |
+| ff_cold | 1.101 | 1.091 | 1.112 | 1.00 |
 
 The mismatch bench converts −Vref, +Vref, −Vref/2, +Vref/2, −Vref/4 and +Vref/4 with mismatch in
 every device, 10 samples at tt with fixed seeds. The offset is the amplifier's input offset times
@@ -100,46 +101,50 @@ gain part is held to 3 mV in every sample.
 
 | Sample | Residue error at ±Vref, mV | Offset, mV | Gain part, mV | Capacitor-ratio error, mV |
 |---|---|---|---|---|
-| 1 | 9.73 | +9.71 | 0.015 | 0.21 |
-| 2 | 3.71 | -3.69 | 0.024 | 0.19 |
-| 3 | 10.42 | +10.39 | 0.033 | 0.08 |
-| 4 | 4.75 | -4.70 | 0.046 | 0.11 |
-| 5 | 2.97 | +2.95 | 0.021 | 0.10 |
-| 6 | 16.30 | -16.26 | 0.043 | 0.20 |
-| 7 | 8.64 | -8.59 | 0.042 | 0.40 |
-| 8 | 7.23 | -7.20 | 0.026 | 0.34 |
-| 9 | 2.74 | +2.70 | 0.040 | 0.43 |
-| 10 | 1.79 | -1.75 | 0.039 | 0.31 |
+| 1 | 4.56 | +4.56 | 0.005 | 0.31 |
+| 2 | 6.31 | +6.27 | 0.037 | 0.08 |
+| 3 | 13.99 | -13.97 | 0.020 | 0.41 |
+| 4 | 5.66 | +5.62 | 0.042 | 0.15 |
+| 5 | 0.40 | +0.37 | 0.035 | 0.23 |
+| 6 | 28.99 | -28.94 | 0.046 | 0.14 |
+| 7 | 1.12 | +1.09 | 0.026 | 0.22 |
+| 8 | 11.79 | -11.79 | 0.000 | 0.19 |
+| 9 | 2.86 | +2.81 | 0.052 | 0.15 |
+| 10 | 10.17 | +10.11 | 0.051 | 0.43 |
+
+These samples differ from those of earlier runs with the same seeds, because the merged SA core
+draws one mismatch value for each merged device and so moves the random sequence of every device
+drawn after it. Sample 6 draws an amplifier offset of about 6.4 mV.
 
 ### CI time
 
-The CI run above took 50.6 minutes of wall time on 8 cores, and its runs add up to about 355
-CPU-minutes, each run's time taken from its folder's first and last file. Both miss the plan's
-30 minutes and 200 CPU-minutes, and on a 2-core machine the run would exceed CI's 120 minutes, so the
-cost is listed in `signoff/pending`. The ramp alone takes 154 CPU-minutes although it converts 84
-levels a corner against 136 before. A conversion costs 27 to 37 CPU-seconds in this run (16 runs
-side by side) against 13.9 s in the first cut's CI run. With three runs side by side on an
-otherwise idle machine, the stage bench at tt takes 152 s of analysis for the first cut, 170 s now
-on the schematic and 208 s with the extracted SA core.
+The CI run above took 22.7 minutes of wall time on 8 cores. Its whole-stage runs add up to 160.5
+CPU-minutes, each run's time taken from its folder's first and last file, and the process times
+that `time` printed add up to 157.5 CPU-minutes of user time for the whole of CI. Both are inside
+the plan's 30 minutes and 200 CPU-minutes, and a 2-core machine would take about 80 minutes. The
+SA core's configuration took about 1 minute and the two planted faults a few seconds each.
 
 | Bench | Runs | Longest run, s | Sum, CPU-min |
 |---|---|---|---|
-| aperture | 4 | 493 | 31.1 |
-| clkgen | 4 | 462 | 28.8 |
-| conversion | 4 | 297 | 17.9 |
-| mismatch | 10 | 214 | 34.2 |
-| offset | 60 | 26 | 21.7 |
+| aperture | 4 | 227 | 13.7 |
+| clkgen | 4 | 87 | 5.5 |
+| conversion | 4 | 116 | 7.3 |
+| mismatch | 10 | 97 | 15.7 |
+| offset | 60 | 18 | 11.1 |
 | ota | 1 | 1 | 0.0 |
-| power | 1 | 323 | 5.4 |
-| ramp | 16 | 675 | 154.5 |
-| stability | 4 | 7 | 0.4 |
-| stage | 4 | 243 | 15.2 |
-| startup | 4 | 555 | 33.3 |
-| step | 4 | 198 | 12.1 |
-| sa_core (DRC, LVS, extraction, decision bench, fault) | | | about 2.5 |
+| power | 1 | 152 | 2.5 |
+| ramp | 16 | 312 | 73.5 |
+| stability | 4 | 6 | 0.4 |
+| stage | 4 | 136 | 8.4 |
+| startup | 4 | 266 | 15.6 |
+| step | 4 | 111 | 6.8 |
 
-After this run the clkgen bench was cut to the second clock cycle with a 50 ps step bound. At
-ff_cold it then took 112 s against 462 s, and its figures moved by at most 13 ps.
+Against the run of commit 5b9303e (50.6 minutes, about 355 CPU-minutes) a conversion costs about
+12 CPU-seconds in place of 25. Three changes made the difference. The SA core's parallel fingers
+are merged into one device each (282 transistors to 111), the SA control's output cells are sized
+to their loads (150 transistors to 90), and the stage benches run with reltol 2e-3 and a 4 ns step
+bound. Each residue of the step and stage benches moved by at most 0.04 mV at every corner (Stage
+note, Simulation settings).
 
 ## Using it
 
@@ -162,7 +167,9 @@ make test
 `.ci/run` installs the Python packages of `requirements.txt` and the system packages, then calls
 `make test`.
 
-`make layout` draws the SA core with Magic into `build/layout/`, and `make crossings` runs each
+`make layout` draws the SA core with Magic into `build/layout/`, `make extraction` extracts it with
+capacitance only and merges its parallel fingers into the netlist that the benches simulate, and
+`make crossings` runs each
 block's shortest bench and the step bench at the crossings of the specification's ranges
 (`crossings/crossings.toml`), outside CI. Its results are in `doc/crossings.rst`.
 
@@ -173,7 +180,7 @@ block's shortest bench and the step bench at the crossings of the specification'
 | `rtl/` | sa_ctrl and its co-simulation wrapper |
 | `benches/` | ngspice testbenches, one a figure group |
 | `gangsample/` | measurement code that reads the benches' raw files |
-| `layout/` | the Magic script that draws the SA core |
+| `layout/` | the Magic scripts that draw and extract the SA core, and the finger merge |
 | `signoff/` | the sign-off configurations (the stage, and the drawn SA core), the locked limits and the list of open items |
 | `crossings/` | the configuration of the crossing runs |
 | `tests/` | measurement tests, their cases, and the planted faults (`tests/faults/`) |
