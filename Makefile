@@ -94,3 +94,25 @@ build/sa_ctrl_cosim.so: $(COSIM_SOURCES)
 
 clean:
 	rm -rf build spec
+
+# Run the ramp at typical on a copy with the threshold fault planted
+# The patch changes the SA DAC schematic, while the stage simulates the extracted SA core
+# wherever a layout exists, so the ramp runs on the schematics here. The target passes
+# only when ramp_thresholds is missed, which takes about 15 minutes on two cores.
+FAULT_COPY := build/fault-threshold
+.PHONY: fault-threshold
+fault-threshold:
+	@echo "copying the project into $(FAULT_COPY)"
+	rm -rf $(FAULT_COPY)
+	mkdir -p $(FAULT_COPY)
+	git ls-files | tar -cf - -T - | tar -xf - -C $(FAULT_COPY)
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/threshold_unit.patch
+	$(MAKE) -C $(FAULT_COPY) netlists cosim
+	@echo "running the ramp at tt with the threshold fault"
+	cd $(FAULT_COPY) && signoff sim $(CONFIG) ramp --corner tt --schematic -j 2 --out build/ramp \
+		> ramp.log 2>&1; echo "signoff sim exit $$?"
+	@grep -h 'threshold_error_mv' $(FAULT_COPY)/ramp.log || true
+	@grep -q '^| Slow ramp over 0.95 Vref: every decision within Vref/8.*| missed' \
+		$(FAULT_COPY)/build/ramp/spec/table.md \
+		&& echo "fault caught: ramp_thresholds missed" \
+		|| { echo "fault not caught: ramp_thresholds was not missed"; exit 1; }
