@@ -4,6 +4,7 @@
 * supplies, references and bias
 vvdd vdd 0 {vdd}
 vvss vss 0 0
+* The AC value only names vrefp as the noise analysis's input, whose referred figure is not used.
 vrefp srefp 0 dc {vref_high} ac 1
 rrefp srefp refp 50
 vrefn srefn 0 {vref_low}
@@ -24,7 +25,7 @@ vdn1 dn1 0 0
 vdn2 dn2 0 0
 vdn3 dn3 0 0
 
-* phases: DC values hold phi2, the transient runs two whole cycles
+* hold phi2 with the DC values, and run two whole cycles in the transient
 vphi1 phi1 0 dc 0 pulse({vdd} 0 125n 0.2n 0.2n 124.6n {period})
 vphi1b phi1b 0 dc {vdd} pulse(0 {vdd} 125n 0.2n 0.2n 124.6n {period})
 vphi1e phi1e 0 dc 0 pulse({vdd} 0 124n 0.2n 0.2n 125.6n {period})
@@ -40,8 +41,8 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * charge held in phi2, tied to its end-of-phi2 voltage
-* The ties are noiseless, because their thermal noise is not in the circuit and 1 Megohm would
-* add about 90 uV at the output below its 0.3 MHz corner.
+* The ties are noiseless, because their thermal noise is not in the circuit, and with noise they
+* would add about 270 uV at the output at tt.
 .param tie=1meg
 rholdfp sump holdfp {tie} noisy=0
 vholdfp holdfp outp dc 0
@@ -72,7 +73,7 @@ ipoly 0 polytop dc 1u ac 1
 btemperature temperature 0 v=temper
 rtemperature temperature 0 1
 
-* every vector is kept, since a save list would also drop the noise results
+* Every vector is kept, because a save list would also drop the noise results.
 .tran 1n 500n
 
 .control
@@ -146,6 +147,7 @@ let outn_error_mv = 1e3 * abs(v(outn) - tran1.tran_outn)
 echo operating point against transient: outp $&outp_error_mv mV, outn $&outn_error_mv mV
 
 * integrate the output noise of the amplify network
+* The band starts at 1 kHz, the bin of a 4096-point record at 4 MS/s.
 noise v(outp,outn) vrefp dec 20 1k 10g 1
 let amplify_output_uv = 1e6 * onoise_total
 let loads_uv = 1e6 * sqrt(onoise_total.m.xamplifier.xmloadp.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xamplifier.xmloadn.msky130_fd_pr__nfet_01v8^2)
@@ -161,7 +163,7 @@ let amplify_output_1ghz_uv = 1e6 * onoise_total
 noise v(outp,outn) vrefp lin 1 1meg 1meg
 let output_density_nv = 1e9 * onoise_spectrum
 
-* poly resistor alone: spot noise at 1 MHz against 4kTR
+* compare the poly resistor's spot noise at 1 MHz with 4kTR
 noise v(polytop) ipoly lin 1 1meg 1meg
 let poly_density = onoise_spectrum
 let poly_noise_ratio = poly_density^2 / (4 * kt * poly_resistance)

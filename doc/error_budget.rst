@@ -1,0 +1,138 @@
+Error budget of the decisions
+=============================
+
+Each of the SA sub-ADC's three decisions may land up to Vref/8 (125 mV referred to the input)
+from its ideal threshold before the residue leaves ±Vref, and the back end corrects every code
+inside that margin. The margin is shared among the errors that move a decision, as the
+gangsample-frontend architecture (Budgets) sets out. The table puts each share beside the figure
+measured for it and the run that made the figure. Shares and figures are referred to the input,
+and a random contribution is taken at 3σ.
+
+.. list-table:: Decision error against Vref/8
+   :header-rows: 1
+   :widths: 24 10 26 40
+
+   * - Contribution
+     - Share
+     - Measured, worst corner
+     - Run
+   * - Comparator offset, 3σ
+     - 45 mV
+     - 17.8 mV (σ 5.93 mV, ss_hot)
+     - offset bench, extracted SA core, 30 samples at ss_cold and ss_hot, clean-clone CI run of
+       commit 5b9303e
+   * - Difference of the two sampled values
+     - 15 mV
+     - 0.88 mV (ff_cold)
+     - aperture bench, 1.9 MHz full-scale sine, same CI run
+   * - DAC settling at each decision
+     - 15 mV
+     - below 15.6 mV (Vref/64) at every decision
+     - conversion bench, every corner, same CI run (``unsettled_decisions`` 0)
+   * - Comparator noise and kickback, 3σ
+     - 10 mV
+     - 2.47 mV (ff_cold)
+     - noise and kickback benches, commit 8bddf29 (Noise and kickback)
+   * - SA DAC capacitor mismatch, 3σ
+     - 3 mV
+     - 4.0 mV, or 0.67 mV (hand estimate)
+     - 20,000 random draws of the 16 units of 50 fF with the kit's reference statistic (2.8 % over
+       the root of the area in µm²), or with the statistic that the simulations draw (0.47 %),
+       worst threshold (±Vref/8)
+   * - Reserve
+     - 37 mV
+     - 84.2 mV left
+     - 125 mV less the measured figures above, with 15.6 mV for settling and 4.0 mV for mismatch
+   * - Total
+     - 125 mV
+     -
+     -
+
+The figures are added as if every error took its worst value together, so the margin left is a
+lower bound. The ramp bench, which sees all of them at once without mismatch, finds every decision
+within its 15 mV step of the ideal threshold at every corner (``threshold_error_mv`` 15 in the same
+CI run).
+
+The offset samples draw the SA DAC's units as well, so the offset figure already holds the
+capacitor mismatch under the statistic that the simulations draw. The mismatch line matters only if
+the reference statistic is the right one. Under it, the threshold at ±Vref/8 has a 3σ of 4.0 mV,
+which is 1 mV over its share and is taken from the reserve.
+
+The DAC settling figure is a bound. The conversion bench counts a decision as unsettled when its
+top-plate difference, referred to the input, lies more than Vref/64 from its final value at the
+comparator clock, and no decision at any corner did. The settling error is therefore below
+15.6 mV, but its size is not measured, and the reserve is worked out with 15.6 mV.
+
+The noise and kickback figure adds three parts at the corner where their sum is largest: 3σ of the
+decision path's noise (the comparator's estimated noise and the SA DAC's sampled kT/C), the
+kickback at the decision, and the kickback left from the previous decision.
+
+.. list-table:: Comparator noise and kickback by corner (mV)
+   :header-rows: 1
+
+   * - Corner
+     - 3σ noise
+     - Kickback at the decision
+     - Kickback left
+     - Sum
+   * - tt
+     - 0.60
+     - 1.39
+     - 0.056
+     - 2.05
+   * - ss_cold
+     - 0.49
+     - 0.74
+     - 0.05
+     - 1.28
+   * - ss_hot
+     - 0.64
+     - 0.89
+     - 0.05
+     - 1.59
+   * - ff_cold
+     - 0.54
+     - 1.87
+     - 0.058
+     - 2.47
+
+The noise figures are estimates from ``.noise``, because ngspice has no periodic noise analysis and
+its devices are silent in a transient (Noise and kickback).
+
+Planted threshold fault
+-----------------------
+
+The ramp's threshold row must catch a threshold that has moved by more than Vref/8. The planted
+fault ``tests/faults/threshold_unit.patch`` draws the P-side bit-0 unit of the SA DAC 7.85 µm
+square in place of 4.85 µm, which moves the thresholds at ±5Vref/8 by about 133 mV towards zero and
+those at ±Vref/8 by about 92 mV. You run it with::
+
+    make fault-threshold
+
+The target copies the project's tracked files into ``build/fault-threshold``, applies the patch,
+builds the netlists and the co-simulation library, and runs the ramp at tt on two cores. The patch
+changes the schematic, and the stage simulates the extracted SA core wherever a layout exists, so
+the ramp runs with ``--schematic``. The target fails unless the row ramp_thresholds is missed.
+The ramp takes about 20 CPU-minutes (14 s a conversion), too long for CI.
+
+.. list-table:: Run of ``make fault-threshold`` at commit 8bddf29 (2026-12-21, 10.7 minutes of wall time)
+   :header-rows: 1
+
+   * - Segment
+     - threshold_error_mv
+     - Threshold that moved
+   * - 0
+     - 150
+     - −5Vref/8
+   * - 1
+     - 100
+     - −Vref/8
+   * - 2
+     - 100
+     - +Vref/8
+   * - 3
+     - 150
+     - +5Vref/8
+
+Segments 0 and 3 miss the 125 mV limit, so the fault is caught. The ±Vref/8 thresholds move by
+less than Vref/8, and segments 1 and 2 stay within the limit, as they should.
