@@ -94,8 +94,9 @@ names the bench or run in this project that covers the fault.
      - The ramp's threshold figure can read one 15 mV step low, so a threshold 130 mV off passes.
      - minor
      - The figure adds one ramp step.
-     - measurement test of a known threshold offset; the planted 130 mV threshold fault is not
-       built yet (listed in signoff/pending)
+     - measurement test of a known threshold offset; the planted threshold fault (one SA DAC unit
+       drawn 7.85 µm square, thresholds moved by about 130 mV), run by ``make fault-threshold``
+       outside CI on the schematics, read 150 mV and was caught (run of 2026-12-21)
    * - R11
      - phi2 cannot fall before CLK rises, because clkgen has only CLK and DONE to time from.
      - minor

@@ -237,7 +237,9 @@ they do not disturb the voltages that the AC runs take from it.
 
 The step bench (``benches/step.sp``) gives residue errors of 0.11 mV at tt,
 0.43 mV at ss_cold, 0.49 mV at ss_hot and 0.50 mV at ff_cold with these
-cells. The amplify-phase noise has not been estimated yet.
+cells. The amplify-phase noise is estimated from .noise in the noise note:
+557 µV rms differential at the output at tt, 153 µV referred to the input with
+the MDAC's kT/C.
 
 Design failures and their fixes
 -------------------------------
@@ -294,7 +296,6 @@ Design failures and their fixes
 Open items
 ----------
 
-* The amplify-phase noise has not been estimated from .noise yet.
 * VBNC still comes from 10 µA across RNC, so the load Vds follows the
   resistor corner (0.24 V at ff, 85 C, 1.62 V with res low, 0.28 V at
   ss_cold).

@@ -139,16 +139,16 @@ steps are 42.5 to 50 mV.
      - Following level (V)
    * - 0
      - −0.98, −0.965
-     - −0.95 to −0.5725
-     - −0.525
+     - −0.95 to −0.475
+     - −0.4275
    * - 1
      - −0.525, −0.475
-     - −0.4275 to −0.0725
-     - −0.025
+     - −0.4275 to −0.025
+     - 0.025
    * - 2
      - −0.0725, −0.025
-     - 0.025 to 0.4125
-     - 0.4275
+     - 0.025 to 0.4275
+     - 0.475
    * - 3
      - 0.4125, 0.4275
      - 0.475 to 0.95

@@ -171,7 +171,10 @@ make test
 capacitance only and merges its parallel fingers into the netlist that the benches simulate, and
 `make crossings` runs each
 block's shortest bench and the step bench at the crossings of the specification's ranges
-(`crossings/crossings.toml`), outside CI. Its results are in `doc/crossings.rst`.
+(`crossings/crossings.toml`), outside CI. Its results are in `doc/crossings.rst`. `make
+fault-threshold` plants the threshold fault (`tests/faults/threshold_unit.patch`) in a copy of the
+project and passes only when the ramp misses its threshold row, also outside CI because the ramp is
+long (11 minutes on two cores, caught in the run of 2026-12-21).
 
 | Folder | Contents |
 |---|---|
