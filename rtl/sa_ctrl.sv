@@ -28,7 +28,8 @@ module sa_ctrl (
   // value is 1). A simulator that starts from zeros then agrees with the reset
   // state even when it sees no reset edge at time zero.
   logic       clear;
-  logic [2:0] rises;
+  logic [1:0] stored;
+  logic       last;
   logic       low2;
   logic       bit1;
   logic       bit0;
@@ -39,32 +40,29 @@ module sa_ctrl (
   // Hold the conversion in reset while tracking
   assign clear = !RSTN || PHI1;
 
-  // Count decisions on READY rising
-  always_ff @(posedge READY or posedge clear) begin
-    if (clear)
-      rises <= 3'b000;
-    else
-      rises <= {rises[1:0], 1'b1};
-  end
-
   // Store each decision on READY falling
+  // The bank counts its own stores. A count kept on READY rising would have to
+  // settle within READY's high time, which is only the request path and the
+  // comparator reset.
   always_ff @(negedge READY or posedge clear) begin
     if (clear) begin
-      low2 <= 1'b0;
-      bit1 <= 1'b0;
-      bit0 <= 1'b0;
-      done <= 1'b0;
+      stored <= 2'b00;
+      low2   <= 1'b0;
+      bit1   <= 1'b0;
+      bit0   <= 1'b0;
+      done   <= 1'b0;
     end else begin
-      case (rises)
-        3'b001: begin
+      stored <= {stored[0], 1'b1};
+      case (stored)
+        2'b00: begin
           low2 <= !DEC;
           bit1 <= 1'b1;
         end
-        3'b011: begin
+        2'b01: begin
           bit1 <= DEC;
           bit0 <= 1'b1;
         end
-        3'b111: begin
+        2'b11: begin
           bit0 <= DEC;
           done <= 1'b1;
         end
@@ -73,11 +71,18 @@ module sa_ctrl (
     end
   end
 
+  // Mark the third decision on its READY rising
+  always_ff @(posedge READY or posedge clear) begin
+    if (clear)
+      last <= 1'b0;
+    else
+      last <= stored[1];
+  end
+
   // Request while idle, up to the third READY
-  // REQ falls on READY rising before rises[2] can change, and rises[2] is
-  // settled long before the third READY falls, so REQ cannot pulse after the
-  // third decision.
-  assign REQ = !clear && !READY && !rises[2];
+  // last may settle after the third READY falls, and REQ then pulses for less
+  // than sa_delay's rising delay, which the comparator never sees.
+  assign REQ = !clear && !READY && !last;
 
   // Drive the DAC
   assign code = {!low2, bit1, bit0};
