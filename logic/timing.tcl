@@ -51,11 +51,13 @@ proc arrivals {from end corner delay} {
   return $found
 }
 
+# Read the constraints with the ports' drive, loads and derate
+read_sdc $::env(TIMING_SDC)
+
 # Check the block against the READY cycle
 if {$mode eq "checks"} {
   set table [open $out/slack.csv w]
   puts $table "kind,corner,start,end,value_ns"
-  read_sdc $::env(TIMING_SDC)
   set_propagated_clock [all_clocks]
   foreach corner $corners {
     worst_slack $table $corner max setup
@@ -67,18 +69,24 @@ if {$mode eq "checks"} {
 }
 
 # Retime on a 2 us READY so that each arrival shows its own edge
-# The clear arcs of the registers are timed here, which the checks leave out.
+# The ports keep their drive and loads, the exceptions are dropped and every
+# port delay becomes zero. The clear arcs of the registers are timed here,
+# which the checks leave out.
 if {$mode eq "delays"} {
   set table [open $out/delays.csv w]
   puts $table "kind,corner,start,end,value_ns"
+  unset_input_delay -clock ready -clock_fall [get_ports {PHI1 RSTN}]
+  unset_input_delay -clock ready [get_ports DEC]
+  unset_output_delay -clock ready [get_ports $outputs]
+  unset_output_delay -clock ready -clock_fall [get_ports REQ]
+  unset_path_exceptions -hold -from [get_ports {PHI1 RSTN}]
+  unset_path_exceptions -from [all_registers -rise_clock ready] -to [get_ports REQ]
   create_clock -name ready -period 2000 -waveform {0 1000} [get_ports READY]
   create_clock -name inputs -period 2000
   set_propagated_clock [get_clocks ready]
   set_input_delay 0 -clock inputs [get_ports {PHI1 RSTN}]
   set_input_delay 0 -clock ready [get_ports DEC]
   set_output_delay 0 -clock inputs [get_ports $outputs]
-  set_timing_derate -early 0.95
-  set_timing_derate -late 1.05
   set sta_preset_clear_arcs_enabled 1
 
   foreach corner $corners {
