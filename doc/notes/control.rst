@@ -191,14 +191,16 @@ sa_ctrl is synthesisable SystemVerilog in ``rtl/sa_ctrl.sv``. It holds no delays
 of its own.
 
 The conversion state is cleared while PHI1 is high or RSTN is low. After PHI1
-falls, REQ rises. Each READY rising edge shifts a one into a three-bit thermometer
-counter, and each READY falling edge stores DEC as the present bit and sets the
-next bit to 1. REQ is the gate ``!clear && !READY && !rises[2]``. It falls as soon
+falls, REQ rises. Each READY falling edge stores DEC as the present bit, sets the
+next bit to 1 and shifts a one into a two-bit count of stores, so the falling
+bank decodes a state that has been settled for a whole READY cycle. Each READY
+rising edge copies the top bit of that count into ``last``, which is set by the
+third READY rising. REQ is the gate ``!clear && !READY && !last``. It falls as soon
 as READY rises and rises again when READY falls, so the comparator always gets a
-reset between requests. The third READY rising sets ``rises[2]`` while REQ is already
-low, and READY falls only after the comparator resets, so REQ cannot pulse after
-the last decision. DONE rises with
-the third stored decision and falls when tracking starts.
+reset between requests. In the gates, ``last`` can settle after the third READY
+falls at the slow corner, and REQ then pulses. The flow bounds that pulse below
+sa_delay's rising delay, so the comparator never sees it (see Flow). DONE rises
+with the third stored decision and falls when tracking starts.
 
 .. list-table:: sa_ctrl registers
    :header-rows: 1
@@ -206,9 +208,9 @@ the third stored decision and falls when tracking starts.
    * - Register
      - Clock
      - Content
-   * - rises[2:0]
-     - READY rising
-     - thermometer count of decisions (001, 011, 111)
+   * - stored[1:0]
+     - READY falling
+     - thermometer count of stored decisions (01, 11)
    * - low2
      - READY falling
      - inverse of bit 2, so that bit 2 is 1 in reset
@@ -218,6 +220,9 @@ the third stored decision and falls when tracking starts.
    * - done
      - READY falling
      - third decision stored
+   * - last
+     - READY rising
+     - third decision requested, blocks REQ
 
 Every register clears to zero, so the state that Verilator starts from equals the
 reset state. The registers clear on the rising edge of the clear term. In an
@@ -339,6 +344,274 @@ gave the expected code at tt, ss_cold and ff_cold.
 In one cycle the comparator was muted. DONE did not come, PHI2 stayed low, PHI1
 rose 1.12 ns (tt) after CLK rose, and the next conversion was correct.
 
+Logic bench
+-----------
+
+The self-checking bench ``logic/sa_ctrl_tb.sv`` runs sa_ctrl against a
+behavioural model of the SA branch. The comparator is clocked 2 ns after REQ rises
+(sa_delay) and compares the input level with the threshold of the DAC code of that
+moment, (c − 3.5)·Vref/4 for code c, so code 4 gives +Vref/8 and a tie resolves
+low. READY rises 1.3 ns after the comparator clock and falls 0.3 ns after REQ
+falls. The output latch moves DEC either 20 ps before or 20 ps after READY rises
+and holds it through the reset. A request withdrawn before READY aborts the
+decision. Each failed check is printed with its time and counted.
+
+.. list-table:: Logic bench cases
+   :header-rows: 1
+
+   * - Case
+     - What is checked
+   * - Every code
+     - Levels −0.80, −0.50, −0.25, 0, +0.25, +0.50, +0.75 and +0.95 Vref give codes
+       0 to 7 and D from −3 to +3, with codes 6 and 7 both +3. Each level is
+       converted with the latch early and late and from either latch state, 32
+       conversions in all.
+   * - Handshake
+     - REQ rises only while READY is low and the conversion runs, and falls when
+       READY rises. The DAC holds while READY is high. READY falling switches the
+       DAC to the next trial code and raises REQ. No REQ follows the third READY,
+       and every conversion has exactly three decisions.
+   * - Result
+     - DONE rises with the third decision, with the final DAC code, D, the
+       thermometer code and the DAC complements. D and the thermometer code are zero
+       before DONE and after PHI1 rises, and the result holds until tracking.
+   * - Muted comparator
+     - A cycle with no READY gives no DONE and leaves REQ high, and the next
+       conversion is correct.
+   * - RSTN in a conversion
+     - RSTN falling after the second decision clears REQ, the DAC and the result.
+
+The reset test ``logic/sa_ctrl_reset_tb.sv`` powers up eight copies of sa_ctrl,
+one for each combination of PHI1 unknown or low, READY unknown or low, and RSTN
+released in tracking or in conversion. RSTN goes from unknown to low 1 ns into the
+run, PHI1 and READY settle at 10 ns, and RSTN rises at 50 ns. DEC stays unknown
+until the first decision, which a simple comparator then answers. Every output bit
+that is X or Z is counted in reset before and after the inputs settle, after RSTN
+rises, when PHI1 falls and after the first conversion.
+
+Run both with ``signoff sim signoff/gangsample.toml logic``. The script
+``logic/bench.sh`` compiles each bench with ``iverilog -g2012``, prints its
+progress and ends with the two figures. It exits with an error when a tool fails
+or a figure is missing. At commit ca203c3 the bench made 1743 checks with
+``failures = 0``, and the reset test gave ``unknown_outputs = 0``.
+
+The planted fault ``tests/faults/store_on_ready_rising.patch`` moves the store
+bank to READY rising, the slip of the design review's case R1. The bench then
+reports 255 failures, among them the DAC moving while READY is high and
+decisions that read the one before them.
+
+Flow
+----
+
+``logic/flow.sh`` runs the kit's stock OpenROAD flow (``$FLOW_HOME``, platform
+sky130hd) on ``rtl/sa_ctrl.sv`` with ``logic/config.mk`` and ``logic/sa_ctrl.sdc``,
+from synthesis through routing, fill and KLayout's DRC. Everything is written into
+``build/flow``, which the script empties first, because the flow's make rules do
+not see a changed configuration. The flow and the DRC deck run on one thread, and
+no step draws a random number, so a run repeats exactly. A run takes about 3.5 CPU
+minutes. Start it with ``signoff sim signoff/gangsample.toml flow``.
+
+After routing, ``logic/timing.tcl`` loads the routed database and its extracted
+SPEF in OpenROAD twice. The first pass times the block against the SDC at each
+corner. The second pass takes the path delays. ``logic/flow_figures.py`` then
+prints the figures and writes ``paths.md`` into the run folder, beside
+``slack.csv``, ``delays.csv`` and the five worst paths of each group at each corner
+(``checks.CORNER.txt``).
+
+.. list-table:: Flow corners, each repaired and timed
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+   * - ss_hot
+     - sky130_fd_sc_hd__ss_100C_1v60
+   * - ss_cold
+     - sky130_fd_sc_hd__ss_n40C_1v60
+   * - ff_cold
+     - sky130_fd_sc_hd__ff_n40C_1v95
+
+sa_ctrl has no clock port, so the SDC makes READY the clock of both register
+banks. The READY waveform is the fastest comparator cycle of the stage, taken at
+ff_cold, and it is applied at every corner, so the slow logic is held to the
+fastest comparator. Because that cycle was simulated with the 1 ns bridges, it also
+assumes that the logic is no slower than the bridges, and REQ's output delay checks
+exactly that. PHI1 and RSTN are asynchronous clears. Their release is timed as a
+recovery check against the first READY rising, and removal is left out, because
+the last READY edge before a release is a tracking phase earlier. Every delay is
+derated by 0.95 early and 1.05 late.
+
+.. list-table:: SDC figures, conversion bench at ff_cold, commit 7828fef (ns)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Taken from
+   * - READY period
+     - 5.50
+     - shortest READY rising to READY rising within a conversion
+   * - READY high
+     - 1.68
+     - shortest READY high time
+   * - comparator_evaluate
+     - 0.41
+     - comparator clock (CKC) rising to READY rising, the output delay of the DAC and code lines
+   * - comparator_reset
+     - 0.43
+     - CKC falling to READY falling, REQ's output delay against READY falling
+   * - release_gap
+     - 3.80
+     - shortest READY low time, which the first decision after PHI1 falls also takes
+   * - sa_delay_rise
+     - 2.20
+     - READY falling to CKC rising (3.39 ns) less the 1.19 ns READY-to-REQ path of sa_logic at ff_cold
+   * - DEC
+     - ±0.02
+     - latch output against READY rising
+
+One path is given its own limit. ``last`` can settle after the third READY falls,
+and REQ then pulses. sa_delay delays only the rising request and recovers within
+0.2 ns (design review, case O4), so a pulse shorter than its rising delay never
+clocks the comparator. The SDC therefore lets ``last`` reach REQ up to 2.43 ns
+after READY rises, which is READY's earliest fall (the comparator reset alone)
+plus sa_delay_rise less 0.2 ns. No transistor run has shown such a pulse at
+sa_delay yet.
+
+.. list-table:: Routed SA control, ``signoff sim signoff/gangsample.toml flow`` at commit ca203c3 (ns)
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack
+     - Worst setup path
+     - Hold slack
+   * - ss_hot
+     - 0.357
+     - ``last`` to REQ
+     - 0.855
+   * - ss_cold
+     - 0.153
+     - ``done`` to UP2
+     - 0.907
+   * - ff_cold
+     - 0.950
+     - READY to REQ
+     - 0.260
+
+The same run gave ``setup_slack_ns = 0.153``, ``hold_slack_ns = 0.2603`` and
+``violations = 0``. The count adds the detailed router's last pass (0), the antenna
+check after routing (0) and KLayout's DRC of the final GDS (0).
+
+The path delays are taken with every port delay at zero and the clear arcs of
+the registers timed, so that PHI1's paths through the clears appear. A READY path
+runs from the READY port through the clock tree and a register, or through the
+REQ gate alone. The slowest READY-to-REQ path is the one through ``last``.
+
+.. list-table:: Path delays, same run, fastest and slowest of each group (ns)
+   :header-rows: 1
+
+   * - From
+     - To
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - READY
+     - REQ
+     - 0.75 to 2.08
+     - 0.79 to 2.26
+     - 0.27 to 0.71
+   * - READY
+     - B2 to B0N
+     - 1.84 to 2.54
+     - 2.01 to 2.84
+     - 0.63 to 0.88
+   * - READY
+     - UP1 to DN3
+     - 2.00 to 2.81
+     - 2.22 to 3.26
+     - 0.69 to 0.95
+   * - READY
+     - D2, D1, D0
+     - 2.00 to 2.75
+     - 2.20 to 3.13
+     - 0.67 to 0.93
+   * - READY
+     - DONE
+     - 1.91 to 2.27
+     - 2.07 to 2.62
+     - 0.65 to 0.79
+   * - PHI1
+     - REQ
+     - 1.24 to 1.81
+     - 1.29 to 1.99
+     - 0.41 to 0.61
+   * - PHI1
+     - B2 to B0N
+     - 1.65 to 2.25
+     - 1.72 to 2.47
+     - 0.55 to 0.78
+   * - PHI1
+     - UP1 to DN3
+     - 1.81 to 2.57
+     - 1.94 to 2.87
+     - 0.61 to 0.85
+   * - PHI1
+     - D2, D1, D0
+     - 1.81 to 2.54
+     - 1.91 to 2.73
+     - 0.59 to 0.84
+   * - PHI1
+     - DONE
+     - 1.72 to 1.92
+     - 1.78 to 1.99
+     - 0.57 to 0.64
+   * - DEC
+     - setup before READY falls
+     - 0.52
+     - 0.60
+     - 0.10
+   * - DEC
+     - hold after READY falls
+     - 0.19
+     - 0.21
+     - 0.10
+
+The bridges of sa_logic delay every input alike, so they cannot carry these
+delays as they stand. Per the design review's case O4, they should carry the
+fastest READY-to-REQ delay and the slowest READY-to-DAC-bit delay, which the run
+prints as figures.
+
+.. list-table:: Figures for the bridges, same run (ns)
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ready_req_fastest_ns_CORNER
+     - 0.753
+     - 0.789
+     - 0.269
+   * - ready_b_slowest_ns_CORNER
+     - 2.541
+     - 2.838
+     - 0.879
+
+At ff_cold the routed block requests 0.27 ns after READY, where the bridges
+assumed 1.19 ns, so the stage's real READY cycle there is shorter than the SDC's.
+Only two paths depend on READY's high time, DEC and ``last``, and both are bounded
+from the comparator alone (DEC needs 0.10 ns before READY falls at ff_cold).
+
+The first netlist missed the READY high time. Its falling bank decoded a
+three-bit count kept on READY rising, and that count had to reach the falling
+registers within READY's high time. With the SDC above, ``logic/flow.sh`` on the
+netlist of commit 7828fef gave a setup slack of −0.371 ns at ss_hot and
+−0.449 ns at ss_cold, from ``rises[2]`` through the clock tree, its
+clock-to-output delay and the decode to ``bit1``. The falling bank now counts its
+own stores, so the decode has a whole READY cycle, and only ``last`` is clocked
+on READY rising. An earlier SDC also timed the release
+of the clears against the READY edge just before it, and the flow put 2.2 ns of
+delay cells into PHI1's path to meet that removal check. Removal is now left out,
+and the cells are gone.
+
 Problems met
 ------------
 
@@ -376,5 +649,6 @@ Not done yet
 
 The conversion figures above come from a behavioural comparator, so they do not
 stand for the conversion bench of the stage. The loads of PHI1EB, PHI2 and PHI2B
-are estimates until the MDAC and OTA schematics exist. sa_ctrl has not been
-through the flow, so the 1 ns logic delay is still the Liberty estimate.
+are estimates until the MDAC and OTA schematics exist. sa_ctrl has been through
+the flow (see Flow), but the bridges still carry the 1 ns default, so the stage's
+benches do not use its path delays yet.
