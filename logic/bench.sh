@@ -13,7 +13,11 @@ run() {
   echo "compiling $name"
   iverilog -g2012 -Wall -Wno-timescale -o "$work/$name.vvp" "$@"
   echo "running $name"
-  vvp -n "$work/$name.vvp" > "$work/$name.log"
+  if ! vvp -n "$work/$name.vvp" > "$work/$name.log"; then
+    cat "$work/$name.log"
+    echo "Error: $name stopped in vvp" >&2
+    exit 1
+  fi
   grep -v "^$figure = " "$work/$name.log" || true
   if ! grep -q "^$figure = [0-9][0-9]*$" "$work/$name.log"; then
     echo "Error: $name printed no $figure" >&2
