@@ -49,7 +49,7 @@ module sa_ctrl_tb;
   // Final code of a level, ties low
   function automatic logic [2:0] code_of(input real vin);
     int n;
-    n = $floor(4.0 * vin + 3.5);
+    n = $ceil(4.0 * vin + 3.5) - 1;
     if (n < 0) n = 0;
     if (n > 7) n = 7;
     return n[2:0];
