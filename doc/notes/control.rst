@@ -392,7 +392,7 @@ rises, when PHI1 falls and after the first conversion.
 Run both with ``signoff sim signoff/gangsample.toml logic``. The script
 ``logic/bench.sh`` compiles each bench with ``iverilog -g2012``, prints its
 progress and ends with the two figures. It exits with an error when a tool fails
-or a figure is missing. At commit ca203c3 the bench made 1743 checks with
+or a figure is missing. At commit 40c21fe the bench made 1743 checks with
 ``failures = 0``, and the reset test gave ``unknown_outputs = 0``.
 
 The planted fault ``tests/faults/store_on_ready_rising.patch`` moves the store
