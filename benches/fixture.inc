@@ -32,4 +32,8 @@ cd1 d1 0 5f
 cd0 d0 0 5f
 cdone done 0 5f
 
+* SA control path delays of the flow's slow corners, or with 1 its fast corner's
+.param logic_fast=0
+
 xdut vdd vss inp inn refp refn vcm ibias clk rstn outp outn d2 d1 d0 done gangsample
++ logic_fast={logic_fast}

@@ -31,12 +31,12 @@ set_false_path -hold -from [get_ports {PHI1 RSTN}]
 # Drop REQ in time for the comparator reset
 set_output_delay -clock ready -clock_fall $comparator_reset [get_ports REQ]
 
-# Allow a late block of the fourth request
-# The register that blocks REQ after the third READY rising may settle after
-# READY falls. REQ then pulses, and sa_delay swallows any pulse shorter than its
-# rising delay, so the limit runs from READY's earliest fall (the comparator
-# reset alone) to 0.2 ns short of sa_delay. The output delay is added back,
-# because set_max_delay counts it.
+# Let the count of decisions drop REQ within the stretched high time
+# REQ falls through the registers clocked on READY rising, and READY falls only
+# after REQ has fallen, through sa_delay and the comparator reset. The path
+# therefore stretches READY's high time at the slow corners rather than racing
+# it, and its limit is the comparator reset plus sa_delay's rising delay less
+# 0.2 ns. The output delay is added back, because set_max_delay counts it.
 set_max_delay [expr {$comparator_reset + $sa_delay_rise - 0.2 + $comparator_reset}] \
   -from [all_registers -rise_clock ready] -to [get_ports REQ]
 

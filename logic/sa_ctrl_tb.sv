@@ -251,7 +251,9 @@ module sa_ctrl_tb;
     expected_code = code_of(level);
     PHI1 = 1'b1;
     #TRACK PHI1 = 1'b0;
-    wait (reads == 2);
+    // Wait for two reads, for no longer than a conversion
+    for (int waited = 0; waited < CONVERT && reads < 2; waited += 100) #100;
+    check(reads >= 2, "two decisions read before the reset");
     #200;
     RSTN = 1'b0;
     #1;

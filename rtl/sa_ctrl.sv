@@ -28,8 +28,8 @@ module sa_ctrl (
   // value is 1). A simulator that starts from zeros then agrees with the reset
   // state even when it sees no reset edge at time zero.
   logic       clear;
-  logic [1:0] stored;
-  logic       last;
+  logic [2:0] stored;
+  logic [2:0] decided;
   logic       low2;
   logic       bit1;
   logic       bit0;
@@ -41,28 +41,27 @@ module sa_ctrl (
   assign clear = !RSTN || PHI1;
 
   // Store each decision on READY falling
-  // The bank counts its own stores. A count kept on READY rising would have to
-  // settle within READY's high time, which is only the request path and the
-  // comparator reset.
+  // The bank counts its own stores in thermometer code. A count kept on READY
+  // rising would have to settle within READY's high time.
   always_ff @(negedge READY or posedge clear) begin
     if (clear) begin
-      stored <= 2'b00;
+      stored <= 3'b000;
       low2   <= 1'b0;
       bit1   <= 1'b0;
       bit0   <= 1'b0;
       done   <= 1'b0;
     end else begin
-      stored <= {stored[0], 1'b1};
+      stored <= {stored[1:0], 1'b1};
       case (stored)
-        2'b00: begin
+        3'b000: begin
           low2 <= !DEC;
           bit1 <= 1'b1;
         end
-        2'b01: begin
+        3'b001: begin
           bit1 <= DEC;
           bit0 <= 1'b1;
         end
-        2'b11: begin
+        3'b011: begin
           bit0 <= DEC;
           done <= 1'b1;
         end
@@ -71,18 +70,20 @@ module sa_ctrl (
     end
   end
 
-  // Mark the third decision on its READY rising
+  // Count decisions on READY rising
   always_ff @(posedge READY or posedge clear) begin
     if (clear)
-      last <= 1'b0;
+      decided <= 3'b000;
     else
-      last <= stored[1];
+      decided <= {decided[1:0], 1'b1};
   end
 
-  // Request while idle, up to the third READY
-  // last may settle after the third READY falls, and REQ then pulses for less
-  // than sa_delay's rising delay, which the comparator never sees.
-  assign REQ = !clear && !READY && !last;
+  // Request while every decision is stored, up to the third
+  // REQ rises through the registers that switch the DAC, so the request never
+  // runs ahead of the DAC bits, and falls only once the count of decisions has
+  // moved, so that count is settled before READY can fall. Each count moves one
+  // bit at a time, so the comparison cannot glitch.
+  assign REQ = !clear && (stored == decided) && !decided[2];
 
   // Drive the DAC
   assign code = {!low2, bit1, bit0};

@@ -3,7 +3,7 @@
 .include sa_core.spice
 .include sa_logic.spice
 
-.subckt gangsample VDD VSS INP INN REFP REFN VCM IBIAS CLK RSTN OUTP OUTN D2 D1 D0 DONE
+.subckt gangsample VDD VSS INP INN REFP REFN VCM IBIAS CLK RSTN OUTP OUTN D2 D1 D0 DONE logic_fast=0
 
 * bias and clocks
 xbias VDD VSS IBIAS VCMI VBN VCMREF VBP VBPC VBNC bias
@@ -13,6 +13,7 @@ xclock VDD VSS CLK DONE PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B clkgen
 xsa VDD VSS INP INN REFP REFN VCM VCMI PHI1 PHI1B PHI1E B2 B1 B0 B2N B1N B0N CKC DEC DECN READY sa_core
 xdelay VDD VSS VBN REQ CKC sa_delay
 xlogic VDD VSS RSTN PHI1 READY DEC REQ B2 B1 B0 B2N B1N B0N UP1 UP2 UP3 DN1 DN2 DN3 D2 D1 D0 DONE sa_logic
++ fast={logic_fast}
 
 * MDAC branch
 xmdac VDD VSS INP INN REFP REFN VCM VCMI SUMP SUMN OUTP OUTN PHI1 PHI1B PHI1E PHI2 PHI2B UP1 UP2 UP3 DN1 DN2 DN3 mdac

@@ -1,15 +1,17 @@
 * SA control logic, co-simulated
 
-* logic_delay is the path delay of one READY edge to the outputs. It sits in
-* the input bridge, so DEC and READY keep their order through it, and the
-* default is the slow-corner Liberty figure until the flow reports its own.
+* The paths carry the routed control's delays from the flow (control note, Flow).
+* By default they are those of the slow corners, the fastest READY-to-REQ path
+* for the request and the slowest paths for the DAC bits and the code, so that
+* the comparator is clocked as early as the logic allows against the DAC. With
+* fast = 1 every path takes the fast corner's figures.
 .subckt sa_logic VDD VSS RSTN PHI1 READY DEC REQ B2 B1 B0 B2N B1N B0N
-+ UP1 UP2 UP3 DN1 DN2 DN3 D2 D1 D0 DONE logic_delay=1n
++ UP1 UP2 UP3 DN1 DN2 DN3 D2 D1 D0 DONE fast=0
 
 * Sense the inputs at half the supply
 asense [RSTN PHI1 READY DEC] [rstn_d phi1_d ready_d dec_d] sense_bridge
 .model sense_bridge adc_bridge (in_low={vdd/2} in_high={vdd/2}
-+ rise_delay={logic_delay} fall_delay={logic_delay})
++ rise_delay=1p fall_delay=1p)
 
 * Run sa_ctrl in Verilator
 * Its own output delay stays at 10 ps, because at 1 ps the first output event
@@ -20,9 +22,34 @@ acontrol [rstn_d phi1_d ready_d dec_d]
 .model control_model d_cosim (simulation="$ROOT/build/sa_ctrl_cosim.so"
 + delay=10p)
 
+* Delay each output by its path
+areq req_d req_p request_path
+ab2 b2_d b2_p bit_path
+ab1 b1_d b1_p bit_path
+ab0 b0_d b0_p bit_path
+ab2n b2n_d b2n_p bit_path
+ab1n b1n_d b1n_p bit_path
+ab0n b0n_d b0n_p bit_path
+aup1 up1_d up1_p code_path
+aup2 up2_d up2_p code_path
+aup3 up3_d up3_p code_path
+adn1 dn1_d dn1_p code_path
+adn2 dn2_d dn2_p code_path
+adn3 dn3_d dn3_p code_path
+ad2 d2_d d2_p code_path
+ad1 d1_d d1_p code_path
+ad0 d0_d d0_p code_path
+adone done_d done_p code_path
+.model request_path d_buffer (rise_delay={fast ? 0.577n : 1.760n}
++ fall_delay={fast ? 0.577n : 1.760n})
+.model bit_path d_buffer (rise_delay={fast ? 0.799n : 2.631n}
++ fall_delay={fast ? 0.799n : 2.631n})
+.model code_path d_buffer (rise_delay={fast ? 0.894n : 3.048n}
++ fall_delay={fast ? 0.894n : 3.048n})
+
 * Drive the output cells
-adrive [req_d b2_d b1_d b0_d b2n_d b1n_d b0n_d up1_d up2_d up3_d dn1_d dn2_d
-+ dn3_d d2_d d1_d d0_d done_d]
+adrive [req_p b2_p b1_p b0_p b2n_p b1n_p b0n_p up1_p up2_p up3_p dn1_p dn2_p
++ dn3_p d2_p d1_p d0_p done_p]
 + [req_a b2_a b1_a b0_a b2n_a b1n_a b0n_a up1_a up2_a up3_a dn1_a dn2_a dn3_a
 + d2_a d1_a d0_a done_a] drive_bridge
 .model drive_bridge dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2}

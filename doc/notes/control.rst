@@ -192,15 +192,18 @@ of its own.
 
 The conversion state is cleared while PHI1 is high or RSTN is low. After PHI1
 falls, REQ rises. Each READY falling edge stores DEC as the present bit, sets the
-next bit to 1 and shifts a one into a two-bit count of stores, so the falling
-bank decodes a state that has been settled for a whole READY cycle. Each READY
-rising edge copies the top bit of that count into ``last``, which is set by the
-third READY rising. REQ is the gate ``!clear && !READY && !last``. It falls as soon
-as READY rises and rises again when READY falls, so the comparator always gets a
-reset between requests. In the gates, ``last`` can settle after the third READY
-falls at the slow corner, and REQ then pulses. The flow bounds that pulse below
-sa_delay's rising delay, so the comparator never sees it (see Flow). DONE rises
-with the third stored decision and falls when tracking starts.
+next bit to 1 and shifts a one into a three-bit thermometer count of stores, so
+the falling bank decodes a state that has been settled for a whole READY cycle.
+Each READY rising edge shifts a one into a thermometer count of decisions. REQ is
+high while the two counts agree and fewer than three decisions have been taken
+(``!clear && stored == decided && !decided[2]``). REQ therefore falls once the
+count of decisions has moved after READY rises, and rises once the store that
+switches the DAC has been made after READY falls, through the same clock tree and
+registers as the DAC bits. The comparator always gets a reset between requests,
+the request never runs ahead of the DAC bits by more than the decode of the
+counts, and no request follows the third decision. Each count moves one bit at a
+time, so the comparison cannot glitch. DONE rises with the third stored decision
+and falls when tracking starts.
 
 .. list-table:: sa_ctrl registers
    :header-rows: 1
@@ -208,9 +211,9 @@ with the third stored decision and falls when tracking starts.
    * - Register
      - Clock
      - Content
-   * - stored[1:0]
+   * - stored[2:0]
      - READY falling
-     - thermometer count of stored decisions (01, 11)
+     - thermometer count of stored decisions (001, 011, 111)
    * - low2
      - READY falling
      - inverse of bit 2, so that bit 2 is 1 in reset
@@ -220,9 +223,9 @@ with the third stored decision and falls when tracking starts.
    * - done
      - READY falling
      - third decision stored
-   * - last
+   * - decided[2:0]
      - READY rising
-     - third decision requested, blocks REQ
+     - thermometer count of decisions taken (001, 011, 111)
 
 Every register clears to zero, so the state that Verilator starts from equals the
 reset state. The registers clear on the rising edge of the clear term. In an
@@ -284,13 +287,22 @@ input in the MDAC (5 fF) and get buf_1, and REQ, D and DONE get buf_2. The bridg
 thresholds and levels follow ``.param vdd``, which ngspice evaluates in the model
 lines.
 
-The logic's path delay sits in the input bridge as the parameter
-``logic_delay`` (default 1 ns, the kit's slow Liberty figure). Every input is
-delayed alike, so DEC keeps its order against READY. The d_cosim output delay is
-10 ps and the dac_bridge edges are 100 ps. From a READY edge to REQ at the buffer
-output takes 1.22 ns at tt, 1.31 ns at ss_cold and 1.19 ns at ff_cold. When the
-flow reports its own slowest READY-to-output path, pass it on the instance line
-(for example ``logic_delay=1.2n``).
+The input bridge senses READY, DEC, PHI1 and RSTN with 1 ps of delay, the
+d_cosim output delay is 10 ps, and a digital buffer on each output carries the
+routed control's path delay (Flow): 1.760 ns for REQ, 2.631 ns for the DAC bits
+and 3.048 ns for the thermometer code, D and DONE, or 0.577, 0.799 and 0.894 ns
+with ``logic_fast = 1``. The dac_bridge edges are 100 ps. Each output cell adds
+its own delay, about 0.1 ns, on top of the flow's figure.
+
+With these delays the request led the DAC bits by 0.87 ns at the slow corners,
+and the 2.5 µA of sa_delay's mirrors left the DAC 1.1 ns from its last bit to
+the comparator clock at ss_hot and tt. The conversion bench counted 13 unsettled
+decisions at ss_hot, up to 110 mV off at the input, and 15.3 mV at tt (runs of
+2026-12-21). The mirrors now draw 1.75 µA. The DAC then has at least 2.1 ns and
+settles within 1.2 mV at ss_hot, 0.3 mV at tt, 0.1 mV at ss_cold and 6.4 mV at
+ff_cold (4.1 mV with the fast delays). The conversion takes 37.9 ns at ss_cold,
+32.8 ns at ss_hot, 29.7 ns at tt and 29.2 ns at ff_cold with the slow delays
+(19.8 ns with the fast ones), against the 40 ns limit.
 
 Build the library with ``make cosim``. It writes ``build/sa_ctrl_cosim.so``,
 which sa_logic loads through ``$ROOT/build/sa_ctrl_cosim.so``. In a deck of your
@@ -471,15 +483,18 @@ derated by 0.95 early and 1.05 late.
      - ±0.02
      - latch output against READY rising
 
-One path is given its own limit. ``last`` can settle after the third READY falls,
-and REQ then pulses. sa_delay delays only the rising request and recovers within
-0.2 ns (design review, case O4), so a pulse shorter than its rising delay never
-clocks the comparator. The SDC therefore lets ``last`` reach REQ up to 2.43 ns
-after READY rises, which is READY's earliest fall (the comparator reset alone)
-plus sa_delay_rise less 0.2 ns. No transistor run has shown such a pulse at
-sa_delay yet.
+The SDC's cycle was taken before the bridges carried the flow's delays and
+before sa_delay's mirrors were reduced. Both make the stage's READY cycle longer,
+so the SDC holds the logic to a shorter cycle than the stage now runs.
 
-.. list-table:: Routed SA control, ``signoff sim signoff/gangsample.toml flow`` at commit ca203c3 (ns)
+One path is given its own limit. REQ falls through the registers clocked on
+READY rising, and READY falls only after REQ has fallen, through sa_delay and the
+comparator reset. That path therefore stretches READY's high time at the slow
+corners rather than racing it, and the SDC lets it reach REQ up to 2.86 ns after
+READY rises (the comparator reset, plus sa_delay_rise less 0.2 ns, with the
+output delay added back).
+
+.. list-table:: Routed SA control, ``signoff sim signoff/gangsample.toml flow`` of 2026-12-21 on the request logic of counts (ns)
    :header-rows: 1
 
    * - Corner
@@ -487,26 +502,27 @@ sa_delay yet.
      - Worst setup path
      - Hold slack
    * - ss_hot
-     - 0.357
-     - ``last`` to REQ
-     - 0.855
+     - 0.145
+     - ``decided[1]`` to REQ
+     - 0.763
    * - ss_cold
-     - 0.153
-     - ``done`` to UP2
-     - 0.907
+     - 0.050
+     - ``decided[1]`` to REQ
+     - 0.802
    * - ff_cold
-     - 0.950
-     - READY to REQ
-     - 0.260
+     - 1.468
+     - DEC to ``bit1``
+     - 0.237
 
-The same run gave ``setup_slack_ns = 0.153``, ``hold_slack_ns = 0.2603`` and
+The same run gave ``setup_slack_ns = 0.0503``, ``hold_slack_ns = 0.2372`` and
 ``violations = 0``. The count adds the detailed router's last pass (0), the antenna
-check after routing (0) and KLayout's DRC of the final GDS (0).
+check after routing (0) and KLayout's DRC of the final GDS (0). The flow takes
+about 3.5 CPU-minutes.
 
 The path delays are taken with every port delay at zero and the clear arcs of
 the registers timed, so that PHI1's paths through the clears appear. A READY path
-runs from the READY port through the clock tree and a register, or through the
-REQ gate alone. The slowest READY-to-REQ path is the one through ``last``.
+runs from the READY port through the clock tree and a register, and REQ's paths
+run through the registers of both counts.
 
 .. list-table:: Path delays, same run, fastest and slowest of each group (ns)
    :header-rows: 1
@@ -518,90 +534,73 @@ REQ gate alone. The slowest READY-to-REQ path is the one through ``last``.
      - ff_cold
    * - READY
      - REQ
-     - 0.75 to 2.08
-     - 0.79 to 2.26
-     - 0.27 to 0.71
+     - 1.76 to 2.54
+     - 1.87 to 2.82
+     - 0.58 to 0.84
    * - READY
      - B2 to B0N
-     - 1.84 to 2.54
-     - 2.01 to 2.84
-     - 0.63 to 0.88
+     - 1.70 to 2.32
+     - 1.81 to 2.63
+     - 0.57 to 0.80
    * - READY
      - UP1 to DN3
-     - 2.00 to 2.81
-     - 2.22 to 3.26
-     - 0.69 to 0.95
+     - 1.87 to 2.62
+     - 2.08 to 3.05
+     - 0.63 to 0.89
    * - READY
      - D2, D1, D0
-     - 2.00 to 2.75
-     - 2.20 to 3.13
-     - 0.67 to 0.93
+     - 1.91 to 2.63
+     - 2.02 to 3.03
+     - 0.64 to 0.89
    * - READY
      - DONE
-     - 1.91 to 2.27
-     - 2.07 to 2.62
-     - 0.65 to 0.79
+     - 1.70 to 2.04
+     - 1.81 to 2.34
+     - 0.57 to 0.71
    * - PHI1
      - REQ
-     - 1.24 to 1.81
-     - 1.29 to 1.99
-     - 0.41 to 0.61
+     - 1.16 to 2.60
+     - 1.20 to 2.67
+     - 0.38 to 0.86
    * - PHI1
      - B2 to B0N
-     - 1.65 to 2.25
-     - 1.72 to 2.47
-     - 0.55 to 0.78
+     - 1.64 to 2.35
+     - 1.66 to 2.50
+     - 0.55 to 0.81
    * - PHI1
      - UP1 to DN3
-     - 1.81 to 2.57
-     - 1.94 to 2.87
-     - 0.61 to 0.85
+     - 1.76 to 2.73
+     - 1.87 to 2.81
+     - 0.60 to 0.89
    * - PHI1
      - D2, D1, D0
-     - 1.81 to 2.54
-     - 1.91 to 2.73
-     - 0.59 to 0.84
+     - 1.89 to 2.72
+     - 1.90 to 2.89
+     - 0.64 to 0.91
    * - PHI1
      - DONE
-     - 1.72 to 1.92
-     - 1.78 to 1.99
-     - 0.57 to 0.64
+     - 1.89 to 2.10
+     - 1.91 to 2.13
+     - 0.63 to 0.70
    * - DEC
      - setup before READY falls
-     - 0.52
-     - 0.60
-     - 0.10
+     - 0.76
+     - 0.85
+     - 0.19
    * - DEC
      - hold after READY falls
-     - 0.19
-     - 0.21
-     - 0.10
+     - 0.05
+     - 0.07
+     - 0.04
 
-The bridges of sa_logic delay every input alike, so they cannot carry these
-delays as they stand. Per the design review's case O4, they should carry the
-fastest READY-to-REQ delay and the slowest READY-to-DAC-bit delay, which the run
-prints as figures.
-
-.. list-table:: Figures for the bridges, same run (ns)
-   :header-rows: 1
-
-   * - Figure
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - ready_req_fastest_ns_CORNER
-     - 0.753
-     - 0.789
-     - 0.269
-   * - ready_b_slowest_ns_CORNER
-     - 2.541
-     - 2.838
-     - 0.879
-
-At ff_cold the routed block requests 0.27 ns after READY, where the bridges
-assumed 1.19 ns, so the stage's real READY cycle there is shorter than the SDC's.
-Only two paths depend on READY's high time, DEC and ``last``, and both are bounded
-from the comparator alone (DEC needs 0.10 ns before READY falls at ff_cold).
+The bridges of sa_logic carry these delays on their outputs (Co-simulation). By
+default every corner takes the slow corners' figures, the fastest READY-to-REQ
+delay for the request (1.760 ns), the slowest READY-to-DAC-bit delay for the bits
+(2.631 ns) and the slowest delay to the thermometer code, D and DONE (3.048 ns),
+so that the comparator is clocked as early against the DAC as the routed logic
+allows. The parameter ``logic_fast`` of the benches gives every path its ff_cold
+figure (0.577, 0.799 and 0.894 ns), and the conversion bench also runs that way at
+ff_cold (row unsettled_decisions_fast_logic).
 
 The first netlist missed the READY high time. Its falling bank decoded a
 three-bit count kept on READY rising, and that count had to reach the falling
@@ -609,11 +608,20 @@ registers within READY's high time. With the SDC above, ``logic/flow.sh`` on the
 netlist of commit 7828fef gave a setup slack of −0.371 ns at ss_hot and
 −0.449 ns at ss_cold, from ``rises[2]`` through the clock tree, its
 clock-to-output delay and the decode to ``bit1``. The falling bank now counts its
-own stores, so the decode has a whole READY cycle, and only ``last`` is clocked
-on READY rising. An earlier SDC also timed the release
+own stores, so the decode has a whole READY cycle. An earlier SDC also timed the release
 of the clears against the READY edge just before it, and the flow put 2.2 ns of
 delay cells into PHI1's path to meet that removal check. Removal is now left out,
 and the cells are gone.
+
+The second netlist raised REQ from a gate on READY, ``!clear && !READY && !last``,
+while the DAC bits came through the clock tree and the registers. In the routed
+block the request then led the bits by up to 2.1 ns at the slow corners (READY to
+REQ 0.75 ns at ss_hot, READY to B1N 2.84 ns at ss_cold), the case O4 of the design
+review. With the bridges carrying those delays, the conversion bench counted 16
+unsettled decisions at ss_cold and at ss_hot (runs of 2026-12-21), because
+sa_delay's 2 ns no longer covered the DAC's settling after the late bits. REQ now
+comes from the two counts, so it rises through the same clock tree and registers
+as the bits and leads them by at most 0.8 ns at the slow corners.
 
 Problems met
 ------------

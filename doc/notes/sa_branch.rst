@@ -84,7 +84,7 @@ Delaying the request
 the request from the SA control, and its output is the comparator clock. Two
 current-starved inverters, each followed by a kit inverter, delay the rising
 edge. Each starved inverter discharges its output through a mirror device
-(MS1, MS2, W = 1 µm, L = 1 µm) whose gate is VBN, so each draws a quarter of
+(MS1, MS2, W = 0.7 µm, L = 1 µm) whose gate is VBN, so each draws 0.7/4 of
 the 10 µA that flows in the 4/1 diode of the bias cell. The pull-ups are
 plain, so a falling input passes through quickly. A kit AND2 of the input and
 the delayed signal (LATE) makes the output, so the rising edge comes out late
@@ -128,7 +128,9 @@ latch NMOS (lvt)              3 µm / 0.15, 2 fingers                      well 
 reset, drains and outputs     2 µm and 1 µm / 0.15                        reset in 0.34 ns at ss_cold (first sizing)
 skewed inverters              4 µm pfet (2 fingers), 1 µm nfet            trip above the undecided output level, and
                                                                           pull OPB and ONB down through their wiring
-delay mirrors MS1, MS2        1 µm / 1                                    2.5 µA each from the 4/1 diode at 10 µA
+delay mirrors MS1, MS2        0.7 µm / 1                                  1.75 µA each from the 4/1 diode at 10 µA,
+                                                                          so the DAC settles after the routed
+                                                                          control's late bits
 ============================  ==========================================  ===========================================
 
 The schematics carry no wire estimates. The wiring comes from the layout,
