@@ -1,0 +1,309 @@
+"""Stage model and its measurement tests"""
+
+import numpy as np
+import pytest
+
+from model_waves import timing_waves
+from stage_waves import Stage, write_raw
+from gangsample import blockruns, linearity, model, modelbench, spectrum, transfer
+from gangsample.blocks import BackEnd, Mdac, SaAdc, correct, two_pole_settling
+from gangsample.rawfile import RawFileError
+
+CYCLES = 1945
+SAMPLES = 4096
+
+
+def ideal_parameters(**changes):
+    """A stage of equal units, no parasitics, no offsets and a loop that settles completely."""
+    values = dict(vref=1.0, temperature=300.0, mdac_units=np.full((2, 4), 500e-15), mdac_areas=np.full((2, 4), 220.5),
+                  sa_units=np.full((2, 8), 50e-15), sa_areas=np.full((2, 8), 23.5), summing_parasitic=0.0,
+                  sa_attenuation=1.0, ota_dc_gain=1e12, crossover=1e9, phase_margin=90.0, amplify_time=100e-9,
+                  aperture_delay=1.3e-9, branch_difference=0.0, residue_offset=0.0, comparator_offset_sigma=0.0,
+                  ota_offset_sigma=0.0, comparator_noise=0.0)
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+def sine_codes(amplitude_lsb, bits=10):
+    """Codes of an ideal quantizer for a coherent sine of the given amplitude in LSB."""
+    phase = 2 * np.pi * CYCLES * np.arange(SAMPLES) / SAMPLES
+    half = 1 << (bits - 1)
+    return np.clip(np.floor(amplitude_lsb * np.sin(phase + 0.1) + half), 0, 2 * half - 1)
+
+
+def ramp_codes(convert, points_per_lsb=32):
+    """Codes of a ramp over +-1.02 Vref through a converter of input volts, with the ramp's start and step in LSB."""
+    step = 2 / 1024 / points_per_lsb
+    inputs = np.arange(-1.02, 1.02, step)
+    return convert(inputs), (inputs[0] + 1) * 512, step * 512
+
+
+def stage_with_residue(gain):
+    """Exact decisions, a residue of gain times the ideal one, ideal back end and correction."""
+    def convert(vin):
+        d = np.array([transfer.code(value, 1.0) for value in vin])
+        return correct(d, BackEnd().convert(gain * (4 * vin - d), 1.0))
+    return convert
+
+
+# ENOB
+
+def test_ideal_ten_bit_quantizer_reads_ten_bits():
+    # 6.02 N + 1.76 dB for a full-scale sine, so 10 bits within a few hundredths
+    enob = spectrum.enob_bits(sine_codes(511.5), CYCLES)
+    print("ideal 10-bit ENOB", enob)
+    assert enob == pytest.approx(10.0, abs=0.03)
+
+
+def test_eight_bit_quantizer_reads_eight_bits():
+    enob = spectrum.enob_bits(sine_codes(127.5, bits=8), CYCLES)
+    assert enob == pytest.approx(8.0, abs=0.05)
+
+
+def test_half_scale_sine_loses_one_bit():
+    assert spectrum.enob_bits(sine_codes(255.75), CYCLES) == pytest.approx(9.0, abs=0.05)
+
+
+def test_coherence_is_checked():
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.sinad_db(sine_codes(511.5), 1944)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.sinad_db(np.zeros(SAMPLES), CYCLES)
+    assert spectrum.coherent_cycles(4096, 4e6, 1.9e6) == 1945
+
+
+def test_ideal_model_is_an_ideal_ten_bit_quantizer():
+    stage = ideal_parameters().stage()
+    inputs = np.linspace(-0.999, 0.999, 20001)
+    codes = stage.convert_samples(inputs, inputs)[2]
+    assert np.array_equal(codes, np.floor(512 * inputs).astype(int) + 512)
+
+
+def test_ideal_model_enob_is_that_of_the_sine_level():
+    # -0.5 dBFS costs 0.08 bit of the ideal 10
+    figures = model.enob(ideal_parameters())
+    print("ideal model", figures)
+    assert figures["enob_bits"] == pytest.approx(9.92, abs=0.03)
+    assert figures["sine_mhz"] == pytest.approx(1.8994, abs=1e-4)
+
+
+# known gain error
+
+@pytest.mark.parametrize("gain", [1.002, 0.998])
+def test_residue_gain_error_of_two_per_mille_reads_an_eighth_of_an_lsb(gain):
+    # the residue jumps by 0.2 % of Vref too much or too little, 0.256 LSB, at each of six thresholds,
+    # which widens or narrows the two codes beside it by half of that
+    codes, start, step = ramp_codes(stage_with_residue(gain))
+    result = linearity.from_ramp(codes, 10, start, step)
+    print("DNL", gain, result.worst_dnl)
+    assert result.worst_dnl == pytest.approx(0.128, abs=0.035)
+    assert not result.missing.size
+
+
+def test_finite_gain_scales_the_residue():
+    # A beta = 499 gives 1/(1 + 1/499) = 0.998 of the ideal residue
+    mdac = Mdac(sampling=np.full((2, 3), 1.0), feedback=np.full(2, 1.0), parasitic=0.0, dc_gain=1996.0,
+                crossover=1e9, phase_margin=90.0, amplify_time=100e-9)
+    assert mdac.beta() == pytest.approx(0.25)
+    assert mdac.residue(0.30, 1, 1.0) == pytest.approx(0.998 * 0.20, rel=1e-6)
+    assert mdac.residue(-0.55, -2, 1.0) == pytest.approx(0.998 * -0.20, rel=1e-6)
+
+
+def test_feedback_unit_two_percent_larger_moves_residue_by_the_ratio():
+    units = np.array([[1.0, 1.0, 1.0, 1.02]] * 2)
+    mdac = Mdac(sampling=units[:, :3], feedback=units[:, 3], parasitic=0.0, dc_gain=1e12, crossover=1e9,
+                phase_margin=90.0, amplify_time=100e-9)
+    # (3/1.02 + 1) 0.2 - 1/1.02, against 4 x 0.2 - 1
+    assert mdac.residue(0.2, 1, 1.0) == pytest.approx(-0.2 + 0.4 * 0.02 / 1.02, rel=1e-9)
+    # full scale is exact whatever the units
+    assert mdac.residue(1.0, 3, 1.0) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_settling_of_a_seventy_degree_loop():
+    # 17.6 MHz crossover, 70 degrees, 65 ns: under 0.1 mV per volt
+    assert two_pole_settling(6000, 17.6e6, 70.0, 65e-9) == pytest.approx(8.6e-5, rel=0.05)
+    assert two_pole_settling(6000, 17.6e6, 55.0, 65e-9) > 10 * two_pole_settling(6000, 17.6e6, 70.0, 65e-9)
+
+
+# known offset sign
+
+@pytest.mark.parametrize("offset", [0.3, -0.3])
+def test_input_offset_reads_its_sign_in_lsb(offset):
+    codes, start, step = ramp_codes(lambda vin: np.clip(np.floor(512 * vin + offset) + 512, 0, 1023).astype(int))
+    result = linearity.from_ramp(codes, 10, start, step)
+    assert result.offset_lsb == pytest.approx(offset, abs=0.02)
+    assert result.worst_dnl < 0.04
+
+
+def test_ota_offset_moves_the_residue_by_one_over_beta():
+    mdac = Mdac(sampling=np.full((2, 3), 1.0), feedback=np.full(2, 1.0), parasitic=0.0, dc_gain=1e12,
+                crossover=1e9, phase_margin=90.0, amplify_time=100e-9, offset=+1e-3)
+    assert mdac.residue(0.30, 1, 1.0) == pytest.approx(0.20 + 4e-3, rel=1e-6)
+    assert mdac.residue(-0.30, -1, 1.0) == pytest.approx(-0.20 + 4e-3, rel=1e-6)
+
+
+def test_comparator_offset_raises_every_threshold():
+    sa = SaAdc(positive=np.array([4.0, 2, 1, 1]), negative=np.array([4.0, 2, 1, 1]), parasitic=0.0, offset=0.010)
+    assert sa.thresholds(1.0)[4] == pytest.approx(0.135)
+    assert list(sa.convert([0.13, 0.14, -0.12, -0.11], 1.0)) == [0, 1, -1, 0]
+
+
+def test_residue_offset_of_the_timing_run_is_kept():
+    stage = ideal_parameters(residue_offset=2e-3).stage()
+    assert stage.mdac.residue(0.30, 1, 1.0) == pytest.approx(0.202, rel=1e-6)
+
+
+def test_sa_dac_gives_the_seven_thresholds():
+    sa = ideal_parameters().stage().sa
+    assert np.allclose(sa.thresholds(1.0)[1:], np.array([-5, -3, -1, 1, 3, 5, 7]) / 8)
+    inputs = np.linspace(-0.99, 0.99, 396)
+    assert list(sa.convert(inputs, 1.0)) == [transfer.code(value, 1.0) for value in inputs]
+
+
+# missing code
+
+def test_missing_code_reads_minus_one():
+    codes, start, step = ramp_codes(lambda vin: np.clip(np.floor(512 * vin) + 512, 0, 1023).astype(int))
+    codes = np.where(codes == 300, 301, codes)
+    result = linearity.from_ramp(codes, 10, start, step)
+    assert list(result.missing) == [300]
+    assert result.dnl[300 - 1] == pytest.approx(-1.0, abs=0.01)
+    assert result.dnl[301 - 1] == pytest.approx(1.0, abs=0.01)
+    assert not result.passes(0.5)
+
+
+def test_feedback_unit_two_percent_larger_misses_codes():
+    units = np.array([[500e-15] * 3 + [510e-15]] * 2)
+    parameters = ideal_parameters(mdac_units=units)
+    inputs, start, step = model.ramp(1.0)
+    result = model.static_linearity(parameters.stage(), inputs, start, step)
+    # each residue jump falls short by 2 % of Vref, 2.5 LSB, at each of the six thresholds
+    for threshold in (-5, -3, -1, 1, 3, 5):
+        code = 512 + 64 * threshold
+        assert np.any(np.abs(result.missing - code) <= 3), f"no missing code near {code}"
+    assert result.worst_dnl == pytest.approx(1.0, abs=0.01)
+
+
+def test_ramp_that_misses_an_end_code_fails():
+    codes, start, step = ramp_codes(lambda vin: np.clip(np.floor(512 * vin) + 512, 0, 1022).astype(int))
+    with pytest.raises(linearity.LinearityError):
+        linearity.from_ramp(codes, 10, start, step)
+
+
+# worst of unequal values
+
+@pytest.mark.parametrize("dnl", [[0.3, -0.45], [-0.45, 0.3]])
+def test_worst_dnl_in_either_order(dnl):
+    result = linearity.Linearity(dnl=np.array(dnl), missing=np.array([], dtype=int), offset_lsb=0.0)
+    assert result.worst_dnl == pytest.approx(0.45)
+    assert result.passes(0.5)
+    assert not result.passes(0.4)
+
+
+def segment_stage(levels, error):
+    stage = Stage(levels, residue=lambda vin, d: 4 * vin - d + error, conversions=len(levels))
+    stage.tail = 40e-9
+    return stage
+
+
+@pytest.mark.parametrize("errors", [(0.4e-3, -1.1e-3), (-1.1e-3, 0.4e-3)])
+def test_worst_residue_difference_in_either_order(tmp_path, errors):
+    segments = [[-0.62, -0.6, -0.55, -0.30], [0.10, 0.15, 0.30, 0.55]]
+    for index, (levels, error) in enumerate(zip(segments, errors)):
+        write_raw(tmp_path / f"segment{index}.raw", segment_stage(levels, error).waves())
+    figures, lines = modelbench.agreement(ideal_parameters(), tmp_path, segments)
+    print("\n".join(lines))
+    assert figures["residue_difference_mv"] == pytest.approx(1.1, abs=0.01)
+    assert figures["conversions"] == 4
+    assert figures["codes_differing"] == 0
+
+
+# block runs
+
+def test_timing_run_reads_delays_attenuation_and_offset(tmp_path):
+    write_raw(tmp_path / "timing.raw", timing_waves())
+    figures = blockruns.timing_figures(tmp_path / "timing.raw")
+    print(figures)
+    assert figures["sa_delay"] == pytest.approx(1.4e-9, abs=0.02e-9)
+    assert figures["mdac_delay"] == pytest.approx(1.2e-9, abs=0.02e-9)
+    assert figures["sa_attenuation"] == pytest.approx(0.9, abs=1e-3)
+    assert figures["mdac_gain"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["residue_offset"] == pytest.approx(0.5e-3, abs=0.01e-3)
+    assert figures["amplify_time"] == pytest.approx(85.2e-9, abs=0.05e-9)
+    assert figures["sampling_delay"] == pytest.approx(0.7e-9, abs=0.01e-9)
+
+
+def test_timing_run_tells_the_branches_apart(tmp_path):
+    write_raw(tmp_path / "timing.raw", timing_waves(sa_delay=1.0e-9, mdac_delay=1.6e-9, residue_offset=-0.5e-3))
+    figures = blockruns.timing_figures(tmp_path / "timing.raw")
+    assert figures["sa_delay"] - figures["mdac_delay"] == pytest.approx(-0.6e-9, abs=0.03e-9)
+    assert figures["residue_offset"] == pytest.approx(-0.5e-3, abs=0.01e-3)
+
+
+def test_printed_figures_are_read_and_a_missing_one_fails():
+    log = "pm_amplify_deg = 8.123e+01\ncrossover_mhz = 3.1e+01\nbeta = nan\n"
+    assert blockruns.printed(log, ["pm_amplify_deg"], "log") == {"pm_amplify_deg": 81.23}
+    with pytest.raises(blockruns.RunError):
+        blockruns.printed(log, ["pm_amplify_deg", "ota_dc_gain_db"], "log")
+    with pytest.raises(blockruns.RunError):
+        blockruns.printed(log, ["beta"], "log")
+
+
+NETLIST = """* cells
+.subckt mdac VDD VSS SUMP SUMN
+XCp1 b1 SUMP sky130_fd_pr__cap_mim_m3_1 W=14.85 L=14.85 MF=1 m=1
+XCp2 b2 SUMP sky130_fd_pr__cap_mim_m3_1 W=14.85 L=14.85 MF=1 m=1
+XCp3 b3 SUMP sky130_fd_pr__cap_mim_m3_1 W=14.85 L=14.85 MF=1 m=1
+XCpf bf SUMP sky130_fd_pr__cap_mim_m3_1 W=15.0 L=15.0 MF=1 m=1
+XCn1 c1 SUMN sky130_fd_pr__cap_mim_m3_1 W=14.85 L=14.85 MF=1 m=1
+XCn2 c2 SUMN sky130_fd_pr__cap_mim_m3_1 W=14.85 L=14.85 MF=1 m=1
+XCn3 c3 SUMN sky130_fd_pr__cap_mim_m3_1 W=14.85 L=14.85 MF=1 m=1
+XCnf cf SUMN sky130_fd_pr__cap_mim_m3_1 W=15.0 L=15.0 MF=1 m=1
+.ends
+.subckt sa_core VDD VSS TOPP TOPN
+""" + "".join(f"X{side}{index} {side}{group} TOP{side} sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85\n"
+              for side in "PN" for index, group in enumerate([2, 2, 2, 2, 1, 1, 0, 3])) + """
+X20 dn TOPN tail VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 m=4 mult=4 ad=1 as=1 pd=1 ps=1
+X21 dp TOPP tail VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 m=4 mult=4 ad=1 as=1 pd=1 ps=1
+.ends
+"""
+
+
+def test_units_and_pairs_are_read_from_the_netlist():
+    mdac, sa = blockruns.unit_groups(NETLIST)
+    assert [device.name for device in mdac[0]] == ["XCp1", "XCp2", "XCp3", "XCpf"]
+    assert blockruns.area(mdac[1][3]) == pytest.approx(225.0)
+    assert [len(side) for side in sa] == [8, 8]
+    assert [device.nodes[0] for device in sa[1][:4]] == ["n2"] * 4
+    # W L mult of 9.8 um2 a side: 10.89 mV um over the root of 9.8 / 2
+    assert blockruns.comparator_pair_sigma(NETLIST, 10.89e-3) == pytest.approx(10.89e-3 * (2 / (7 * 0.35 * 4)) ** 0.5)
+
+
+def test_netlist_without_a_feedback_unit_fails():
+    with pytest.raises(blockruns.RunError):
+        blockruns.unit_groups(NETLIST.replace("XCpf", "XCp4"))
+
+
+# missing or garbled input
+
+def test_truncated_timing_raw_file_fails(tmp_path):
+    path = tmp_path / "timing.raw"
+    write_raw(path, timing_waves())
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) - 1000])
+    with pytest.raises(RawFileError):
+        blockruns.timing_figures(path)
+
+
+def test_truncated_segment_raw_file_fails(tmp_path):
+    segments = [[0.10, 0.15, 0.30, 0.55]]
+    write_raw(tmp_path / "segment0.raw", segment_stage(segments[0], 0.0).waves())
+    data = (tmp_path / "segment0.raw").read_bytes()
+    (tmp_path / "segment0.raw").write_bytes(data[: len(data) - 1000])
+    with pytest.raises(RawFileError):
+        modelbench.agreement(ideal_parameters(), tmp_path, segments)
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert modelbench.main(["model"]) == 1
