@@ -5,6 +5,7 @@ import dataclasses
 import math
 import os
 import re
+import shlex
 import subprocess
 import sys
 from pathlib import Path
@@ -26,6 +27,8 @@ SA_READ_DELAY = 20e-9
 # a following stage samples d + 0.5 ns after CLK rises
 READ_DELAY = 0.5e-9
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELL_PREFIX = "sky130_fd_sc_hd__"
 PAIR_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 # kit parameter of the threshold mismatch, V um over the root of W L mult
 THRESHOLD_MISMATCH = "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt"
@@ -126,7 +129,10 @@ def devices(text, model):
     """Every subcircuit instance of the model, with the subcircuit that holds it."""
     found, current = [], ""
     for line in logical_lines(text):
-        fields = line.split()
+        try:
+            fields = shlex.split(line)
+        except ValueError:
+            fields = line.split()
         keyword = fields[0].lower()
         if keyword == ".subckt":
             current = fields[1].lower()
@@ -143,6 +149,43 @@ def devices(text, model):
                 found.append(Device(current, fields[0], [node.lower() for node in positional[:-1]],
                                     positional[-1], parameters, line))
     return found
+
+
+def instanced(text):
+    """Names of the subcircuits that X lines instance."""
+    names = set()
+    for line in logical_lines(text):
+        if line.lstrip()[0] in "xX":
+            try:
+                fields = shlex.split(line)
+            except ValueError:
+                fields = line.split()
+            positional = [field for field in fields[1:] if "=" not in field]
+            if positional:
+                names.add(positional[-1].lower())
+    return names
+
+
+def kit_cells(names):
+    """Text of the kit's standard cells of these names, from its cell library."""
+    if not names:
+        return ""
+    if not CELL_LIBRARY.exists():
+        raise RunError(f"the kit's cell library {CELL_LIBRARY} does not exist")
+    blocks, current = {}, None
+    for line in CELL_LIBRARY.read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() in names:
+            current = fields[1].lower()
+            blocks[current] = []
+        if current:
+            blocks[current].append(line)
+            if fields and fields[0].lower() == ".ends":
+                current = None
+    missing = sorted(set(names) - set(blocks))
+    if missing:
+        raise RunError(f"the kit's cell library has no {', '.join(missing)}")
+    return "\n".join("\n".join(blocks[name]) for name in sorted(blocks))
 
 
 def subcircuits(text):
@@ -166,7 +209,12 @@ def write_deck(corner, name, body, defined):
     source.write_text(rest + "\n")
     flat = flatten(source, defined)
     source.unlink()
-    path.write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{flat}\n")
+
+    # bring the kit cells that the body instances and the netlist lacks
+    # The netlist holds only the kit cells of the listed blocks, and the
+    # control logic's output buffers sit in an upper level.
+    cells = {name for name in instanced(flat) - defined - subcircuits(flat) if name.startswith(CELL_PREFIX)}
+    path.write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{flat}\n{kit_cells(cells)}\n")
     return path
 
 
