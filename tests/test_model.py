@@ -80,10 +80,10 @@ def test_ideal_model_is_an_ideal_ten_bit_quantizer():
 
 
 def test_ideal_model_enob_is_that_of_the_sine_level():
-    # -0.5 dBFS costs 0.08 bit of the ideal 10
+    # -0.5 dBFS costs about 0.08 bit of the ideal 10
     figures = model.enob(ideal_parameters())
     print("ideal model", figures)
-    assert figures["enob_bits"] == pytest.approx(9.92, abs=0.03)
+    assert figures["enob_bits"] == pytest.approx(9.91, abs=0.03)
     assert figures["sine_mhz"] == pytest.approx(1.8994, abs=1e-4)
 
 

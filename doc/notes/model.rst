@@ -209,8 +209,8 @@ OTA, CMFB, bias and clkgen with the extracted SA core):
      - 67.6
      - 61.7
 
-The aperture delays agree with the aperture bench of the CI run in the README (1.30, 1.37, 1.62
-and 1.10 ns), which fits a sine over 16 conversions of the whole stage, within 0.19 ns, and the
+The aperture delays agree with the aperture bench of the CI run in gangsample-frontend, Results
+(1.30, 1.37, 1.62 and 1.10 ns), which fits a sine over 16 conversions of the whole stage, within 0.19 ns, and the
 branch differences within 0.01 ns. The comparator offset σ from the kit's data for the input pair
 alone lies within the 5.29 to 5.93 mV that the offset bench draws from 30 samples.
 
@@ -240,8 +240,9 @@ that of every other bin but DC, and ENOB = (SINAD − 1.76 dB)/6.02 dB.
      - 9.906
      - 61.39
 
-An ideal 10-bit quantizer reads 9.92 bits at −0.5 dBFS, so the stage costs at most 0.02 bit, and
-the stretch row's 9.3 bits is met at ss_cold and ss_hot. The OTA's noise in the amplify phase and
+The same sine through the model with ideal blocks and no noise reads 9.91 bits, so at these
+parameters the stage's ENOB is set by the 10-bit quantization, and the stretch row's 9.3 bits is
+met at ss_cold and ss_hot. The OTA's noise in the amplify phase and
 clock jitter are not modelled.
 
 DNL yield
@@ -288,8 +289,8 @@ run here uses give 0.47 % over the same root, and that is
      - 100
      - 0.063
 
-Under the reference statistic the 500 fF units miss the 99 % stretch row, as the hand estimate of
-the MDAC note foresaw (90 %). Each residue jump is Vref·C\ :sub:`s,k`/C\ :sub:`f`, so its error
+Under the reference statistic the 500 fF units miss the 99 % stretch row, as the hand estimate in MDAC,
+Mismatch and the unit size foresaw (90 %). Each residue jump is Vref·C\ :sub:`s,k`/C\ :sub:`f`, so its error
 has a σ of about √2 times the unit's, 0.27 %, or 0.34 LSB of the 10-bit output, at six
 thresholds. The comparator and OTA offsets do not enter the DNL, since redundancy absorbs the
 first and the second shifts every code alike.
@@ -340,6 +341,10 @@ model bench at ss_cold gives (run of 2026-12-21):
    * - dnl_yield_pct
      - 92.0
      - 0
+
+In a fault run (``signoff run signoff/gangsample.toml --only faults``, 2026-12-21) the patched
+copy's stage bench at tt reads 5 failures, with residue errors of −40.9 mV at −0.55 Vref and
++46.7 mV at +0.2 Vref, so the row fails as it should.
 
 A feedback unit only 2 % larger (15 µm square) moves the model as clearly, to 8.32 bits and 8
 missing codes at ss_cold, but no binding row sees it. The residue then moves by at most 8 mV at
