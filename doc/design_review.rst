@@ -26,8 +26,8 @@ names the bench or run in this project that covers the fault.
        decision, switches the DAC and raises the request. READY is formed from the StrongARM
        outputs, and only the rising request passes through sa_delay.
      - stage bench, inputs +0.30 and -0.30 Vref convert to D = +1 and -1 (row function_typical);
-       the logic bench with the latch edge 20 ps either side of READY is not written yet
-       (listed in signoff/pending)
+       logic bench with the latch edge 20 ps either side of READY (row logic_bench), and the
+       planted fault that stores on READY rising, which it catches
    * - R2
      - Settling budgeted for one pole. At the row's 55 degrees of phase margin with a loop
        crossover of 18.7 MHz the error 65 ns into phi2 is 13.6 mV per volt, so the 3 mV residue
@@ -256,8 +256,9 @@ outside reading of the plan (O1 to O4) were checked in the same pass.
      - sa_delay recovers within 0.2 ns of request-low time at ff_cold and ss_cold. The other half
        stands: once the flow gives each path its own delay, the bridges carry the fastest request and
        the slowest DAC bits.
-     - conversion bench with the flow's delays, not built until the SA control has been through
-       the flow (listed in signoff/pending)
+     - conversion bench with the flow's per-path delays at every corner (rows conversion_time and
+       unsettled_decisions), and with the fast corner's delays at ff_cold (row
+       unsettled_decisions_fast_logic); findings D11 and D12
 
 Review of the changed plan
 --------------------------
@@ -382,3 +383,20 @@ Findings while closing the corners
        0.53 ns). The row needs about a quarter of the present wiring, a hand-drawn latch with
        shared diffusions. The conversion time is met with it (27.1 ns at ss_cold).
      - sa_core configuration (row decision_time, listed in signoff/pending with its best figure)
+   * - D11
+     - The routed SA control missed setup by 0.45 ns at ss_cold. Its falling-edge bank decoded a
+       count made on READY rising, which had to settle within READY's high time.
+     - serious
+     - The falling-edge bank counts its own stores in thermometer code.
+     - flow bench (row logic_setup_slack, 0.050 ns at ss_cold)
+   * - D12
+     - With the flow's per-path delays in the bridges, the request, a gate on READY, led the DAC
+       bits by up to 2.1 ns at the slow corners, and the conversion bench counted 16 unsettled
+       decisions at ss_cold and ss_hot, the case O4.
+     - serious
+     - REQ is high while the counts of stores and decisions agree, so it rises through the
+       registers that switch the DAC and leads the bits by at most 0.87 ns across the slow corners.
+       sa_delay's mirrors draw 1.75 µA in place of 2.5 µA, so the DAC has at least 2.1 ns and
+       settles within 1.2 mV at ss_hot. The conversion then takes 37.9 ns at ss_cold against 40 ns.
+     - conversion bench at every corner with the slow corners' delays, and at ff_cold with the
+       fast corner's (rows unsettled_decisions, unsettled_decisions_fast_logic, conversion_time)

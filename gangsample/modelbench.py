@@ -1,8 +1,10 @@
 """Model and agreement benches"""
 
 import argparse
+import dataclasses
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -96,6 +98,9 @@ def main(argv=None):
         extra = [(f"segment{index}", segment_deck(index, levels)) for index, levels in enumerate(segments)]
         parameters, figures, _ = blockruns.parameters(corner, arguments.jobs, extra)
         figures.update(parameters.figures())
+
+        # keep the parameters for the datasheet's curves
+        np.savez(Path(corner.folder) / "parameters.npz", **dataclasses.asdict(parameters))
 
         # model figures, or the ramp against the model
         if arguments.bench == "model":

@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from gangsample import conversions as found
+from gangsample import model, spectrum
 from gangsample.measure import BENCHES
 from gangsample.rawfile import read
 
@@ -106,6 +107,64 @@ def offset_histogram(run, out):
     save(figure, out / "offset_histogram.png")
 
 
+def model_parameters(run, corner):
+    """The parameters that the model bench kept at one corner."""
+    path = run / "model" / corner / "parameters.npz"
+    print(f"reading {path}")
+    stored = np.load(path)
+    values = {name: (stored[name] if stored[name].ndim else float(stored[name])) for name in stored.files}
+    return model.Parameters(**values)
+
+
+def enob_spectrum(run, corner, out):
+    """Output spectrum of the model's 1.9 MHz sine at one corner."""
+    parameters = model_parameters(run, corner)
+    cycles = spectrum.coherent_cycles(model.SINE_SAMPLES, model.SAMPLE_RATE, model.SINE_FREQUENCY)
+    frequency = cycles * model.SAMPLE_RATE / model.SINE_SAMPLES
+    amplitude = parameters.vref * 10 ** (model.SINE_LEVEL_DB / 20)
+    times = np.arange(model.SINE_SAMPLES) / model.SAMPLE_RATE
+    codes = parameters.stage().convert(lambda t: amplitude * np.sin(2 * np.pi * frequency * t), times,
+                                       np.random.default_rng(model.NOISE_SEED))
+    enob = spectrum.enob_bits(codes, cycles)
+
+    # scale to the sine's own bin
+    power = np.abs(np.fft.rfft((codes - codes.mean()) * 2 / len(codes))) ** 2
+    decibels = 10 * np.log10(np.maximum(power / power[cycles], 1e-15))
+    bins = np.arange(len(power)) * model.SAMPLE_RATE / model.SINE_SAMPLES
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(1e-6 * bins[1:], decibels[1:], color="tab:blue", linewidth=0.6)
+    axes.set_xlabel("frequency, MHz")
+    axes.set_ylabel("dB below the sine")
+    axes.set_ylim(-130, 5)
+    axes.set_title(f"model, {corner}, {1e-6 * frequency:.3f} MHz, ENOB {enob:.2f} bits", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    save(figure, out / "enob_spectrum.png")
+
+
+def dnl_histogram(run, corner, out):
+    """Worst DNL of each mismatch draw under both MIM statistics."""
+    parameters = model_parameters(run, corner)
+    inputs, start, step = model.ramp(parameters.vref)
+    figure, axes = plt.subplots(figsize=SIZE)
+    for statistic in (model.REFERENCE_STATISTIC, model.SIMULATED_STATISTIC):
+        rng = np.random.default_rng(model.DRAW_SEED)
+        worst = []
+        for _ in range(model.DRAWS):
+            stage = model.draw(parameters, rng, statistic)
+            worst.append(model.static_linearity(stage, inputs, start, step).worst_dnl)
+        worst = np.array(worst)
+        share = 100 * np.mean(worst < model.DNL_LIMIT)
+        axes.hist(worst, bins=np.arange(0, 1.05, 1 / 32), alpha=0.6,
+                  label=f"MIM {statistic} %/sqrt(um2): {share:.1f} % below 0.5 LSB")
+        print(f"{statistic} %: {share:.1f} % of draws below {model.DNL_LIMIT} LSB")
+    axes.axvline(model.DNL_LIMIT, color="0.3", linewidth=0.8)
+    axes.set_xlabel("worst |DNL| of a draw, LSB")
+    axes.set_ylabel("draws")
+    axes.set_title(f"model, {corner}, {model.DRAWS} draws", fontsize=9)
+    axes.legend(fontsize=7)
+    save(figure, out / "dnl_histogram.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="spec folder of a sign-off run, such as build/signoff/gangsample/spec")
@@ -114,6 +173,8 @@ def main(argv=None):
     residue_transfer(arguments.run, "tt", arguments.out)
     step_settling(arguments.run, "tt", arguments.out)
     offset_histogram(arguments.run, arguments.out)
+    enob_spectrum(arguments.run, "ss_cold", arguments.out)
+    dnl_histogram(arguments.run, "tt", arguments.out)
     return 0
 
 

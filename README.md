@@ -148,8 +148,8 @@ note, Simulation settings).
 
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Magic, Netgen, KLayout and
-the sign-off tool `signoff`, which the project does not contain. Only a run whose last line is `SIGNOFF PASS` is
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog, Magic,
+Netgen, KLayout, Yosys, OpenROAD with its stock flow in `$FLOW_HOME`, and the sign-off tool `signoff`, which the project does not contain. Only a run whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
 Run the stage at typical and print its conversions:
@@ -181,13 +181,14 @@ long (11 minutes on two cores, caught in the run of 2026-12-21).
 | `xschem/` | leaf cells: sampler, sa_dac, comparator, sa_delay, mdac, ota, cmfb, bias, clkgen |
 | `spice/` | upper levels: sa_core, sa_logic (the d_cosim wrapper of the control), gangsample |
 | `rtl/` | sa_ctrl and its co-simulation wrapper |
-| `benches/` | ngspice testbenches, one a figure group |
-| `gangsample/` | measurement code that reads the benches' raw files |
+| `logic/` | the SA control's self-checking bench, its Icarus reset test, and the OpenROAD flow script with its SDC |
+| `benches/` | ngspice testbenches, one a figure group, and the model's block decks (`benches/model/`) |
+| `gangsample/` | measurement code that reads the benches' raw files, and the stage model with its block runs |
 | `layout/` | the Magic scripts that draw and extract the SA core, and the finger merge |
 | `signoff/` | the sign-off configurations (the stage, and the drawn SA core), the locked limits and the list of open items |
 | `crossings/` | the configuration of the crossing runs |
 | `tests/` | measurement tests, their cases, and the planted faults (`tests/faults/`) |
-| `doc/` | the design review, the crossing runs, a design note for each block and the layout picture |
+| `doc/` | the datasheet, the error budget, the design review, the crossing runs, a design note for each block, and the curves with the scripts that draw them |
 
 ## Ports
 
