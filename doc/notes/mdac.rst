@@ -2,7 +2,9 @@ MDAC
 ====
 
 The MDAC is a flip-around switched-capacitor gain stage with three sampling units and one
-feedback unit of 500 fF on each side (``xschem/mdac.sch``). During PHI1 all four units sample the
+feedback unit of nominally 500 fF on each side (``xschem/mdac.sch``). The model bench's capacitor
+deck measures each unit at 450 fF in the kit's model, its perimeter term included, so a side samples
+on 1.8 pF. During PHI1 all four units sample the
 input on their bottom plates while the top plates, the summing nodes SUMP and SUMN, are held at
 VCMI by an NMOS switch on PHI1E. PHI1E opens first and sets the sampling instant, shared with the
 SA DAC. During PHI2 the feedback unit is switched across the OTA and each sampling unit goes to
@@ -23,7 +25,7 @@ Devices
      - Size
      - Reason
    * - Units CP1 to CP3, CPF and their N twins
-     - cap_mim_m3_1, 14.85 µm × 14.85 µm (500 fF)
+     - cap_mim_m3_1, 14.85 µm × 14.85 µm (450 fF measured)
      - 2 pF per side sets kT/C at 64 µV rms differential, and equal units set the gain of 4
    * - Input samplers
      - sampler, units = 10
