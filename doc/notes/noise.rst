@@ -25,7 +25,9 @@ The bench integrates the differential output noise from 1 kHz to 10 GHz. 1 kHz i
 of a 4096-point record at 4 MS/s, and the integral to 1 GHz is within 0.5 % of the integral to
 10 GHz, so the band that the loop passes is covered. The output noise is referred to the input
 through the stage gain of 4 and added in power to the sampled kT/C of the MDAC, √(2kT/C) with
-C = 2 pF a side at the corner's temperature.
+C = 2 pF a side at the corner's temperature. The model bench's capacitor deck measures the MDAC units at
+450 fF, so a side samples on 1.8 pF, and the sampled kT/C is 5 % above the figure used here. The
+residue path's total moves by about 1 % with it.
 
 The bench also checks that the kit's poly resistors make noise. One res_high_po strip of the size
 of RNC (W 1 µm, L 86 µm) carries 1 µA on its own, and its noise density at 1 MHz is divided by
