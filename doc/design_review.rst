@@ -287,7 +287,8 @@ The changes above were read once more against the specification and the plan.
        conversion now costs about 12 CPU-seconds in CI against 25. The model's own ramp of
        32 conversions, its block runs and the logic flow have to fit the remaining 40 minutes.
      - Clean-clone CI run of commit 7828fef: 22.7 minutes of wall time and 160.5 CPU-minutes of
-       whole-stage runs (README, CI time)
+       whole-stage runs; with the model, agreement, logic and flow benches, the run of commit
+       53fe81e took 27.1 minutes and 184.8 CPU-minutes of user time (README, CI time)
    * - R20
      - The offset and gain split at ±Vref cannot see the MDAC capacitor ratios, because every
        unit goes to one reference there.
@@ -400,3 +401,12 @@ Findings while closing the corners
        settles within 1.2 mV at ss_hot. The conversion then takes 37.9 ns at ss_cold against 40 ns.
      - conversion bench at every corner with the slow corners' delays, and at ff_cold with the
        fast corner's (rows unsettled_decisions, unsettled_decisions_fast_logic, conversion_time)
+   * - D13
+     - With the bridges carrying the routed logic's delays and the longer sa_delay, the SA
+       branch's sample at ff_cold reads 0.085 ns earlier and the branch difference grows from
+       1.0 mV to 7.1 mV. The other corners moved by less than 0.05 mV.
+     - minor
+     - None yet. With the fast corner's logic delays, which belong with ff_cold, the difference
+       is 0.99 mV, so the growth comes from reading the SA sample later. The row holds (limit
+       15 mV, its share of the error budget), and the drift behind it is not explained.
+     - aperture bench (row branch_difference)

@@ -18,17 +18,19 @@ and a random contribution is taken at 3σ.
      - Run
    * - Comparator offset, 3σ
      - 45 mV
-     - 17.8 mV (σ 5.93 mV, ss_hot)
+     - 20.7 mV (σ 6.91 mV, ss_hot)
      - offset bench, extracted SA core, 30 samples at ss_cold and ss_hot, clean-clone CI run of
-       commit 5b9303e
+       commit 53fe81e
    * - Difference of the two sampled values
      - 15 mV
-     - 0.88 mV (ff_cold)
+     - 7.14 mV (ff_cold), 0.52 to 0.83 mV at the other corners
      - aperture bench, 1.9 MHz full-scale sine, same CI run
    * - DAC settling at each decision
      - 15 mV
-     - below 15.6 mV (Vref/64) at every decision
-     - conversion bench, every corner, same CI run (``unsettled_decisions`` 0)
+     - 6.4 mV (ff_cold), 1.2 mV at ss_hot
+     - conversion bench, every corner, same CI run (``unsettled_decisions`` 0); the largest
+       distance from the final value was read from the raw files of the same netlist's runs of
+       2026-12-21 (control note, Co-simulation)
    * - Comparator noise and kickback, 3σ
      - 10 mV
      - 2.47 mV (ff_cold)
@@ -41,8 +43,8 @@ and a random contribution is taken at 3σ.
        worst threshold (±Vref/8)
    * - Reserve
      - 37 mV
-     - 84.2 mV left
-     - 125 mV less the measured figures above, with 15.6 mV for settling and 4.0 mV for mismatch
+     - 84.3 mV left
+     - 125 mV less the measured figures above, with 4.0 mV for mismatch
    * - Total
      - 125 mV
      -
@@ -58,10 +60,16 @@ capacitor mismatch under the statistic that the simulations draw. The mismatch l
 the reference statistic is the right one. Under it, the threshold at ±Vref/8 has a 3σ of 4.0 mV,
 which is 1 mV over its share and is taken from the reserve.
 
-The DAC settling figure is a bound. The conversion bench counts a decision as unsettled when its
-top-plate difference, referred to the input, lies more than Vref/64 from its final value at the
-comparator clock, and no decision at any corner did. The settling error is therefore below
-15.6 mV, but its size is not measured, and the reserve is worked out with 15.6 mV.
+The conversion bench counts a decision as unsettled when its top-plate difference, referred to the
+input, lies more than Vref/64 from its final value at the comparator clock, and no decision at any
+corner did. The largest such distance is 6.4 mV at ff_cold, where the bridges carry the slow
+corners' logic delays, and 4.1 mV there with the fast corner's.
+
+The branch difference at ff_cold grew from 1.0 mV to 7.1 mV when the bridges took the routed
+logic's delays, which read the SA branch's sample about 1.5 ns later after the sampling edge. With
+the fast corner's logic delays, which belong with ff_cold, it reads 0.99 mV (``signoff sim`` of
+2026-12-21 with ``--at logic_fast=1``). The drift behind it is not yet explained, and it still fits
+its 15 mV share.
 
 The noise and kickback figure adds three parts at the corner where their sum is largest: 3σ of the
 decision path's noise (the comparator's estimated noise and the SA DAC's sampled kT/C), the

@@ -1,0 +1,363 @@
+gangsample-frontend datasheet
+=============================
+
+gangsample-frontend is the first stage of a 10-bit, 4 MS/s pipelined ADC on SKY130. On each
+falling edge of CLK it samples the differential input twice at the same instant, once on the
+capacitive DAC of a 3-bit asynchronous successive-approximation sub-ADC and once on a flip-around
+MDAC, so it needs no separate sample-and-hold. The sub-ADC resolves a code D from −3 to +3 in three
+decisions, and the MDAC then amplifies the residue
+
+    OUTP − OUTN = 4·(INP − INN) − D·(REFP − REFN)
+
+into 1 pF on each output. The thresholds lie at ±Vref/8, ±3Vref/8 and ±5Vref/8, half a step off
+the binary grid, so the residue stays within ±Vref for any decision error below Vref/8 and the
+back end corrects the code digitally.
+
+Block diagram
+-------------
+
+::
+
+    CLK ──► clkgen ──► PHI1E, PHI1, PHI2 ──────────────────────────────────┐
+              ▲ DONE                                                       │
+    INP ─┬──► sa_core: samplers ─► sa_dac ─► comparator ─► READY, DEC       │
+    INN ─┤                  ▲                                 │             │
+         │                  └── DAC bits ◄── sa_ctrl ◄── sa_delay ◄── REQ    │
+         │                                     │ D[2:0], DONE, thermometer │
+         └──► samplers ─► mdac ─► ota + cmfb ─► OUTP, OUTN (1 pF each) ◄───┘
+    REFP, REFN, VCM ─► sa_dac, mdac, cmfb      IBIAS ─► bias ─► ota, cmfb, sa_delay, VCMI
+
+The blocks are:
+
+- clkgen makes the sampling phase PHI1E, the input phase PHI1 and the amplify phase PHI2 from CLK
+  and DONE, and holds PHI2 until a following stage on inverted CLK has sampled the residue.
+- sa_core holds the bottom-plate samplers, a binary MIM DAC of 50 fF units with its half-step
+  offset, and a StrongARM comparator. It is drawn and extracted.
+- sa_ctrl is the synthesised control, routed by the kit's stock OpenROAD flow. It runs a
+  four-phase handshake with the comparator, and sa_delay gives the DAC time to settle after each
+  request.
+- mdac is the flip-around MDAC, three sampling units and one feedback unit of 450 fF on each side.
+- ota is a two-stage Miller OTA with a local first-stage common-mode loop, and cmfb its
+  switched-capacitor common-mode feedback.
+- bias makes every bias from IBIAS and VCMI, the top-plate reset level, from like resistors.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V
+     - one supply for every block
+   * - INP, INN
+     - input
+     - VCM ± 0.5 V
+     - differential input, ±1 V full scale
+   * - REFP, REFN
+     - input
+     - 1.3 V, 0.3 V
+     - Vref = REFP − REFN = 1 V
+   * - VCM
+     - input
+     - 0.8 V
+     - input, reference and output common mode
+   * - IBIAS
+     - input
+     - 10 µA
+     - pushed into a diode-connected NMOS
+   * - CLK
+     - input
+     - 4 MHz, 50 %
+     - high tracks, the falling edge samples
+   * - RSTN
+     - input
+     - low for two cycles at start
+     - clears the SA control
+   * - OUTP, OUTN
+     - output
+     - VCM ± 0.5 V
+     - residue into 1 pF each
+   * - D2, D1, D0
+     - output
+     - two's complement
+     - −3 to +3, valid while DONE is high
+   * - DONE
+     - output
+     -
+     - high from the end of the conversion to the next tracking phase
+
+Operating conditions
+--------------------
+
+The stage is signed off at four corners of process, supply and temperature, with the kit's
+resistor and capacitor corners following the process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.62 V
+     - −40 C
+     - high
+   * - ss_hot
+     - slow
+     - 1.62 V
+     - 85 C
+     - high
+   * - ff_cold
+     - fast
+     - 1.98 V
+     - −40 C
+     - low
+
+Drive the input through at most 200 Ω in each leg and the references through at most 50 Ω, with
+CLK edges of about 1 ns. Load each output with the following stage, 1 pF.
+
+Timing
+------
+
+Every time below is measured from CLK falling at the stage's pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time
+     - Source
+   * - PHI1E falls and both branches sample (d)
+     - 0.44 ns (ff_cold) to 0.81 ns (ss_cold)
+     - clkgen bench
+   * - The source is held as it was before PHI1E falls (aperture delay)
+     - 1.10 ns (ff_cold) to 1.62 ns (ss_hot) before PHI1E falls
+     - aperture bench
+   * - DONE rises with D settled at the MDAC switches (conversion time)
+     - at most 37.9 ns (ss_cold)
+     - conversion bench
+   * - D2, D1, D0 valid
+     - from DONE rising to PHI1 rising
+     -
+   * - PHI2 falls, the residue is held until then
+     - at least 1.85 ns after a following stage samples, CLK rising + d + 0.5 ns
+     - clkgen bench
+
+A following stage runs on inverted CLK and samples the residue d after CLK rises. Its own PHI1E
+falls between 0.44 and 0.81 ns after CLK rises, and this stage holds its residue until at least
+1.85 ns after CLK rising + d + 0.5 ns at every corner. Read the residue there, as every bench
+does. The aperture delay is common to both branches, so it only shifts the sampling instant.
+
+Performance
+-----------
+
+Every figure comes from the clean-clone CI run named below, unless its source says otherwise. In the
+whole-stage benches the SA core is its extracted layout (capacitance only) and every other block is
+its schematic with estimated wire loads. Model figures come from the Python model, whose parameters
+are taken from block runs at the same corner. The noise figures are estimates from ``.noise``,
+because ngspice has no periodic noise analysis.
+
+.. list-table:: Figures of the clean-clone CI run of commit 53fe81e, worst corner
+   :header-rows: 1
+   :widths: 34 18 24 24
+
+   * - Figure
+     - Limit
+     - Value
+     - Source
+   * - Conversions that fail (8 levels, every corner)
+     - 0
+     - 0
+     - stage bench, extracted SA core
+   * - Residue error, full-scale step
+     - at most 3 mV
+     - 0.26 mV (ss_hot)
+     - step bench, extracted SA core
+   * - Threshold error over the ramp
+     - at most 125 mV
+     - 15 mV, one ramp step
+     - ramp bench, extracted SA core
+   * - Largest residue over the ramp
+     - at most 1000 mV
+     - 800 mV (ff_cold)
+     - ramp bench, extracted SA core
+   * - Comparator offset σ, untrimmed
+     - at most 15 mV
+     - 6.91 mV (ss_hot, 30 samples)
+     - offset bench, extracted SA core alone
+   * - Branch difference, 1.9 MHz full-scale sine
+     - at most 15 mV
+     - 7.14 mV (ff_cold), 0.52 to 0.83 mV elsewhere
+     - aperture bench, extracted SA core
+   * - Conversion time, DONE with D settled
+     - at most 40 ns
+     - 37.9 ns (ss_cold)
+     - conversion bench, extracted SA core
+   * - Decisions before the DAC settled within Vref/64
+     - 0
+     - 0, also with the fast-corner logic delays
+     - conversion bench, extracted SA core
+   * - First decision of the SA core alone, 1 mV over the threshold
+     - at most 1.3 ns
+     - 1.63 ns (ss_cold), missed; 0.75 ns at tt
+     - decision bench, extracted SA core
+   * - Amplify loop phase margin
+     - at least 70° (design), 55° (limit)
+     - 77.7° (ff_cold)
+     - stability bench, schematic
+   * - Amplify loop crossover
+     - at least 17.6 MHz
+     - 28.2 MHz (ss_hot)
+     - stability bench, schematic
+   * - Common-mode loop phase margin
+     - at least 55°
+     - 96.8° (ff_cold)
+     - stability bench, schematic
+   * - OTA first-stage common-mode loop phase margin
+     - at least 55°
+     - 81.0° (ff_cold)
+     - stability bench, schematic
+   * - OTA gain, outputs at 0.3 V and 1.3 V
+     - at least 74 dB
+     - 89.4 dB (ss_cold)
+     - ota bench, schematic
+   * - Supply power at 1.8 V
+     - at most 4 mW
+     - 1.18 mW (tt)
+     - power bench, extracted SA core
+   * - Start-up after the supply ramp
+     - at most 8 cycles
+     - 0 cycles
+     - startup bench, extracted SA core
+   * - Output distance from VCM while the code is formed
+     - at most 50 mV
+     - 35.2 mV (ss_cold)
+     - step bench, extracted SA core
+   * - Mismatch gain part, 10 samples at tt
+     - at most 3 mV
+     - 0.053 mV
+     - mismatch bench, extracted SA core
+   * - Mismatch offset, 10 samples at tt
+     - stated
+     - −28.9 to +10.1 mV
+     - mismatch bench, extracted SA core
+   * - Hold after a following stage samples
+     - at least 1 ns
+     - 1.85 ns (ff_cold)
+     - clkgen bench, schematic
+   * - Sampling delay d, CLK falling to PHI1E falling
+     - 0.4 to 1 ns
+     - 0.44 to 0.81 ns
+     - clkgen bench, schematic
+   * - Model against the transistors over the ramp
+     - at most 1.5 mV
+     - 0.13 mV (tt)
+     - agreement bench, model and transistors
+   * - ENOB at 1.9 MHz, ideal 8-bit back end
+     - at least 9.3 bits (stretch)
+     - 9.90 bits (ss_hot)
+     - model bench
+   * - Share of 1000 draws with |DNL| < 0.5 LSB and no missing code
+     - at least 99 % (stretch)
+     - 92 % with the kit's 2.8 %/√µm² MIM statistic, missed; 100 % with 0.47 %
+     - model bench
+   * - SA control bench, failed checks
+     - 0
+     - 0
+     - logic bench, Icarus
+   * - SA control outputs unknown after reset
+     - 0
+     - 0
+     - logic bench, Icarus
+   * - SA control setup and hold slack, 5 % derate
+     - at least 0
+     - 0.050 ns and 0.237 ns
+     - flow bench, routed SA control
+   * - SA control routing and DRC violations
+     - 0
+     - 0
+     - flow bench, routed SA control
+   * - Residue path noise, referred to the input
+     - 
+     - 135 to 168 µV rms, an estimate
+     - noise bench, schematic, commit 8bddf29
+   * - Decision path noise and kickback, 3σ
+     - 
+     - 2.5 mV (ff_cold), an estimate
+     - noise and kickback benches, commit 8bddf29
+
+Curves
+------
+
+.. image:: img/residue_transfer.png
+   :width: 70%
+
+The residue against the input over the ramp at tt: every conversion lies on the ideal transfer, and
+the residue stays inside ±Vref.
+
+.. image:: img/step_settling.png
+   :width: 70%
+
+The differential output over three full-scale conversions of the step bench at tt. The output is
+held at VCM while the code is formed and settles to ±Vref in PHI2.
+
+.. image:: img/offset_histogram.png
+   :width: 70%
+
+The comparator offset of 30 mismatch samples at each slow corner, on the extracted SA core.
+
+.. image:: img/enob_spectrum.png
+   :width: 70%
+
+The model's output spectrum for a 1.9 MHz sine at ss_cold, with an ideal 8-bit back end.
+
+.. image:: img/dnl_histogram.png
+   :width: 70%
+
+The worst DNL of 1000 model draws at tt under both MIM matching statistics of the kit.
+
+.. image:: img/sa_core.png
+   :width: 60%
+
+The SA core as drawn, 150 µm × 160 µm.
+
+``doc/img/curves.py`` draws the first five from the run's folder
+(``python3 doc/img/curves.py build/signoff/gangsample/spec``), and ``doc/img/layout_png.py`` draws
+the layout from ``build/layout/sa_core.gds``.
+
+Limitations
+-----------
+
+- The first decision of the SA core alone takes 1.63 ns at ss_cold against 1.3 ns. Three layout
+  attempts are recorded in the SA branch note. The stage's conversion time is met with it.
+- The DNL yield reaches 92 % under the kit's 2.8 %/√µm² MIM statistic against the 99 % stretch
+  row, and 100 % under the 0.47 % statistic that the simulated models draw. MDAC units of about
+  twice the area would reach 99 % at twice the OTA load.
+- The branch difference at ff_cold reads 7.1 mV with the routed logic's slow-corner delays and
+  0.99 mV with the fast corner's, which belong with ff_cold. Reading the SA sample later lets it
+  drift, by a mechanism not yet explained. Both figures are inside the 15 mV share of the error
+  budget.
+- The MDAC, OTA, CMFB, bias, clock generator and sa_delay are simulated as schematics with
+  estimated wire loads. Only the SA core is drawn.
+- Noise figures are estimates from ``.noise`` at a held operating point plus the sampled kT/C. The
+  model adds the comparator's noise at its budget (10 mV at 3σ), well above the 0.13 mV rms
+  estimate.
+- The mismatch offset of the stage, up to 29 mV in the ten samples, is the amplifier's input offset
+  times about 4.5. It is the same for every code, so the back end sees an offset of the converter.
+
+The error budget of the decisions is in ``doc/error_budget.rst``, and each block's design note is
+in ``doc/notes/``.
