@@ -145,7 +145,7 @@ Every time below is measured from CLK falling at the stage's pins.
      - 0.44 ns (ff_cold) to 0.81 ns (ss_cold)
      - clkgen bench
    * - The source is held as it was before PHI1E falls (aperture delay)
-     - 1.10 ns (ff_cold) to 1.62 ns (ss_hot) before PHI1E falls
+     - 1.06 ns (ff_cold) to 1.62 ns (ss_hot) before PHI1E falls
      - aperture bench
    * - DONE rises with D settled at the MDAC switches (conversion time)
      - at most 37.9 ns (ss_cold)
