@@ -125,16 +125,20 @@ def nominal_beta(parameters):
     return float(np.mean(units[:, 3] / (units.sum(axis=1) + parameters.summing_parasitic)))
 
 
-def enob(parameters, seed=NOISE_SEED):
-    """ENOB and SINAD of a coherently sampled sine near full scale, noise drawn from a fixed seed."""
+def sine_record(parameters, seed=NOISE_SEED):
+    """10-bit codes of a coherently sampled sine near full scale, its cycle count and frequency."""
     cycles = spectrum.coherent_cycles(SINE_SAMPLES, SAMPLE_RATE, SINE_FREQUENCY)
     frequency = cycles * SAMPLE_RATE / SINE_SAMPLES
     amplitude = parameters.vref * 10 ** (SINE_LEVEL_DB / 20)
     times = np.arange(SINE_SAMPLES) / SAMPLE_RATE
-
-    # sample, convert and take the spectrum
     codes = parameters.stage().convert(lambda t: amplitude * np.sin(2 * np.pi * frequency * t), times,
                                        np.random.default_rng(seed))
+    return codes, cycles, frequency
+
+
+def enob(parameters, seed=NOISE_SEED):
+    """ENOB and SINAD of a coherently sampled sine near full scale, noise drawn from a fixed seed."""
+    codes, cycles, frequency = sine_record(parameters, seed)
     sinad = spectrum.sinad_db(codes, cycles)
     return {"enob_bits": (sinad - 1.76) / 6.02, "sinad_db": sinad, "sine_mhz": 1e-6 * frequency}
 
@@ -165,16 +169,18 @@ def draw(parameters, rng, statistic):
                             ota_offset=parameters.ota_offset_sigma * rng.standard_normal())
 
 
-def dnl_yield(parameters, statistic, draws=DRAWS, seed=DRAW_SEED):
-    """Share of draws with every inner code present and |DNL| below the limit, and the median worst DNL."""
+def linearity_draws(parameters, statistic, draws=DRAWS, seed=DRAW_SEED):
+    """Static linearity of each mismatch draw, from a fixed seed."""
     rng = np.random.default_rng(seed)
     inputs, start, step = ramp(parameters.vref)
-    passed, worst = 0, []
-    for _ in range(draws):
-        result = static_linearity(draw(parameters, rng, statistic), inputs, start, step)
-        passed += result.passes(DNL_LIMIT)
-        worst.append(result.worst_dnl)
-    return 100.0 * passed / draws, float(np.median(worst))
+    return [static_linearity(draw(parameters, rng, statistic), inputs, start, step) for _ in range(draws)]
+
+
+def dnl_yield(parameters, statistic, draws=DRAWS, seed=DRAW_SEED):
+    """Share of draws with every inner code present and |DNL| below the limit, and the median worst DNL."""
+    results = linearity_draws(parameters, statistic, draws, seed)
+    passed = sum(result.passes(DNL_LIMIT) for result in results)
+    return 100.0 * passed / draws, float(np.median([result.worst_dnl for result in results]))
 
 
 def figures(parameters):

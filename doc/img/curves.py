@@ -122,12 +122,7 @@ def model_parameters(run, corner):
 def enob_spectrum(run, corner, out):
     """Output spectrum of the model's 1.9 MHz sine at one corner."""
     parameters = model_parameters(run, corner)
-    cycles = spectrum.coherent_cycles(model.SINE_SAMPLES, model.SAMPLE_RATE, model.SINE_FREQUENCY)
-    frequency = cycles * model.SAMPLE_RATE / model.SINE_SAMPLES
-    amplitude = parameters.vref * 10 ** (model.SINE_LEVEL_DB / 20)
-    times = np.arange(model.SINE_SAMPLES) / model.SAMPLE_RATE
-    codes = parameters.stage().convert(lambda t: amplitude * np.sin(2 * np.pi * frequency * t), times,
-                                       np.random.default_rng(model.NOISE_SEED))
+    codes, cycles, frequency = model.sine_record(parameters)
     enob = spectrum.enob_bits(codes, cycles)
 
     # scale to the sine's own bin
@@ -147,16 +142,11 @@ def enob_spectrum(run, corner, out):
 def dnl_histogram(run, corner, out):
     """Worst DNL of each mismatch draw under both MIM statistics."""
     parameters = model_parameters(run, corner)
-    inputs, start, step = model.ramp(parameters.vref)
     figure, axes = plt.subplots(figsize=SIZE)
     for statistic in (model.REFERENCE_STATISTIC, model.SIMULATED_STATISTIC):
-        rng = np.random.default_rng(model.DRAW_SEED)
-        worst = []
-        for _ in range(model.DRAWS):
-            stage = model.draw(parameters, rng, statistic)
-            worst.append(model.static_linearity(stage, inputs, start, step).worst_dnl)
-        worst = np.array(worst)
-        share = 100 * np.mean(worst < model.DNL_LIMIT)
+        results = model.linearity_draws(parameters, statistic)
+        worst = [result.worst_dnl for result in results]
+        share = 100 * np.mean([result.passes(model.DNL_LIMIT) for result in results])
         axes.hist(worst, bins=np.arange(0, 1.05, 1 / 32), alpha=0.6,
                   label=f"MIM {statistic} %/sqrt(um2): {share:.1f} % below 0.5 LSB")
         print(f"{statistic} %: {share:.1f} % of draws below {model.DNL_LIMIT} LSB")
