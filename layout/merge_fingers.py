@@ -64,10 +64,28 @@ def subcircuit_ports(text, name):
     return None
 
 
+def merged_line(group):
+    """One device for a group of parallel fingers, each node keeping its summed junction."""
+    first, second, g, b, model, rest = group["key"]
+    n = group["count"]
+    area, perimeter = group["area"], group["perimeter"]
+    if first == second:
+        # a device with drain and source on one node: split its junction evenly
+        ad = as_ = area[first] / 2 / n
+        pd = ps = perimeter[first] / 2 / n
+    else:
+        ad, pd = area[first] / n, perimeter[first] / n
+        as_, ps = area[second] / n, perimeter[second] / n
+    others = " ".join(f"{k}={v}" for k, v in rest)
+    return (f"{group['name']} {first} {g} {second} {b} {model} "
+            f"ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g} {others} m={n:g} mult={n:g}")
+
+
 def merge(text):
     """Return the merged netlist text and the device counts before and after."""
     out = []
     groups = {}
+    merged = []
     before = 0
     for line in logical_lines(text):
         device = parse_transistor(line)
@@ -81,12 +99,12 @@ def merge(text):
         before += 1
         junction = {key: float(params.pop(key)) * count for key in JUNCTION}
         first, second = sorted((d, s))
-        rest = tuple(sorted(params.items()))
-        key = (first, second, g, b, model, rest)
+        key = (first, second, g, b, model, tuple(sorted(params.items())))
         if key not in groups:
-            groups[key] = {"count": 0, "area": {first: 0.0, second: 0.0},
+            groups[key] = {"key": key, "count": 0, "area": {first: 0.0, second: 0.0},
                            "perimeter": {first: 0.0, second: 0.0}, "line": len(out),
                            "name": f"X{before - 1}m"}
+            merged.append(groups[key])
             out.append(None)
         group = groups[key]
         group["count"] += count
@@ -96,22 +114,11 @@ def merge(text):
         group["perimeter"][d] += junction["pd"]
         group["area"][s] += junction["as"]
         group["perimeter"][s] += junction["ps"]
-        n = group["count"]
-        area, perimeter = group["area"], group["perimeter"]
-        if first == second:
-            # a device with drain and source on one node: split its junction evenly
-            ad = as_ = area[first] / 2 / n
-            pd = ps = perimeter[first] / 2 / n
-        else:
-            ad, pd = area[first] / n, perimeter[first] / n
-            as_, ps = area[second] / n, perimeter[second] / n
-        others = " ".join(f"{k}={v}" for k, v in rest)
-        multiplier = f"{n:g}"
-        out[group["line"]] = (f"{group['name']} {first} {g} {second} {b} {model} "
-                              f"ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g} {others} "
-                              f"m={multiplier} mult={multiplier}")
-    after = sum(1 for line in out if line is not None and parse_transistor(line))
-    return "\n".join(out) + "\n", before, after
+
+    # write each group once, where its first finger stood
+    for group in merged:
+        out[group["line"]] = merged_line(group)
+    return "\n".join(out) + "\n", before, len(merged)
 
 
 def main(argv=None):
