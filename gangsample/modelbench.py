@@ -10,6 +10,7 @@ import numpy as np
 
 from . import blockruns, model
 from . import conversions as found
+from .measure import RAMP_LEAD_IN as LEAD_IN
 from .measure import STAGE_TRACES
 from .rawfile import RawFileError, read
 from .waveform import WaveformError
@@ -17,7 +18,6 @@ from .waveform import WaveformError
 SEGMENTS = 4
 LEVELS = 32
 REACH = 0.95
-LEAD_IN = 2
 # the lead-ins of the first segment lie below the ramp, as in the ramp bench
 FIRST_LEAD_INS = (-0.98, -0.965)
 VCM = 0.8
