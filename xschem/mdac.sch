@@ -27,117 +27,117 @@ C {ipin.sym} -600 -620 0 0 {name=p20 lab=UP3}
 C {ipin.sym} -600 -600 0 0 {name=p21 lab=DN1}
 C {ipin.sym} -600 -580 0 0 {name=p22 lab=DN2}
 C {ipin.sym} -600 -560 0 0 {name=p23 lab=DN3}
-T {Flip-around MDAC: three sampling units and one feedback unit of 500 fF on each side} -600 -1100 0 0 0.6 0.6 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -900 0 0 {name=Cp1 model=cap_mim_m3_1 W=14.85 L=14.85 MF=1 spiceprefix=X}
+T {Flip-around MDAC: three sampling units and one feedback unit of 1.1 pF on each side} -600 -1100 0 0 0.6 0.6 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -900 0 0 {name=Cp1 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -930 0 1 {name=l24 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 0 -870 0 1 {name=l25 sig_type=std_logic lab=bp1}
-T {500 fF unit, 2 pF per side keeps kT/C at 64 uV} 70 -920 0 0 0.2 0.2 {}
-C {sampler.sym} 200 -900 0 0 {name=xsip1 units=10}
+T {23.5 um square, 1.1 pF: 0.12 % sigma under the 2.8 % statistic keeps 99 % of draws within 0.5 LSB of DNL} 70 -920 0 0 0.2 0.2 {}
+C {sampler.sym} 200 -900 0 0 {name=xsip1 units=22}
 C {lab_pin.sym} 130 -920 0 0 {name=l26 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 270 -920 0 1 {name=l27 sig_type=std_logic lab=bp1}
 C {lab_pin.sym} 130 -900 0 0 {name=l28 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 130 -880 0 0 {name=l29 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} 270 -900 0 1 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 270 -880 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {units=10: ten times the 50 fF unit, so R C matches the SA branch} 270 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -900 0 0 {name=MRp1 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {units=22: 22 times the 50 fF unit, so R C matches the SA branch} 270 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -900 0 0 {name=MRp1 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -870 0 1 {name=l32 sig_type=std_logic lab=bp1}
 C {lab_pin.sym} 480 -900 0 0 {name=l33 sig_type=std_logic lab=upb1}
 C {lab_pin.sym} 520 -930 0 1 {name=l34 sig_type=std_logic lab=REFP}
 C {lab_pin.sym} 520 -900 0 1 {name=l35 sig_type=std_logic lab=VDD}
-T {8 um: 0.4 kOhm from REFP at 1.3 V, tau 0.2 ns} 570 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 -900 0 0 {name=MNp1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {18 um: 0.18 kOhm from REFP at 1.3 V, tau 0.2 ns with 1.1 pF} 570 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 -900 0 0 {name=MNp1 L=0.15 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 -930 0 1 {name=l36 sig_type=std_logic lab=bp1}
 C {lab_pin.sym} 730 -900 0 0 {name=l37 sig_type=std_logic lab=dna1}
 C {lab_pin.sym} 770 -870 0 1 {name=l38 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 770 -900 0 1 {name=l39 sig_type=std_logic lab=VSS}
-T {4 um: 0.3 kOhm to REFN at 0.3 V} 820 -920 0 0 0.2 0.2 {}
-C {sampler.sym} 1000 -900 0 0 {name=xszp1 units=4}
+T {9 um: 0.13 kOhm to REFN at 0.3 V} 820 -920 0 0 0.2 0.2 {}
+C {sampler.sym} 1000 -900 0 0 {name=xszp1 units=9}
 C {lab_pin.sym} 930 -920 0 0 {name=l40 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1070 -920 0 1 {name=l41 sig_type=std_logic lab=bp1}
 C {lab_pin.sym} 930 -900 0 0 {name=l42 sig_type=std_logic lab=mida1}
 C {lab_pin.sym} 930 -880 0 0 {name=l43 sig_type=std_logic lab=midb1}
 C {lab_pin.sym} 1070 -900 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1070 -880 0 1 {name=l45 sig_type=std_logic lab=VSS}
-T {units=4: VCM at mid-supply needs both halves} 1070 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -640 0 0 {name=Cp2 model=cap_mim_m3_1 W=14.85 L=14.85 MF=1 spiceprefix=X}
+T {units=9: VCM at mid-supply needs both halves, scaled with the unit} 1070 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -640 0 0 {name=Cp2 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -670 0 1 {name=l46 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 0 -610 0 1 {name=l47 sig_type=std_logic lab=bp2}
-C {sampler.sym} 200 -640 0 0 {name=xsip2 units=10}
+C {sampler.sym} 200 -640 0 0 {name=xsip2 units=22}
 C {lab_pin.sym} 130 -660 0 0 {name=l48 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 270 -660 0 1 {name=l49 sig_type=std_logic lab=bp2}
 C {lab_pin.sym} 130 -640 0 0 {name=l50 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 130 -620 0 0 {name=l51 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} 270 -640 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 270 -620 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -640 0 0 {name=MRp2 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -640 0 0 {name=MRp2 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -610 0 1 {name=l54 sig_type=std_logic lab=bp2}
 C {lab_pin.sym} 480 -640 0 0 {name=l55 sig_type=std_logic lab=upb2}
 C {lab_pin.sym} 520 -670 0 1 {name=l56 sig_type=std_logic lab=REFP}
 C {lab_pin.sym} 520 -640 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 750 -640 0 0 {name=MNp2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 -640 0 0 {name=MNp2 L=0.15 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 -670 0 1 {name=l58 sig_type=std_logic lab=bp2}
 C {lab_pin.sym} 730 -640 0 0 {name=l59 sig_type=std_logic lab=dna2}
 C {lab_pin.sym} 770 -610 0 1 {name=l60 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 770 -640 0 1 {name=l61 sig_type=std_logic lab=VSS}
-C {sampler.sym} 1000 -640 0 0 {name=xszp2 units=4}
+C {sampler.sym} 1000 -640 0 0 {name=xszp2 units=9}
 C {lab_pin.sym} 930 -660 0 0 {name=l62 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1070 -660 0 1 {name=l63 sig_type=std_logic lab=bp2}
 C {lab_pin.sym} 930 -640 0 0 {name=l64 sig_type=std_logic lab=mida2}
 C {lab_pin.sym} 930 -620 0 0 {name=l65 sig_type=std_logic lab=midb2}
 C {lab_pin.sym} 1070 -640 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1070 -620 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -380 0 0 {name=Cp3 model=cap_mim_m3_1 W=14.85 L=14.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -380 0 0 {name=Cp3 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -410 0 1 {name=l68 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 0 -350 0 1 {name=l69 sig_type=std_logic lab=bp3}
-C {sampler.sym} 200 -380 0 0 {name=xsip3 units=10}
+C {sampler.sym} 200 -380 0 0 {name=xsip3 units=22}
 C {lab_pin.sym} 130 -400 0 0 {name=l70 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 270 -400 0 1 {name=l71 sig_type=std_logic lab=bp3}
 C {lab_pin.sym} 130 -380 0 0 {name=l72 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 130 -360 0 0 {name=l73 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} 270 -380 0 1 {name=l74 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 270 -360 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -380 0 0 {name=MRp3 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -380 0 0 {name=MRp3 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -350 0 1 {name=l76 sig_type=std_logic lab=bp3}
 C {lab_pin.sym} 480 -380 0 0 {name=l77 sig_type=std_logic lab=upb3}
 C {lab_pin.sym} 520 -410 0 1 {name=l78 sig_type=std_logic lab=REFP}
 C {lab_pin.sym} 520 -380 0 1 {name=l79 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 750 -380 0 0 {name=MNp3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 -380 0 0 {name=MNp3 L=0.15 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 -410 0 1 {name=l80 sig_type=std_logic lab=bp3}
 C {lab_pin.sym} 730 -380 0 0 {name=l81 sig_type=std_logic lab=dna3}
 C {lab_pin.sym} 770 -350 0 1 {name=l82 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 770 -380 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {sampler.sym} 1000 -380 0 0 {name=xszp3 units=4}
+C {sampler.sym} 1000 -380 0 0 {name=xszp3 units=9}
 C {lab_pin.sym} 930 -400 0 0 {name=l84 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1070 -400 0 1 {name=l85 sig_type=std_logic lab=bp3}
 C {lab_pin.sym} 930 -380 0 0 {name=l86 sig_type=std_logic lab=mida3}
 C {lab_pin.sym} 930 -360 0 0 {name=l87 sig_type=std_logic lab=midb3}
 C {lab_pin.sym} 1070 -380 0 1 {name=l88 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1070 -360 0 1 {name=l89 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -120 0 0 {name=Cpf model=cap_mim_m3_1 W=14.85 L=14.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -120 0 0 {name=Cpf model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -150 0 1 {name=l90 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 0 -90 0 1 {name=l91 sig_type=std_logic lab=bpf}
-C {sampler.sym} 200 -120 0 0 {name=xsipf units=10}
+C {sampler.sym} 200 -120 0 0 {name=xsipf units=22}
 C {lab_pin.sym} 130 -140 0 0 {name=l92 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 270 -140 0 1 {name=l93 sig_type=std_logic lab=bpf}
 C {lab_pin.sym} 130 -120 0 0 {name=l94 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 130 -100 0 0 {name=l95 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} 270 -120 0 1 {name=l96 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 270 -100 0 1 {name=l97 sig_type=std_logic lab=VSS}
-C {sampler.sym} 500 -120 0 0 {name=xsfp units=10}
+C {sampler.sym} 500 -120 0 0 {name=xsfp units=22}
 C {lab_pin.sym} 430 -140 0 0 {name=l98 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 570 -140 0 1 {name=l99 sig_type=std_logic lab=bpf}
 C {lab_pin.sym} 430 -120 0 0 {name=l100 sig_type=std_logic lab=PHI2}
 C {lab_pin.sym} 430 -100 0 0 {name=l101 sig_type=std_logic lab=PHI2B}
 C {lab_pin.sym} 570 -120 0 1 {name=l102 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 570 -100 0 1 {name=l103 sig_type=std_logic lab=VSS}
-T {units=10: 0.1 ns with 500 fF, far inside the loop bandwidth} 570 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 140 0 0 {name=MTp L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {units=22: 0.1 ns with 1.1 pF, far inside the loop bandwidth} 570 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 140 0 0 {name=MTp L=0.15 W=26.4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l104 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} -20 140 0 0 {name=l105 sig_type=std_logic lab=PHI1E}
 C {lab_pin.sym} 20 170 0 1 {name=l106 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 20 140 0 1 {name=l107 sig_type=std_logic lab=VSS}
-T {lvt, 12 um: about 0.25 ns with 2 pF at ss, -40 C, 1.62 V, close to the SA branch. Its channel charge splits with the input-dependent sampler resistance, so it is kept no wider} 70 120 0 0 0.2 0.2 {}
+T {lvt, 26.4 um: about 0.25 ns with 4.4 pF at ss, -40 C, 1.62 V, close to the SA branch. Its channel charge splits with the input-dependent sampler resistance, so it grows only with the units} 70 120 0 0 0.2 0.2 {}
 C {sampler.sym} 300 140 0 0 {name=xsop units=16}
 C {lab_pin.sym} 230 120 0 0 {name=l108 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 370 120 0 1 {name=l109 sig_type=std_logic lab=OUTP}
@@ -146,113 +146,113 @@ C {lab_pin.sym} 230 160 0 0 {name=l111 sig_type=std_logic lab=PHI2}
 C {lab_pin.sym} 370 140 0 1 {name=l112 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 370 160 0 1 {name=l113 sig_type=std_logic lab=VSS}
 T {units=16: holds the output within 50 mV of VCM against the OTA until phi2, also at ss} 370 120 0 0 0.2 0.2 {}
-C {capa.sym} 600 140 0 0 {name=CWp0 m=1 value=10f footprint=1206 device="wire estimate"}
+C {capa.sym} 600 140 0 0 {name=CWp0 m=1 value=16f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 600 110 0 1 {name=l114 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 600 170 0 1 {name=l115 sig_type=std_logic lab=VSS}
 T {wire estimate} 670 120 0 0 0.2 0.2 {}
-C {capa.sym} 750 140 0 0 {name=CWp1 m=1 value=20f footprint=1206 device="wire estimate"}
+C {capa.sym} 750 140 0 0 {name=CWp1 m=1 value=32f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 750 110 0 1 {name=l116 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 750 170 0 1 {name=l117 sig_type=std_logic lab=VSS}
 T {wire estimate} 820 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -900 0 0 {name=Cn1 model=cap_mim_m3_1 W=14.85 L=14.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -900 0 0 {name=Cn1 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -930 0 1 {name=l118 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 1400 -870 0 1 {name=l119 sig_type=std_logic lab=bn1}
-C {sampler.sym} 1600 -900 0 0 {name=xsin1 units=10}
+C {sampler.sym} 1600 -900 0 0 {name=xsin1 units=22}
 C {lab_pin.sym} 1530 -920 0 0 {name=l120 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1670 -920 0 1 {name=l121 sig_type=std_logic lab=bn1}
 C {lab_pin.sym} 1530 -900 0 0 {name=l122 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 1530 -880 0 0 {name=l123 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} 1670 -900 0 1 {name=l124 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1670 -880 0 1 {name=l125 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -900 0 0 {name=MRn1 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -900 0 0 {name=MRn1 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -870 0 1 {name=l126 sig_type=std_logic lab=bn1}
 C {lab_pin.sym} 1880 -900 0 0 {name=l127 sig_type=std_logic lab=dnb1}
 C {lab_pin.sym} 1920 -930 0 1 {name=l128 sig_type=std_logic lab=REFP}
 C {lab_pin.sym} 1920 -900 0 1 {name=l129 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2150 -900 0 0 {name=MNn1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2150 -900 0 0 {name=MNn1 L=0.15 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2170 -930 0 1 {name=l130 sig_type=std_logic lab=bn1}
 C {lab_pin.sym} 2130 -900 0 0 {name=l131 sig_type=std_logic lab=upa1}
 C {lab_pin.sym} 2170 -870 0 1 {name=l132 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 2170 -900 0 1 {name=l133 sig_type=std_logic lab=VSS}
-C {sampler.sym} 2400 -900 0 0 {name=xszn1 units=4}
+C {sampler.sym} 2400 -900 0 0 {name=xszn1 units=9}
 C {lab_pin.sym} 2330 -920 0 0 {name=l134 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 2470 -920 0 1 {name=l135 sig_type=std_logic lab=bn1}
 C {lab_pin.sym} 2330 -900 0 0 {name=l136 sig_type=std_logic lab=mida1}
 C {lab_pin.sym} 2330 -880 0 0 {name=l137 sig_type=std_logic lab=midb1}
 C {lab_pin.sym} 2470 -900 0 1 {name=l138 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2470 -880 0 1 {name=l139 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -640 0 0 {name=Cn2 model=cap_mim_m3_1 W=14.85 L=14.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -640 0 0 {name=Cn2 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -670 0 1 {name=l140 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 1400 -610 0 1 {name=l141 sig_type=std_logic lab=bn2}
-C {sampler.sym} 1600 -640 0 0 {name=xsin2 units=10}
+C {sampler.sym} 1600 -640 0 0 {name=xsin2 units=22}
 C {lab_pin.sym} 1530 -660 0 0 {name=l142 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1670 -660 0 1 {name=l143 sig_type=std_logic lab=bn2}
 C {lab_pin.sym} 1530 -640 0 0 {name=l144 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 1530 -620 0 0 {name=l145 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} 1670 -640 0 1 {name=l146 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1670 -620 0 1 {name=l147 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -640 0 0 {name=MRn2 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -640 0 0 {name=MRn2 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -610 0 1 {name=l148 sig_type=std_logic lab=bn2}
 C {lab_pin.sym} 1880 -640 0 0 {name=l149 sig_type=std_logic lab=dnb2}
 C {lab_pin.sym} 1920 -670 0 1 {name=l150 sig_type=std_logic lab=REFP}
 C {lab_pin.sym} 1920 -640 0 1 {name=l151 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2150 -640 0 0 {name=MNn2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2150 -640 0 0 {name=MNn2 L=0.15 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2170 -670 0 1 {name=l152 sig_type=std_logic lab=bn2}
 C {lab_pin.sym} 2130 -640 0 0 {name=l153 sig_type=std_logic lab=upa2}
 C {lab_pin.sym} 2170 -610 0 1 {name=l154 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 2170 -640 0 1 {name=l155 sig_type=std_logic lab=VSS}
-C {sampler.sym} 2400 -640 0 0 {name=xszn2 units=4}
+C {sampler.sym} 2400 -640 0 0 {name=xszn2 units=9}
 C {lab_pin.sym} 2330 -660 0 0 {name=l156 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 2470 -660 0 1 {name=l157 sig_type=std_logic lab=bn2}
 C {lab_pin.sym} 2330 -640 0 0 {name=l158 sig_type=std_logic lab=mida2}
 C {lab_pin.sym} 2330 -620 0 0 {name=l159 sig_type=std_logic lab=midb2}
 C {lab_pin.sym} 2470 -640 0 1 {name=l160 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2470 -620 0 1 {name=l161 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -380 0 0 {name=Cn3 model=cap_mim_m3_1 W=14.85 L=14.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -380 0 0 {name=Cn3 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -410 0 1 {name=l162 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 1400 -350 0 1 {name=l163 sig_type=std_logic lab=bn3}
-C {sampler.sym} 1600 -380 0 0 {name=xsin3 units=10}
+C {sampler.sym} 1600 -380 0 0 {name=xsin3 units=22}
 C {lab_pin.sym} 1530 -400 0 0 {name=l164 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1670 -400 0 1 {name=l165 sig_type=std_logic lab=bn3}
 C {lab_pin.sym} 1530 -380 0 0 {name=l166 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 1530 -360 0 0 {name=l167 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} 1670 -380 0 1 {name=l168 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1670 -360 0 1 {name=l169 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -380 0 0 {name=MRn3 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -380 0 0 {name=MRn3 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -350 0 1 {name=l170 sig_type=std_logic lab=bn3}
 C {lab_pin.sym} 1880 -380 0 0 {name=l171 sig_type=std_logic lab=dnb3}
 C {lab_pin.sym} 1920 -410 0 1 {name=l172 sig_type=std_logic lab=REFP}
 C {lab_pin.sym} 1920 -380 0 1 {name=l173 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2150 -380 0 0 {name=MNn3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2150 -380 0 0 {name=MNn3 L=0.15 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2170 -410 0 1 {name=l174 sig_type=std_logic lab=bn3}
 C {lab_pin.sym} 2130 -380 0 0 {name=l175 sig_type=std_logic lab=upa3}
 C {lab_pin.sym} 2170 -350 0 1 {name=l176 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 2170 -380 0 1 {name=l177 sig_type=std_logic lab=VSS}
-C {sampler.sym} 2400 -380 0 0 {name=xszn3 units=4}
+C {sampler.sym} 2400 -380 0 0 {name=xszn3 units=9}
 C {lab_pin.sym} 2330 -400 0 0 {name=l178 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 2470 -400 0 1 {name=l179 sig_type=std_logic lab=bn3}
 C {lab_pin.sym} 2330 -380 0 0 {name=l180 sig_type=std_logic lab=mida3}
 C {lab_pin.sym} 2330 -360 0 0 {name=l181 sig_type=std_logic lab=midb3}
 C {lab_pin.sym} 2470 -380 0 1 {name=l182 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2470 -360 0 1 {name=l183 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -120 0 0 {name=Cnf model=cap_mim_m3_1 W=14.85 L=14.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -120 0 0 {name=Cnf model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -150 0 1 {name=l184 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 1400 -90 0 1 {name=l185 sig_type=std_logic lab=bnf}
-C {sampler.sym} 1600 -120 0 0 {name=xsinf units=10}
+C {sampler.sym} 1600 -120 0 0 {name=xsinf units=22}
 C {lab_pin.sym} 1530 -140 0 0 {name=l186 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1670 -140 0 1 {name=l187 sig_type=std_logic lab=bnf}
 C {lab_pin.sym} 1530 -120 0 0 {name=l188 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 1530 -100 0 0 {name=l189 sig_type=std_logic lab=PHI1B}
 C {lab_pin.sym} 1670 -120 0 1 {name=l190 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1670 -100 0 1 {name=l191 sig_type=std_logic lab=VSS}
-C {sampler.sym} 1900 -120 0 0 {name=xsfn units=10}
+C {sampler.sym} 1900 -120 0 0 {name=xsfn units=22}
 C {lab_pin.sym} 1830 -140 0 0 {name=l192 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1970 -140 0 1 {name=l193 sig_type=std_logic lab=bnf}
 C {lab_pin.sym} 1830 -120 0 0 {name=l194 sig_type=std_logic lab=PHI2}
 C {lab_pin.sym} 1830 -100 0 0 {name=l195 sig_type=std_logic lab=PHI2B}
 C {lab_pin.sym} 1970 -120 0 1 {name=l196 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1970 -100 0 1 {name=l197 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 140 0 0 {name=MTn L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 140 0 0 {name=MTn L=0.15 W=26.4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 110 0 1 {name=l198 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 1380 140 0 0 {name=l199 sig_type=std_logic lab=PHI1E}
 C {lab_pin.sym} 1420 170 0 1 {name=l200 sig_type=std_logic lab=VCMI}
@@ -264,11 +264,11 @@ C {lab_pin.sym} 1630 140 0 0 {name=l204 sig_type=std_logic lab=PHI2B}
 C {lab_pin.sym} 1630 160 0 0 {name=l205 sig_type=std_logic lab=PHI2}
 C {lab_pin.sym} 1770 140 0 1 {name=l206 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1770 160 0 1 {name=l207 sig_type=std_logic lab=VSS}
-C {capa.sym} 2000 140 0 0 {name=CWn0 m=1 value=10f footprint=1206 device="wire estimate"}
+C {capa.sym} 2000 140 0 0 {name=CWn0 m=1 value=16f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 2000 110 0 1 {name=l208 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 2000 170 0 1 {name=l209 sig_type=std_logic lab=VSS}
 T {wire estimate} 2070 120 0 0 0.2 0.2 {}
-C {capa.sym} 2150 140 0 0 {name=CWn1 m=1 value=20f footprint=1206 device="wire estimate"}
+C {capa.sym} 2150 140 0 0 {name=CWn1 m=1 value=32f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 2150 110 0 1 {name=l210 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2150 170 0 1 {name=l211 sig_type=std_logic lab=VSS}
 T {wire estimate} 2220 120 0 0 0.2 0.2 {}
