@@ -11,7 +11,7 @@ import numpy as np
 from . import conversions as found
 from . import transfer
 from .rawfile import RawFileError, read
-from .waveform import WaveformError, crossings, first_after, sample
+from .waveform import WaveformError, crossings, first_after, last_before, sample
 
 STAGE_TOLERANCE = 10e-3
 RAMP_LEAD_IN = 2
@@ -35,6 +35,8 @@ HOLD_MARGIN = 0.5e-9
 CODE_SETTLE = 1e-9
 # a decision's final top-plate value is read this long before the next DAC bit or PHI2 moves
 FINAL_MARGIN = 0.2e-9
+# level, as a share of the supply, at which a comparator clock starts to rise
+CLOCK_START = 0.05
 # SA attenuation accepted, that of a capacitive divider
 ATTENUATION_RANGE = (0.5, 1.0)
 
@@ -141,6 +143,7 @@ def aperture(waves):
     conversions = found.complete(found.find(waves))
     time = waves["time"]
     clocks = crossings(time, waves["v(xdut.ckc)"], found.supply(waves) / 2, +1)
+    starts = crossings(time, waves["v(xdut.ckc)"], CLOCK_START * found.supply(waves), +1)
     top = found.differential(waves, "xdut.xsa.topp", "xdut.xsa.topn")
     sampled = np.array([conversion.sampled for conversion in conversions])
     vref = np.array([conversion.vref for conversion in conversions])
@@ -148,8 +151,9 @@ def aperture(waves):
     # fit the source sine
     omega, source = source_phasor(time, found.differential(waves, "sinp", "sinn"))
 
-    # SA branch: top plates at the first comparator clock, code (+1, -1, -1)
-    sa_value = sample(time, top, first_after(clocks, sampled))
+    # SA branch: top plates as the first comparator clock starts to rise, code (+1, -1, -1)
+    # By the clock's 50 % crossing the comparator's kickback has begun and moves them by a few mV.
+    sa_value = sample(time, top, last_before(starts, first_after(clocks, sampled), sampled))
     sa_gain, sa_delay = branch_fit(sampled, sa_value, omega, source)
     sa_sample = vref / 8 + sa_value / sa_gain
 

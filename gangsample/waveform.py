@@ -36,3 +36,15 @@ def first_after(edges, when):
             raise WaveformError(f"no edge after {moment:.4g} s")
         found.append(later[0])
     return np.array(found)
+
+
+def last_before(edges, when, since):
+    """For each time, the last edge before it and after the matching time in since."""
+    edges = np.asarray(edges)
+    found = []
+    for moment, start in zip(np.atleast_1d(when), np.atleast_1d(since)):
+        earlier = edges[(edges < moment) & (edges > start)]
+        if not earlier.size:
+            raise WaveformError(f"no edge between {start:.4g} s and {moment:.4g} s")
+        found.append(earlier[-1])
+    return np.array(found)

@@ -296,6 +296,23 @@ def test_static_offset_of_one_branch_is_included(tmp_path):
     assert run("aperture", stage, tmp_path)["difference_mv"] == pytest.approx(2.0, abs=0.05)
 
 
+def test_kickback_during_the_clock_edge_is_left_out(tmp_path):
+    # 20 mV of kickback at the input builds up over the first clock's 0.1 ns edge, so the top
+    # plates carry 1 mV of it where the clock leaves 5 % of the supply and 10 mV at its 50 % point
+    stage = Stage(source=sine, conversions=16, sa_delay=1.1e-9, mdac_delay=1.1e-9, kick=0.020)
+    assert run("aperture", stage, tmp_path)["difference_mv"] == pytest.approx(1.0, abs=0.1)
+
+
+def test_a_comparator_clock_that_never_leaves_half_the_supply_fails(tmp_path):
+    waves = Stage(source=sine, conversions=16, sa_delay=1.1e-9, mdac_delay=1.1e-9).waves()
+    clock = waves["v(xdut.ckc)"]
+    waves["v(xdut.ckc)"] = np.where(clock > clock.max() / 2, clock.max(), clock.max() / 2)
+    write_raw(tmp_path / "aperture.raw", waves)
+    function, traces = measure.BENCHES["aperture"]
+    with pytest.raises(WaveformError):
+        function(read(tmp_path / "aperture.raw", traces))
+
+
 # conversion time and unsettled decisions
 
 CONVERSION_LEVELS = [0.95, 0.30, -0.30, 0.45, 0.374, -0.626, -0.95, 0.62]

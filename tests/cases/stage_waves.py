@@ -60,6 +60,7 @@ class Stage:
     clock_stops_after: int = None
     drift: tuple = (0.0, 0.0, 0.0)
     phi2_kick: float = 0.0
+    kick: float = 0.0
     late_move: float = None
     mid_rail: int = None
     supply_ramp: float = None
@@ -138,7 +139,9 @@ class Stage:
                 clock = fall + COMPARATOR_CLOCKS[decision]
                 value = ATTENUATION * ((2 * code - 7) / 8 * VREF - sa_vin)
                 drift = ATTENUATION * self.drift[decision]
-                top_points += [(change + EDGE / 2, value + drift), (clock, value + drift), (clock + 1e-9, value),
+                kick = ATTENUATION * self.kick if decision == 0 else 0.0
+                top_points += [(change + EDGE / 2, value + drift), (clock - EDGE / 2, value + drift),
+                               (clock + EDGE / 2, value + drift + kick), (clock + 1e-9, value),
                                (end - EDGE / 2, value)]
                 events["ckc"] += [(clock, VDD), (clock + 1.5e-9, 0.0)]
                 events["ready"] += [(clock + 1e-9, VDD), (clock + READY_DELAY, 0.0)]
