@@ -169,9 +169,9 @@ let poly_density = onoise_spectrum
 let poly_noise_ratio = poly_density^2 / (4 * kt * poly_resistance)
 echo res_high_po check: $&poly_resistance Ohm, $&poly_density V/rtHz
 
-* refer to the input and add the sampled kT/C of 2 pF a side
+* refer to the input and add the sampled kT/C of four 1.1 pF units a side
 let amplify_input_uv = amplify_output_uv / 4
-let mdac_sampling_uv = 1e6 * sqrt(2 * kt / 2e-12)
+let mdac_sampling_uv = 1e6 * sqrt(2 * kt / 4.4e-12)
 let residue_noise_uv = sqrt(amplify_input_uv^2 + mdac_sampling_uv^2)
 print amplify_output_uv amplify_output_1ghz_uv output_density_nv
 print loads_uv input_pair_uv nulling_resistors_uv divider_nv poly_noise_ratio
