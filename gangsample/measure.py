@@ -52,10 +52,20 @@ def step(waves):
         "residue_error_mv": 1e3 * found.worst(abs(conversion.error) for conversion in done),
         "residue_error_early_mv": 1e3 * found.worst(abs(conversion.residue_early - conversion.ideal) for conversion in done),
         "hold_excursion_mv": 1e3 * hold_excursion(waves, done),
+        **output_common_mode(waves, done),
         "missing_conversions": len(conversions) - len(done),
         "conversions": len(conversions),
     }
     return figures, found.table(conversions)
+
+
+def output_common_mode(waves, conversions):
+    """Distance of (OUTP + OUTN) / 2 from VCM at each read instant: the largest, and the mean with its sign."""
+    reads = [conversion.read for conversion in conversions]
+    time = waves["time"]
+    common = (sample(time, waves["v(outp)"], reads) + sample(time, waves["v(outn)"], reads)) / 2
+    shift = common - sample(time, waves["v(vcm)"], reads)
+    return {"output_cm_error_mv": 1e3 * found.worst(np.abs(shift)), "output_cm_mean_mv": 1e3 * float(np.mean(shift))}
 
 
 def hold_excursion(waves, conversions):

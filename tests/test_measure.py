@@ -163,6 +163,29 @@ def test_settling_reading_is_ten_nanoseconds_early(tmp_path):
     assert figures["residue_error_early_mv"] < 1e-3
 
 
+@pytest.mark.parametrize("levels", [FULL_SCALE, FULL_SCALE[::-1]])
+def test_output_common_mode_at_the_read_instant(tmp_path, levels):
+    # 6 mV above VCM at +Vref and 2 mV below at -Vref, three conversions each
+    stage = Stage(levels, common_mode=lambda vin: 0.006 if vin > 0 else -0.002)
+    figures = run("step", stage, tmp_path)
+    assert figures["output_cm_error_mv"] == pytest.approx(6.0, abs=0.01)
+    assert figures["output_cm_mean_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["residue_error_mv"] < 1e-3
+
+
+def test_output_common_mode_below_vcm_keeps_its_sign(tmp_path):
+    stage = Stage(FULL_SCALE, common_mode=lambda vin: -0.004 if vin > 0 else -0.010)
+    figures = run("step", stage, tmp_path)
+    assert figures["output_cm_error_mv"] == pytest.approx(10.0, abs=0.01)
+    assert figures["output_cm_mean_mv"] == pytest.approx(-7.0, abs=0.01)
+
+
+def test_exact_step_has_its_outputs_at_vcm(tmp_path):
+    figures = run("step", Stage(FULL_SCALE), tmp_path)
+    assert figures["output_cm_error_mv"] < 1e-3
+    assert figures["output_cm_mean_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
 # mismatch split
 
 @pytest.mark.parametrize("levels", [MISMATCH_LEVELS, MISMATCH_LEVELS[::-1]])

@@ -49,6 +49,7 @@ class Stage:
     source: Callable = None
     conversions: int = None
     residue: Callable = None
+    common_mode: Callable = None
     code: Callable = None
     delay: float = 0.7e-9
     hold: float = 1.5e-9
@@ -82,7 +83,7 @@ class Stage:
         events = {name: [] for name in ("clk", "phi1e", "phi1", "phi2", "done", "ckc", "ready",
                                         "b2", "b1", "b0", "d2", "d1", "d0",
                                         "up1", "up2", "up3", "dn1", "dn2", "dn3")}
-        residue_points, top_points = [(0.0, 0.0)], [(0.0, 0.0)]
+        residue_points, common_points, top_points = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
 
         # clock through every period of the run
         clock_periods = int(np.ceil(end / PERIOD)) + 1
@@ -129,6 +130,8 @@ class Stage:
             # residue from PHI2 rising until the reset after PHI2 falls
             collapse = amplify_end if self.collapse is None else rise + self.collapse
             residue_points += [(amplify, 0.0), (amplify + 1e-9, residue), (collapse, residue), (collapse + 0.2e-9, 0.0)]
+            shift = self.common_mode(mdac_vin) if self.common_mode else 0.0
+            common_points += [(amplify, 0.0), (amplify + 1e-9, shift), (collapse, shift), (collapse + 0.2e-9, 0.0)]
 
             # SA search: top plates settle to each code's value, drifting by the given input-referred amount at its clock
             codes, final = sa_codes(sa_vin)
@@ -158,6 +161,7 @@ class Stage:
         for name, changes in events.items():
             waves[name] = logic(time, initial.get(name, 0.0), changes)
         residue = piecewise(time, residue_points)
+        common = VCM + piecewise(time, common_points)
         top = piecewise(time, top_points)
         if self.source is None:
             vin = np.array([self.vin(moment) for moment in time])
@@ -176,7 +180,7 @@ class Stage:
             "v(srefp)": np.full_like(time, VCM + VREF / 2), "v(srefn)": np.full_like(time, VCM - VREF / 2),
             "v(xdut.phi1e)": waves["phi1e"], "v(xdut.phi1)": waves["phi1"], "v(xdut.phi2)": waves["phi2"],
             "v(d2)": waves["d2"], "v(d1)": waves["d1"], "v(d0)": waves["d0"],
-            "v(outp)": VCM + residue / 2, "v(outn)": VCM - residue / 2,
+            "v(outp)": common + residue / 2, "v(outn)": common - residue / 2,
             "v(vcm)": np.full_like(time, VCM),
             "v(done)": waves["done"],
             "v(xdut.ckc)": waves["ckc"], "v(xdut.ready)": waves["ready"],
