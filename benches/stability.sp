@@ -44,16 +44,17 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * charge held in phi2: feedback units and CMFB capacitors, tied to their end-of-phi2 voltage
-* The ties are 1 Megohm, not 1 Teraohm, because the off lvt top-plate switches leak nA into the
-* summing nodes and would set the operating point. Their poles lie two decades below crossover.
-.param tie=1meg
-rholdfp sump holdfp {tie}
+* The ties are 1 Megohm in the AC runs, not 1 Teraohm, because the off lvt top-plate switches leak
+* nA into the summing nodes and would set the operating point. Their poles lie two decades below
+* crossover. In the transient they are open, because at 0 V they drain the CMFB capacitors and pull
+* the output common mode up to 170 mV below VCM at ss_cold.
+rholdfp sump holdfp 1e15
 vholdfp holdfp outp dc 0
-rholdfn sumn holdfn {tie}
+rholdfn sumn holdfn 1e15
 vholdfn holdfn outn dc 0
-rholdcp vcmfb holdcp {tie}
+rholdcp vcmfb holdcp 1e15
 vholdcp holdcp outp dc 0
-rholdcn vcmfb holdcn {tie}
+rholdcn vcmfb holdcn 1e15
 vholdcn holdcn outn dc 0
 
 * sampling units, tied alike to their bottom plates once the transient is over
@@ -126,9 +127,13 @@ meas tran tran_sump find v(sump) at=497n
 meas tran tran_sumn find v(sumn) at=497n
 meas tran tran_vcmfb find v(vcmfb) at=497n
 alter vholdfp dc = tran1.end_fp
+alter rholdfp = 1meg
 alter vholdfn dc = tran1.end_fn
+alter rholdfn = 1meg
 alter vholdcp dc = tran1.end_cp
+alter rholdcp = 1meg
 alter vholdcn dc = tran1.end_cn
+alter rholdcn = 1meg
 alter vholdsp1 dc = tran1.end_sp1
 alter rholdsp1 = 1meg
 alter vholdsp2 dc = tran1.end_sp2
