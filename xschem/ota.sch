@@ -62,28 +62,32 @@ C {lab_pin.sym} 2620 -30 0 1 {name=l21 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 2620 30 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2580 0 0 0 {name=l23 sig_type=std_logic lab=MIDP}
 C {lab_pin.sym} 2620 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {one finger of the driver (1:15).
+T {one finger of the driver (1:20).
 Senses the first-stage common mode
-at no differential load} 2710 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MDRVP L=0.5 W=120 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+at no differential load. The ratio
+sets the local loop's gain above the
+Miller split: 1:15 left 53 deg at
+ff, -40 C, 1.98 V, 1:20 gives 81} 2710 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MDRVP L=0.5 W=160 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l25 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 330 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 300 0 0 {name=l27 sig_type=std_logic lab=MIDP}
 C {lab_pin.sym} 20 300 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {lvt common source, 15 fingers of
-8/0.5, 181 uA and gm 3.4 mS at tt.
+T {lvt common source, 20 fingers of
+8/0.5, 238 uA and gm 4.4 mS at tt,
+a third more for the 1.84 pF load.
 lvt and a low density keep MID
 near 0.55 V, which leaves room for
 the PMOS cascode} 110 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 300 0 0 {name=MSRCP L=0.5 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 300 0 0 {name=MSRCP L=0.5 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 330 0 1 {name=l29 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 540 270 0 1 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 300 0 0 {name=l31 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 540 300 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {regular Vt for output resistance,
-12 fingers of 8/0.5. Keeps 0.17 V
-margin at a 1.3 V output at ss,
--40 C, 1.62 V} 630 260 0 0 0.2 0.2 {}
+16 fingers of 8/0.5, the driver's
+ratio. Keeps 0.17 V margin at a
+1.3 V output at ss, -40 C, 1.62 V} 630 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 300 0 0 {name=RZP W=1 L=7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 270 0 0 {name=l33 sig_type=std_logic lab=MIDP}
 C {lab_pin.sym} 1040 330 0 0 {name=l34 sig_type=std_logic lab=ZEROP}
@@ -91,11 +95,12 @@ C {lab_pin.sym} 1020 300 0 0 {name=l35 sig_type=std_logic lab=VSS}
 T {about 2.5 kOhm, places the
 left-half-plane zero near the
 output pole} 1150 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 300 0 0 {name=CCP model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 300 0 0 {name=CCP model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 270 0 0 {name=l36 sig_type=std_logic lab=ZEROP}
 C {lab_pin.sym} 1560 330 0 0 {name=l37 sig_type=std_logic lab=OUTP}
-T {0.59 pF. Loop crossover 30 to 55
-MHz over the corners at beta 0.22} 1670 260 0 0 0.2 0.2 {}
+T {0.66 pF. Crossover 27 to 48 MHz
+at beta 0.23, and 77 deg of margin
+at ff, -40 C, 1.98 V} 1670 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 300 0 0 {name=MINN L=0.5 W=72 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2100 330 0 1 {name=l38 sig_type=std_logic lab=CASN}
 C {lab_pin.sym} 2100 270 0 1 {name=l39 sig_type=std_logic lab=TAIL}
@@ -135,28 +140,32 @@ C {lab_pin.sym} 1060 570 0 1 {name=l54 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 1060 630 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 600 0 0 {name=l56 sig_type=std_logic lab=MIDN}
 C {lab_pin.sym} 1060 600 0 1 {name=l57 sig_type=std_logic lab=VSS}
-T {one finger of the driver (1:15).
+T {one finger of the driver (1:20).
 Senses the first-stage common mode
-at no differential load} 1150 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 600 0 0 {name=MDRVN L=0.5 W=120 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+at no differential load. The ratio
+sets the local loop's gain above the
+Miller split: 1:15 left 53 deg at
+ff, -40 C, 1.98 V, 1:20 gives 81} 1150 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 600 0 0 {name=MDRVN L=0.5 W=160 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 570 0 1 {name=l58 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1580 630 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 600 0 0 {name=l60 sig_type=std_logic lab=MIDN}
 C {lab_pin.sym} 1580 600 0 1 {name=l61 sig_type=std_logic lab=VSS}
-T {lvt common source, 15 fingers of
-8/0.5, 181 uA and gm 3.4 mS at tt.
+T {lvt common source, 20 fingers of
+8/0.5, 238 uA and gm 4.4 mS at tt,
+a third more for the 1.84 pF load.
 lvt and a low density keep MID
 near 0.55 V, which leaves room for
 the PMOS cascode} 1670 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 600 0 0 {name=MSRCN L=0.5 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 600 0 0 {name=MSRCN L=0.5 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 630 0 1 {name=l62 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2100 570 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2060 600 0 0 {name=l64 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 2100 600 0 1 {name=l65 sig_type=std_logic lab=VDD}
 T {regular Vt for output resistance,
-12 fingers of 8/0.5. Keeps 0.17 V
-margin at a 1.3 V output at ss,
--40 C, 1.62 V} 2190 560 0 0 0.2 0.2 {}
+16 fingers of 8/0.5, the driver's
+ratio. Keeps 0.17 V margin at a
+1.3 V output at ss, -40 C, 1.62 V} 2190 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 600 0 0 {name=RZN W=1 L=7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 570 0 0 {name=l66 sig_type=std_logic lab=MIDN}
 C {lab_pin.sym} 2600 630 0 0 {name=l67 sig_type=std_logic lab=ZERON}
@@ -164,11 +173,12 @@ C {lab_pin.sym} 2580 600 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {about 2.5 kOhm, places the
 left-half-plane zero near the
 output pole} 2710 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CCN model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CCN model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l69 sig_type=std_logic lab=ZERON}
 C {lab_pin.sym} 0 930 0 0 {name=l70 sig_type=std_logic lab=OUTN}
-T {0.59 pF. Loop crossover 30 to 55
-MHz over the corners at beta 0.22} 110 860 0 0 0.2 0.2 {}
+T {0.66 pF. Crossover 27 to 48 MHz
+at beta 0.23, and 77 deg of margin
+at ff, -40 C, 1.98 V} 110 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 900 0 0 {name=MSDIODE L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 930 0 1 {name=l71 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 540 870 0 1 {name=l72 sig_type=std_logic lab=VDD}
