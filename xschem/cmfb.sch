@@ -13,12 +13,12 @@ C {ipin.sym} -240 -260 0 0 {name=p6 lab=VCM}
 C {ipin.sym} -240 -220 0 0 {name=p7 lab=VCMREF}
 C {ipin.sym} -240 -180 0 0 {name=p8 lab=RST}
 C {ipin.sym} -240 -140 0 0 {name=p9 lab=RSTB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CHOLDP model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CHOLDP model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=HOLDP}
-T {150 fF. With about 0.5 pF of gate
-on VCMFB the common-mode feedback
-factor is 0.38} 110 -40 0 0 0.2 0.2 {}
+T {200 fF. With 0.66 pF of source
+gates on VCMFB the common-mode
+feedback factor is 0.37} 110 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=MONP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l3 sig_type=std_logic lab=HOLDP}
 C {lab_pin.sym} 540 30 0 1 {name=l4 sig_type=std_logic lab=OUTP}
@@ -47,12 +47,12 @@ C {lab_pin.sym} 2100 -30 0 1 {name=l16 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 2060 0 0 0 {name=l17 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 2100 0 0 1 {name=l18 sig_type=std_logic lab=VDD}
 T {lvt half of the VCM switch} 2190 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CHOLDN model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CHOLDN model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 0 0 {name=l19 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 2600 30 0 0 {name=l20 sig_type=std_logic lab=HOLDN}
-T {150 fF. With about 0.5 pF of gate
-on VCMFB the common-mode feedback
-factor is 0.38} 2710 -40 0 0 0.2 0.2 {}
+T {200 fF. With 0.66 pF of source
+gates on VCMFB the common-mode
+feedback factor is 0.37} 2710 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MONN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l21 sig_type=std_logic lab=HOLDN}
 C {lab_pin.sym} 20 330 0 1 {name=l22 sig_type=std_logic lab=OUTN}
