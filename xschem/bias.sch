@@ -124,13 +124,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 600 0 0 {name=CBNC model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 2600 570 0 0 {name=l57 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 2600 630 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {VBNC decoupling} 2710 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNREF L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNREF L=1 W=6.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l59 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 20 930 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 900 0 0 {name=l61 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 900 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {15 uA, the current of one MSRC
-finger at balance} 110 860 0 0 0.2 0.2 {}
+T {16.7 uA at tt, a tenth above one
+MSRC finger's share. Offsets the
+CMFB's own shift, which leaves the
+output common mode 19 mV below
+(ss, -40 C) to 25 mV above (ff,
+-40 C) VCM} 110 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 900 0 0 {name=MCMREF L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 930 0 1 {name=l63 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 540 870 0 1 {name=l64 sig_type=std_logic lab=VDD}
