@@ -138,14 +138,14 @@ C {lab_pin.sym} -20 140 0 0 {name=l105 sig_type=std_logic lab=PHI1E}
 C {lab_pin.sym} 20 170 0 1 {name=l106 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 20 140 0 1 {name=l107 sig_type=std_logic lab=VSS}
 T {lvt, 26.4 um: about 0.25 ns with 4.4 pF at ss, -40 C, 1.62 V, close to the SA branch. Its channel charge splits with the input-dependent sampler resistance, so it grows only with the units} 70 120 0 0 0.2 0.2 {}
-C {sampler.sym} 300 140 0 0 {name=xsop units=16}
+C {sampler.sym} 300 140 0 0 {name=xsop units=21}
 C {lab_pin.sym} 230 120 0 0 {name=l108 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 370 120 0 1 {name=l109 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 230 140 0 0 {name=l110 sig_type=std_logic lab=PHI2B}
 C {lab_pin.sym} 230 160 0 0 {name=l111 sig_type=std_logic lab=PHI2}
 C {lab_pin.sym} 370 140 0 1 {name=l112 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 370 160 0 1 {name=l113 sig_type=std_logic lab=VSS}
-T {units=16: holds the output within 50 mV of VCM against the OTA until phi2, also at ss} 370 120 0 0 0.2 0.2 {}
+T {units=21, a third more with the OTA's output current: holds the output within 32 mV of VCM until phi2 at ss, -40 C, 1.62 V} 370 120 0 0 0.2 0.2 {}
 C {capa.sym} 600 140 0 0 {name=CWp0 m=1 value=16f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 600 110 0 1 {name=l114 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 600 170 0 1 {name=l115 sig_type=std_logic lab=VSS}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 1420 110 0 1 {name=l198 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 1380 140 0 0 {name=l199 sig_type=std_logic lab=PHI1E}
 C {lab_pin.sym} 1420 170 0 1 {name=l200 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1420 140 0 1 {name=l201 sig_type=std_logic lab=VSS}
-C {sampler.sym} 1700 140 0 0 {name=xson units=16}
+C {sampler.sym} 1700 140 0 0 {name=xson units=21}
 C {lab_pin.sym} 1630 120 0 0 {name=l202 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1770 120 0 1 {name=l203 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1630 140 0 0 {name=l204 sig_type=std_logic lab=PHI2B}
