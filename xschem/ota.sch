@@ -66,8 +66,8 @@ T {one finger of the driver (1:20).
 Senses the first-stage common mode
 at no differential load. The ratio
 sets the local loop's gain above the
-Miller split: 1:15 left 53 deg at
-ff, -40 C, 1.98 V, 1:20 gives 81} 2710 -40 0 0 0.2 0.2 {}
+Miller split, and 1:15 left 53 deg
+at ff, -40 C, 1.98 V} 2710 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MDRVP L=0.5 W=160 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l25 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 330 0 1 {name=l26 sig_type=std_logic lab=VSS}
@@ -88,18 +88,20 @@ T {regular Vt for output resistance,
 16 fingers of 8/0.5, the driver's
 ratio. Keeps 0.17 V margin at a
 1.3 V output at ss, -40 C, 1.62 V} 630 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 300 0 0 {name=RZP W=1 L=7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1040 300 0 0 {name=RZP W=1 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 270 0 0 {name=l33 sig_type=std_logic lab=MIDP}
 C {lab_pin.sym} 1040 330 0 0 {name=l34 sig_type=std_logic lab=ZEROP}
 C {lab_pin.sym} 1020 300 0 0 {name=l35 sig_type=std_logic lab=VSS}
-T {about 2.5 kOhm, places the
+T {2.3 kOhm at tt, places the
 left-half-plane zero near the
-output pole} 1150 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 300 0 0 {name=CCP model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+output pole. Seven squares left the
+local loop 59 deg at ff, -40 C,
+1.98 V with high resistors} 1150 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 300 0 0 {name=CCP model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 270 0 0 {name=l36 sig_type=std_logic lab=ZEROP}
 C {lab_pin.sym} 1560 330 0 0 {name=l37 sig_type=std_logic lab=OUTP}
-T {0.66 pF. Crossover 27 to 48 MHz
-at beta 0.23, and 77 deg of margin
+T {0.73 pF. Crossover 24 to 43 MHz
+at beta 0.23, and 79 deg of margin
 at ff, -40 C, 1.98 V} 1670 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 300 0 0 {name=MINN L=0.5 W=72 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2100 330 0 1 {name=l38 sig_type=std_logic lab=CASN}
@@ -144,8 +146,8 @@ T {one finger of the driver (1:20).
 Senses the first-stage common mode
 at no differential load. The ratio
 sets the local loop's gain above the
-Miller split: 1:15 left 53 deg at
-ff, -40 C, 1.98 V, 1:20 gives 81} 1150 560 0 0 0.2 0.2 {}
+Miller split, and 1:15 left 53 deg
+at ff, -40 C, 1.98 V} 1150 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 600 0 0 {name=MDRVN L=0.5 W=160 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 570 0 1 {name=l58 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1580 630 0 1 {name=l59 sig_type=std_logic lab=VSS}
@@ -166,18 +168,20 @@ T {regular Vt for output resistance,
 16 fingers of 8/0.5, the driver's
 ratio. Keeps 0.17 V margin at a
 1.3 V output at ss, -40 C, 1.62 V} 2190 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2600 600 0 0 {name=RZN W=1 L=7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 600 0 0 {name=RZN W=1 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 570 0 0 {name=l66 sig_type=std_logic lab=MIDN}
 C {lab_pin.sym} 2600 630 0 0 {name=l67 sig_type=std_logic lab=ZERON}
 C {lab_pin.sym} 2580 600 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {about 2.5 kOhm, places the
+T {2.3 kOhm at tt, places the
 left-half-plane zero near the
-output pole} 2710 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CCN model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+output pole. Seven squares left the
+local loop 59 deg at ff, -40 C,
+1.98 V with high resistors} 2710 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CCN model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l69 sig_type=std_logic lab=ZERON}
 C {lab_pin.sym} 0 930 0 0 {name=l70 sig_type=std_logic lab=OUTN}
-T {0.66 pF. Crossover 27 to 48 MHz
-at beta 0.23, and 77 deg of margin
+T {0.73 pF. Crossover 24 to 43 MHz
+at beta 0.23, and 79 deg of margin
 at ff, -40 C, 1.98 V} 110 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 900 0 0 {name=MSDIODE L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 930 0 1 {name=l71 sig_type=std_logic lab=SENSE}
