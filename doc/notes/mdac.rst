@@ -1,14 +1,14 @@
 MDAC
 ====
 
-The MDAC is a flip-around switched-capacitor gain stage with three sampling units and one
-feedback unit of nominally 500 fF on each side (``xschem/mdac.sch``). The model bench's capacitor
-deck measures each unit at 450 fF in the kit's model, its perimeter term included, so a side samples
-on 1.8 pF. During PHI1 all four units sample the
-input on their bottom plates while the top plates, the summing nodes SUMP and SUMN, are held at
-VCMI by an NMOS switch on PHI1E. PHI1E opens first and sets the sampling instant, shared with the
-SA DAC. During PHI2 the feedback unit is switched across the OTA and each sampling unit goes to
-REFP, REFN or VCM by the thermometer code, so that
+The MDAC is a flip-around switched-capacitor gain stage with three sampling units and one feedback
+unit of 1.1 pF on each side (``xschem/mdac.sch``). A unit of cap_mim_m3_1 23.5 µm square measures
+1.12 pF at tt in the kit's model, its perimeter term included, 0.99 pF at ff_cold and 1.26 pF at
+ss_cold (ngspice AC run of one unit, 2026-12-21), so a side samples on 4.5 pF at tt. During PHI1
+all four units sample the input on their bottom plates while the top plates, the summing nodes
+SUMP and SUMN, are held at VCMI by an NMOS switch on PHI1E. PHI1E opens first and sets the
+sampling instant, shared with the SA DAC. During PHI2 the feedback unit is switched across the OTA
+and each sampling unit goes to REFP, REFN or VCM by the thermometer code, so that
 
     OUTP − OUTN = 4·(INP − INN) − D·(REFP − REFN).
 
@@ -25,29 +25,32 @@ Devices
      - Size
      - Reason
    * - Units CP1 to CP3, CPF and their N twins
-     - cap_mim_m3_1, 14.85 µm × 14.85 µm (450 fF measured)
-     - 2 pF per side sets kT/C at 64 µV rms differential, and equal units set the gain of 4
+     - cap_mim_m3_1, 23.5 µm × 23.5 µm (1.12 pF at tt)
+     - the DNL-yield row under the kit's 2.8 % statistic (Mismatch and the unit size), and equal
+       units set the gain of 4
    * - Input samplers
-     - sampler, units = 10
-     - ten times the 50 fF unit of the SA DAC, so both branches have the same R·C
+     - sampler, units = 22
+     - 22 times the 50 fF unit of the SA DAC, so both branches have the same R·C
    * - Feedback switch
-     - sampler, units = 10, on PHI2
-     - 0.1 ns with 500 fF, far inside the loop bandwidth
+     - sampler, units = 22, on PHI2
+     - 0.1 ns with 1.1 pF, far inside the loop bandwidth
    * - REFP switch
-     - pfet_01v8, 8 µm / 0.15 µm
-     - about 0.4 kΩ from 1.3 V, 0.2 ns with one unit
+     - pfet_01v8, 18 µm / 0.15 µm, 4 fingers
+     - about 0.18 kΩ from 1.3 V, 0.2 ns with one unit
    * - REFN switch
-     - nfet_01v8, 4 µm / 0.15 µm
-     - about 0.3 kΩ to 0.3 V
+     - nfet_01v8, 9 µm / 0.15 µm, 2 fingers
+     - about 0.13 kΩ to 0.3 V
    * - VCM switch
-     - sampler, units = 4
+     - sampler, units = 9
      - VCM sits at mid-supply, where both halves of the gate are needed
    * - Top-plate switch
-     - nfet_01v8_lvt, 12 µm / 0.15 µm, 4 fingers
-     - 131 Ω at ss, −40 C, 1.62 V with VCMI at 0.53 V; no wider, because its channel charge sets a gain error (see below)
+     - nfet_01v8_lvt, 26.4 µm / 0.15 µm, 8 fingers
+     - about 0.25 ns with 4.4 pF at ss, −40 C, 1.62 V, close to the SA branch; scaled only with
+       the units, because its channel charge sets a gain error (see below)
    * - Output reset
-     - sampler, units = 16, on PHI2B
-     - holds the output within 50 mV of VCM against the OTA's current between amplify phases
+     - sampler, units = 21, on PHI2B
+     - holds the output within 31 mV of VCM at ss_cold against the OTA's current between amplify
+       phases
    * - Code gates
      - sky130_fd_sc_hd nand2_1, nor2_1, inv_1
      - gate each reference switch with PHI2 so that no reference reaches a unit during PHI1
@@ -67,7 +70,17 @@ The output reset was first a sampler of 4 units. Between PHI1 falling and PHI2 r
 with its inputs floating and pushes its output current into the reset switch. With 4 units the
 outputs moved 44 mV from VCM at tt (step bench, row hold_excursion, limit 50 mV). With 8 units
 they moved 60 mV at ss_cold and 50 mV at ss_hot in the first full sign-off run. With 16 units
-they move 36 mV at ss_cold and 28 mV at ss_hot (step bench, one corner each).
+they moved 36 mV at ss_cold and 28 mV at ss_hot (step bench, one corner each). With the 1.1 pF
+units and the OTA's second stage a third stronger (amplifier note, Re-bias for the 1.1 pF
+units), 16 units left them 39.0 mV from VCM at ss_cold. The reset is now 21 units, a third more
+with the output current, and the outputs move 30.8 mV at ss_cold, 30.1 mV at ss_hot, 10.3 mV at
+tt and 5.6 mV at ff_cold (``signoff sim``, step at the four corners, 2026-12-21).
+
+The wider reset loads PHI2 and PHI2B. The clkgen bench, which loads the phases with the MDAC,
+gives a gap of 0.217 ns between PHI2 falling and PHI1 rising at ff_cold against the 0.2 ns row,
+where the 16-unit reset with the 1.1 pF units gave 0.240 ns and the 450 fF design 0.353 ns
+(``signoff sim``, clkgen, 2026-12-21, and the CI run of commit 53fe81e). The clock generator's
+drivers have not yet been scaled for the larger switches.
 
 The step bench at ff_cold showed a static gain error of +0.22 % (2.28 mV of the 3 mV residue
 limit, the same 10 ns before the end of PHI2) while ss_cold showed −0.02 %. Four short runs of
@@ -97,10 +110,11 @@ input source and the sampler. The sampler's on-resistance depends on the input l
 and N sides keep different charge for a full-scale input, and the difference is proportional to
 the input. Fast edges and the 1.98 V gate swing at ff_cold make the charge largest there.
 
-The switch is now 12 µm. That halves its charge and still gives 131 Ω at ss, −40 C, 1.62 V. The
-VCMI level also follows the supply now (see the amplifier note), which lowers the gate overdrive
-at 1.98 V by a further 0.19 V. With both changes the step bench gives (``signoff sim``,
-2026-12-20, 100 to 140 CPU seconds a run):
+The switch became 12 µm with the 450 fF units (26.4 µm with the 1.1 pF units, see below). That
+halved its charge and still gave 131 Ω at ss, −40 C, 1.62 V. The VCMI level also follows the
+supply now (see the amplifier note), which lowers the gate overdrive at 1.98 V by a further
+0.19 V. With both changes the step bench gave (``signoff sim``, 2026-12-20, 100 to 140 CPU
+seconds a run):
 
 .. list-table::
    :header-rows: 1
@@ -127,11 +141,56 @@ and 0.15 mV at ss_hot, and in the last 0.5 ns it moves by 0.2 to 0.35 mV as the 
 end PHI2 begin to act. That part of the figure moves with the measurement instant, not with the
 MDAC.
 
-The narrower switch lengthens the MDAC branch's time constant at the sampling instant to about
+The narrower switch lengthened the MDAC branch's time constant at the sampling instant to about
 0.36 ns at ss_cold, against about 0.16 ns for the SA branch. At 1.9 MHz and full scale the
-0.2 ns difference is worth about 2.4 mV. The aperture bench gives a branch difference of
+0.2 ns difference is worth about 2.4 mV. The aperture bench gave a branch difference of
 2.52 mV at tt and 2.89 mV at ss_cold against the 15 mV row. At the crossing ff, 85 C, 1.62 V
-the step bench gives 0.53 mV.
+the step bench gave 0.53 mV.
+
+With the 1.1 pF units
+---------------------
+
+The samplers, the reference and VCM switches and the top-plate switch grew with the units, so each
+time constant of the MDAC branch stays near that of the 450 fF design. The top-plate switch grew
+only with the units, because its channel charge sets a gain error. The step bench with the present
+MDAC and amplifier gives (``signoff sim``, step at the four corners, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - residue_error_mv
+     - residue_error_early_mv
+     - hold_excursion_mv
+   * - tt
+     - 0.026
+     - 0.022
+     - 10.3
+   * - ss_cold
+     - 0.119
+     - 0.134
+     - 30.8
+   * - ss_hot
+     - 0.248
+     - 0.292
+     - 30.1
+   * - ff_cold
+     - 0.196
+     - 0.187
+     - 5.6
+
+At ff_cold, where the switch's channel charge set its width, the residue error is 0.20 mV,
+against 0.50 mV for the 450 fF design in the runs of 2026-12-20. With the 1.1 pF units and the
+earlier amplifier the same bench read 0.017, 0.092, 0.243 and 0.213 mV at tt, ss_cold, ss_hot
+and ff_cold (``signoff sim``, 2026-12-21).
+
+The aperture bench gives a branch difference of 1.08 mV at tt, 0.84 mV at ss_cold, 1.13 mV at
+ss_hot and 1.12 mV at ff_cold against the 15 mV row, with the SA branch's delay 0.04 to 0.07 ns
+shorter than the MDAC branch's (``signoff sim``, aperture at the four corners, 2026-12-21). The
+aperture delay, the mean of the two branches' delays from PHI1E falling, is 2.40 ns at tt, 2.42 ns
+at ss_cold, 2.81 ns at ss_hot and 2.10 ns at ff_cold, about 1 ns longer than with the 450 fF units
+(1.31 ns at tt in the CI run of commit 53fe81e). The larger switches load PHI1E, PHI1 and PHI1B,
+and clkgen has not been re-sized for them. That is the likely cause, but it was not isolated.
 
 Mismatch and the unit size
 --------------------------
@@ -181,10 +240,12 @@ Unit                        Unit σ      DNL σ (LSB)     Draws with \|DNL\| < 0
 500 fF, 0.47 % statistic    0.032 %     0.04            100 %
 ==========================  ==========  ==============  ============================
 
-The unit stays at 500 fF. Under the statistic that the simulations draw from, 500 fF meets the
-99 % DNL-yield row with a wide margin, and the ratio errors measured above (at most 0.64 mV,
-0.08 LSB) agree with it. Under the reference model's 2.8 %, the row needs units of 1.1 pF,
-which double the amplifier's load and the reference charge. The heavier load lowers the
-amplifier's output pole, and the amplify loop has 7.7° to spare over its 70° design margin at
-ff_cold, so that change would come with a larger second stage. It is not made until the
-project settles which of the two statistics stands.
+Under the statistic that the simulations draw from, 500 fF meets the 99 % DNL-yield row with a
+wide margin, and the ratio errors measured above (at most 0.64 mV, 0.08 LSB) agree with it.
+The design holds the row under the reference model's 2.8 %, which needs units of 1.1 pF, so the
+units are now 23.5 µm square. The samplers and switches were scaled with them (Devices), and the
+amplify-phase load grew from about 1.35 to 1.84 pF. With the second stage of the 450 fF design
+the amplify loop then had 69.3° at ff_cold against its 70° design margin, so the second stage
+was re-biased for the heavier load (amplifier note, Re-bias for the 1.1 pF units). The mismatch
+samples above are of the 450 fF units, and the mismatch and model benches have not been run with
+the 1.1 pF units.
