@@ -86,8 +86,8 @@ C {lab_pin.sym} 2100 270 0 1 {name=l37 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 2100 330 0 1 {name=l38 sig_type=std_logic lab=VCMREF}
 C {lab_pin.sym} 2060 300 0 0 {name=l39 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 2100 300 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {small, VCMFB is about 0.8 pF, so
-injection stays near 1 mV} 2190 260 0 0 0.2 0.2 {}
+T {small, VCMFB is about 1.1 pF, so
+injection stays under 1 mV} 2190 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 300 0 0 {name=MRP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 330 0 1 {name=l41 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 2620 270 0 1 {name=l42 sig_type=std_logic lab=VCMREF}
