@@ -47,7 +47,7 @@ cloadn outn 0 1p
 * The ties are 1 Megohm in the AC runs, not 1 Teraohm, because the off lvt top-plate switches leak
 * nA into the summing nodes and would set the operating point. Their poles lie two decades below
 * crossover. In the transient they are open, because at 0 V they drain the CMFB capacitors and pull
-* the output common mode up to 170 mV below VCM at ss_cold.
+* the output common mode 170 mV below that of the step bench at ss_cold.
 rholdfp sump holdfp 1e15
 vholdfp holdfp outp dc 0
 rholdfn sumn holdfn 1e15
