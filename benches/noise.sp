@@ -42,15 +42,15 @@ cloadn outn 0 1p
 
 * charge held in phi2, tied to its end-of-phi2 voltage
 * The ties are noiseless, because their thermal noise is not in the circuit, and with noise they
-* would add about 270 uV at the output at tt.
-.param tie=1meg
-rholdfp sump holdfp {tie} noisy=0
+* would add about 270 uV at the output at tt. They are open in the transient and 1 Megohm in the
+* noise runs, because at 0 V they would drain the CMFB capacitors and lower the output common mode.
+rholdfp sump holdfp 1e15 noisy=0
 vholdfp holdfp outp dc 0
-rholdfn sumn holdfn {tie} noisy=0
+rholdfn sumn holdfn 1e15 noisy=0
 vholdfn holdfn outn dc 0
-rholdcp vcmfb holdcp {tie} noisy=0
+rholdcp vcmfb holdcp 1e15 noisy=0
 vholdcp holdcp outp dc 0
-rholdcn vcmfb holdcn {tie} noisy=0
+rholdcn vcmfb holdcn 1e15 noisy=0
 vholdcn holdcn outn dc 0
 rholdsp1 sump holdsp1 1e15 noisy=0
 vholdsp1 holdsp1 xmdac.bp1 dc 0
@@ -122,9 +122,13 @@ meas tran end_sn3 find held_sn3 at=497n
 meas tran tran_outp find v(outp) at=497n
 meas tran tran_outn find v(outn) at=497n
 alter vholdfp dc = tran1.end_fp
+alter rholdfp = 1meg
 alter vholdfn dc = tran1.end_fn
+alter rholdfn = 1meg
 alter vholdcp dc = tran1.end_cp
+alter rholdcp = 1meg
 alter vholdcn dc = tran1.end_cn
+alter rholdcn = 1meg
 alter vholdsp1 dc = tran1.end_sp1
 alter rholdsp1 = 1meg
 alter vholdsp2 dc = tran1.end_sp2

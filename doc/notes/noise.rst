@@ -1,7 +1,7 @@
 Noise and kickback
 ==================
 
-The stage has two noise paths. The residue path samples the input on the MDAC's 2 pF a side, and
+The stage has two noise paths. The residue path samples the input on the MDAC's 4.4 pF a side, and
 the amplifier adds its own noise during PHI2 before a following stage samples the residue. The
 decision path samples the input on the SA DAC's 400 fF a side, and the comparator adds its own
 noise to each of the three decisions. The comparator also kicks charge onto the floating top plates
@@ -17,7 +17,9 @@ Residue path
 The noise bench (``benches/noise.sp``) holds the amplify network in PHI2 as the stability bench
 does. The phase sources take their PHI2 levels as DC values, a transient of two cycles gives each
 capacitor that holds charge in PHI2 its end-of-PHI2 voltage, and a 1 MΩ tie in series with that
-voltage closes both loops at DC at the circuit's own operating point. The ties are noiseless
+voltage closes both loops at DC at the circuit's own operating point. The ties are open during
+the transient, because at 0 V they drained the CMFB capacitors and took the output common mode
+about 50 mV low at tt. The ties are noiseless
 (``noisy=0``), since they are not part of the circuit. With noisy ties the output noise at tt reads
 618.7 µV against 556.7 µV (run of 2026-12-21), so the ties would add 270 µV of their own. The deck runs without KLU, which breaks ``.noise``.
 
@@ -25,16 +27,16 @@ The bench integrates the differential output noise from 1 kHz to 10 GHz. 1 kHz i
 of a 4096-point record at 4 MS/s, and the integral to 1 GHz is within 0.5 % of the integral to
 10 GHz, so the band that the loop passes is covered. The output noise is referred to the input
 through the stage gain of 4 and added in power to the sampled kT/C of the MDAC, √(2kT/C) with
-C = 2 pF a side at the corner's temperature. The model bench's capacitor deck measures the MDAC units at
-450 fF, so a side samples on 1.8 pF, and the sampled kT/C is 5 % above the figure used here. The
-residue path's total moves by about 1 % with it.
+C = 4.4 pF a side (four units of 1.1 pF) at the corner's temperature. The model bench's capacitor
+deck measures each unit at 1118.6 fF, so a side samples on 4.47 pF, and the sampled kT/C is 1 %
+below the figure used here.
 
 The bench also checks that the kit's poly resistors make noise. One res_high_po strip of the size
 of RNC (W 1 µm, L 86 µm) carries 1 µA on its own, and its noise density at 1 MHz is divided by
 4kTR (``poly_noise_ratio``). The three res_high_po strips of the VCMI divider (RDIV, RREF1, RREF2)
 reach the output through VBPC, and their contribution is printed as ``divider_nv``.
 
-.. list-table:: Residue path, noise bench (``signoff sim signoff/gangsample.toml noise``, commit 8bddf29)
+.. list-table:: Residue path, noise bench (``signoff sim signoff/gangsample.toml noise``, 2026-12-21, with the 1.1 pF MDAC units)
    :header-rows: 1
 
    * - Figure
@@ -43,50 +45,54 @@ reach the output through VBPC, and their contribution is printed as ``divider_nv
      - ss_hot
      - ff_cold
    * - Amplify noise at the output (µV rms, differential)
-     - 556.7
-     - 492.9
-     - 607.9
-     - 490.7
+     - 477.8
+     - 422.7
+     - 518.4
+     - 423.2
    * - of which first-stage NMOS loads (µV)
-     - 464.7
-     - 408.3
-     - 510.4
-     - 407.5
+     - 404.2
+     - 352.4
+     - 440.0
+     - 356.3
    * - of which input pair (µV)
-     - 221.2
-     - 185.9
-     - 230.6
-     - 203.7
+     - 191.7
+     - 163.0
+     - 200.5
+     - 176.4
    * - of which nulling resistors (µV)
-     - 118.8
-     - 116.8
-     - 132.6
-     - 100.0
+     - 98.6
+     - 98.7
+     - 109.8
+     - 83.6
    * - Amplify noise referred to the input (µV)
-     - 139.2
-     - 123.2
-     - 152.0
-     - 122.7
+     - 119.5
+     - 105.7
+     - 129.6
+     - 105.8
    * - MDAC sampled kT/C (µV)
-     - 64.4
-     - 56.7
-     - 70.3
-     - 56.7
+     - 43.4
+     - 38.3
+     - 47.4
+     - 38.3
    * - Residue path, input-referred (µV)
-     - 153.4
-     - 135.7
-     - 167.5
-     - 135.2
+     - 127.1
+     - 112.4
+     - 138.0
+     - 112.5
    * - VCMI divider at the output (nV)
-     - 242
-     - 103
-     - 256
-     - 201
+     - 173
+     - 216
+     - 168
+     - 169
    * - ``poly_noise_ratio``
      - 1.00
      - 1.00
      - 1.00
      - 1.00
+
+With the 450 fF units the same bench gave 153.4, 135.7, 167.5 and 135.2 µV for the residue path
+(commit 8bddf29). The larger units lower the sampled kT/C by a factor of 1.5 and, through the larger
+feedback factor and the re-sized second stage, the amplify noise at the output by about 15 %.
 
 The poly resistors make exactly their thermal noise, and the divider's contribution is small but
 not zero, so the estimate does not miss them. The first-stage NMOS loads (MLOADP, MLOADN) give
