@@ -1,5 +1,8 @@
 """Measurement code tests"""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -12,6 +15,8 @@ FULL_SCALE = [-1.0, 1.0, -1.0, 1.0, -1.0, 1.0]
 STAGE_LEVELS = [-1.0, -0.55, -0.30, 0.02, 0.20, 0.30, 0.60, 1.0]
 MISMATCH_LEVELS = [-1.0, 1.0, -0.5, 0.5, -0.25, 0.25]
 SINE_FREQUENCY = 1.9e6
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+DECIDING_THRESHOLDS = [-0.625, -0.375, -0.125, 0.125, 0.375, 0.625]
 
 
 def run(bench, stage, tmp_path):
@@ -254,6 +259,125 @@ def test_ramp_with_a_missing_conversion_fails(tmp_path):
     stage.phases_stop_after = 5
     with pytest.raises(WaveformError):
         run("ramp", stage, tmp_path)
+
+
+# ramp deck
+
+def ternary(expression, segment):
+    """Value of a deck's chain of segment conditions for one segment."""
+    if "?" not in expression:
+        return float(expression)
+    condition, rest = expression.split("?", 1)
+    first, rest = rest.split(":", 1)
+    holds = eval(condition.replace("||", " or ").replace("&&", " and "), {"segment": segment})
+    return float(first) if holds else ternary(rest, segment)
+
+
+def ramp_deck_segments():
+    """Levels of each segment of the ramp deck: lead-ins, judged levels and the following level."""
+    text = (BENCHES / "ramp.sp").read_text()
+    parameters = dict(re.findall(r"(?m)^\.param (\w+)\s*=\s*\{(.*)\}\s*$", text))
+    segments = []
+    for segment in range(4):
+        conversions = int(ternary(parameters["conversions"], segment))
+        segments.append([ternary(parameters[f"p{index}"], segment) for index in range(conversions + 1)])
+    return segments
+
+
+def judged(levels):
+    return levels[measure.RAMP_LEAD_IN:-1]
+
+
+def single_threshold_code(moves):
+    """Codes of a sub-ADC whose thresholds at the given nominal values (V) moved by the given amounts."""
+    def code(vin):
+        thresholds = [nominal + moves.get(nominal, 0.0) for nominal in DECIDING_THRESHOLDS]
+        return int(np.sum(vin > np.array(thresholds))) - 3
+    return code
+
+
+def test_ramp_deck_levels_typed_in():
+    segments = ramp_deck_segments()
+    assert segments[0] == pytest.approx([-0.98, -0.965, -0.95, -0.67, -0.64, -0.61, -0.58, -0.42, -0.39, -0.36])
+    assert segments[1] == pytest.approx([-0.42, -0.39, -0.36, -0.33, -0.17, -0.14, -0.11, -0.08, 0.08])
+    assert segments[2] == pytest.approx([-0.11, -0.08, 0.08, 0.11, 0.14, 0.17, 0.33, 0.36, 0.39])
+    assert segments[3] == pytest.approx([0.33, 0.36, 0.39, 0.42, 0.58, 0.61, 0.64, 0.67, 0.95, 0.965])
+
+
+def test_ramp_deck_levels_straddle_every_deciding_threshold():
+    levels = sorted(level for segment in ramp_deck_segments() for level in judged(segment))
+    assert len(levels) == len(set(levels)) == 26
+    assert levels[0] == pytest.approx(-0.95) and levels[-1] == pytest.approx(0.95)
+    for threshold in DECIDING_THRESHOLDS:
+        near = [level - threshold for level in levels if abs(level - threshold) < 0.06]
+        assert near == pytest.approx([-0.045, -0.015, 0.015, 0.045])
+    for threshold in transfer.THRESHOLDS:
+        assert min(abs(level - threshold) for level in levels) > 0.01
+
+
+def test_ramp_deck_segments_join_into_one_staircase():
+    segments = ramp_deck_segments()
+    assert segments[0][:2] == pytest.approx([-0.98, -0.965])
+    for before, after in zip(segments, segments[1:]):
+        assert after[:2] == pytest.approx(judged(before)[-2:])
+        assert before[-1] == pytest.approx(judged(after)[0])
+    for levels in segments:
+        assert all(step > 0 for step in np.diff(levels))
+
+
+def test_every_ramp_segment_crosses_a_threshold():
+    for levels in ramp_deck_segments():
+        codes = [transfer.code(level, 1.0) for level in levels[measure.RAMP_LEAD_IN - 1:-1]]
+        assert len(set(codes)) > 1
+
+
+@pytest.mark.parametrize("segment", range(4))
+def test_exact_deck_segment_reads_the_thirty_millivolt_step(tmp_path, segment):
+    levels = ramp_deck_segments()[segment]
+    figures = run("ramp", ramp_stage(levels[:-1], offset_code(0.0), following=levels[-1]), tmp_path)
+    assert figures["threshold_error_mv"] == pytest.approx(30.0, abs=0.01)
+    assert figures["residue_peak_mv"] == pytest.approx(800.0 if segment in (0, 3) else 440.0, abs=0.01)
+    assert figures["judged_conversions"] == len(levels) - 3
+
+
+@pytest.mark.parametrize("segment, move", [(2, 0.020), (2, -0.020), (1, 0.020), (0, -0.025)])
+def test_threshold_between_the_fine_levels_reads_the_level_beyond_it(tmp_path, segment, move):
+    # the level 15 mV from the threshold gets the other code, so 15 mV and a 30 mV step
+    levels = ramp_deck_segments()[segment]
+    nominal = {0: -0.625, 1: -0.125, 2: 0.125}[segment]
+    stage = ramp_stage(levels[:-1], single_threshold_code({nominal: move}), following=levels[-1])
+    assert run("ramp", stage, tmp_path)["threshold_error_mv"] == pytest.approx(45.0, abs=0.01)
+
+
+def test_threshold_beyond_the_fine_levels_reads_the_coarse_step(tmp_path):
+    # +Vref/8 at 0.175: 0.17 gets D = 0, 45 mV above the threshold, and steps 160 mV to 0.33
+    levels = ramp_deck_segments()[2]
+    stage = ramp_stage(levels[:-1], single_threshold_code({0.125: 0.050}), following=levels[-1])
+    assert run("ramp", stage, tmp_path)["threshold_error_mv"] == pytest.approx(205.0, abs=0.01)
+
+
+@pytest.mark.parametrize("segment", range(4))
+def test_planted_threshold_fault_fails_every_segment(tmp_path, segment):
+    # the thresholds at +-5Vref/8 moved 133 mV and those at +-Vref/8 92 mV towards zero
+    moves = {-0.625: 0.133, 0.625: -0.133, -0.125: 0.092, 0.125: -0.092}
+    levels = ramp_deck_segments()[segment]
+    stage = ramp_stage(levels[:-1], single_threshold_code(moves), following=levels[-1])
+    figures = run("ramp", stage, tmp_path)
+    assert figures["threshold_error_mv"] == pytest.approx(205.0, abs=0.01)
+    assert figures["threshold_error_mv"] > 125
+
+
+@pytest.mark.parametrize("damage", ["truncated", "garbled"])
+def test_damaged_ramp_raw_file_fails(tmp_path, damage):
+    levels = ramp_deck_segments()[1]
+    write_raw(tmp_path / "ramp.raw", ramp_stage(levels[:-1], offset_code(0.0), following=levels[-1]).waves())
+    data = bytearray((tmp_path / "ramp.raw").read_bytes())
+    if damage == "truncated":
+        data = data[: len(data) // 2]
+    else:
+        data[-4000:-3000] = b"\xff" * 1000
+    (tmp_path / "ramp.raw").write_bytes(bytes(data))
+    assert measure.main(["ramp", "--folder", str(tmp_path)]) == 1
 
 
 # aperture
