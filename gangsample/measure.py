@@ -15,6 +15,8 @@ from .waveform import WaveformError, crossings, first_after, sample
 
 STAGE_TOLERANCE = 10e-3
 RAMP_LEAD_IN = 2
+# each of the four start-up levels comes once more after the eighth cycle
+STARTUP_CONVERSIONS = 12
 # levels of the mismatch bench, in units of Vref
 FULL_SCALE_LEVELS = (-1.0, 1.0)
 RATIO_LEVELS = (-0.5, 0.5, -0.25, 0.25)
@@ -277,6 +279,9 @@ def startup(waves):
     time, vdd = waves["time"], found.supply(waves)
     ramp_done = time[np.nonzero(waves["v(vdd)"] >= 0.99 * vdd)[0][0]]
     conversions = found.find(waves, start=ramp_done)
+    if len(conversions) < STARTUP_CONVERSIONS:
+        raise WaveformError(f"the run holds {len(conversions)} clock cycles after the supply ramp, "
+                            f"fewer than {STARTUP_CONVERSIONS}")
     passed = [not found.failed(item, STAGE_TOLERANCE) for item in conversions]
     settle = len(passed)
     while settle > 0 and passed[settle - 1]:

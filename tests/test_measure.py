@@ -486,6 +486,23 @@ def startup_residue(wrong):
     return residue
 
 
+def startup_deck():
+    """Levels of the start-up deck and the CLK falls of its run after the supply ramp."""
+    text = (BENCHES / "startup.sp").read_text()
+    levels = [float(value) for _, value in sorted(re.findall(r"\bl(\d+)=(\S+)", text), key=lambda item: int(item[0]))]
+    stop = float(re.search(r"(?m)^\.tran 1n ([\d.]+)u ", text)[1]) * 1e-6
+    falls = [fall for fall in np.arange(200e-9, stop, 250e-9) if 1e-6 < fall and fall + 127e-9 <= stop]
+    return levels, falls
+
+
+def test_startup_deck_converts_each_level_again_after_the_eighth_cycle():
+    levels, falls = startup_deck()
+    assert levels == [0.30, -0.30, 0.95, -0.95] * 3
+    assert len(falls) == measure.STARTUP_CONVERSIONS == 12
+    assert falls[0] == pytest.approx(1.2e-6)
+    assert sorted(levels[8:]) == sorted(set(levels))
+
+
 def test_startup_counts_cycles_from_the_end_of_the_supply_ramp(tmp_path):
     # the ramp ends at 990 ns, so the first cycle after it is the conversion at 1200 ns (index 2)
     stage = Stage(STARTUP_LEVELS, supply_ramp=1e-6, residue=startup_residue({2, 3, 4}))
@@ -502,6 +519,49 @@ def test_startup_counts_a_missing_conversion_as_wrong(tmp_path):
 def test_startup_that_is_right_at_once_reads_zero(tmp_path):
     stage = Stage(STARTUP_LEVELS, supply_ramp=1e-6, residue=startup_residue({0, 1}))
     assert run("startup", stage, tmp_path)["settle_cycles"] == 0
+
+
+def deck_startup_stage(**changes):
+    """The start-up deck's twelve levels after two conversions in the supply ramp, which hold the first level."""
+    levels, _ = startup_deck()
+    return Stage(levels[:1] * 2 + levels, supply_ramp=1e-6, **changes)
+
+
+def test_startup_deck_sees_nine_wrong_cycles(tmp_path):
+    figures = run("startup", deck_startup_stage(residue=startup_residue(set(range(2, 11)))), tmp_path)
+    assert figures["settle_cycles"] == 9
+    assert figures["conversions"] == 12
+
+
+def test_startup_deck_reads_eight_with_four_right_cycles_after(tmp_path):
+    figures = run("startup", deck_startup_stage(residue=startup_residue(set(range(2, 10)))), tmp_path)
+    assert figures["settle_cycles"] == 8
+
+
+@pytest.mark.parametrize("level", range(4))
+def test_startup_deck_sees_a_level_that_is_always_wrong(tmp_path, level):
+    # every conversion of one level is 50 mV off, so the last of them ends the count
+    wrong = {index + 2 for index in range(12) if index % 4 == level}
+    figures = run("startup", deck_startup_stage(residue=startup_residue(wrong)), tmp_path)
+    assert figures["settle_cycles"] == 9 + level
+
+
+def test_startup_run_with_too_few_cycles_fails(tmp_path):
+    stage = Stage(STARTUP_LEVELS[:12], supply_ramp=1e-6)
+    with pytest.raises(WaveformError):
+        run("startup", stage, tmp_path)
+
+
+@pytest.mark.parametrize("damage", ["truncated", "garbled"])
+def test_damaged_startup_raw_file_fails(tmp_path, damage):
+    write_raw(tmp_path / "startup.raw", deck_startup_stage().waves())
+    data = bytearray((tmp_path / "startup.raw").read_bytes())
+    if damage == "truncated":
+        data = data[: len(data) - 1000]
+    else:
+        data[-4000:-3000] = b"\xff" * 1000
+    (tmp_path / "startup.raw").write_bytes(bytes(data))
+    assert measure.main(["startup", "--folder", str(tmp_path)]) == 1
 
 
 # worst of unequal values
