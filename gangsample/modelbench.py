@@ -15,8 +15,9 @@ from .measure import STAGE_TRACES
 from .rawfile import RawFileError, read
 from .waveform import WaveformError
 
-SEGMENTS = 4
-LEVELS = 32
+# Levels 100 mV apart lie 25 mV from every threshold, two to four a code.
+SEGMENTS = 2
+LEVELS = 20
 REACH = 0.95
 # the lead-ins of the first segment lie below the ramp, as in the ramp bench
 FIRST_LEAD_INS = (-0.98, -0.965)

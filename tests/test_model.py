@@ -8,6 +8,7 @@ from stage_waves import Stage, write_raw
 from gangsample import blockruns, linearity, model, modelbench, spectrum, transfer
 from gangsample.blocks import BackEnd, Mdac, SaAdc, correct, two_pole_settling
 from gangsample.rawfile import RawFileError
+from gangsample.waveform import WaveformError
 
 CYCLES = 1945
 SAMPLES = 4096
@@ -218,6 +219,27 @@ def test_worst_residue_difference_in_either_order(tmp_path, errors):
     assert figures["codes_differing"] == 0
 
 
+def test_agreement_ramp_levels_typed_in():
+    segments = modelbench.ramp_levels()
+    assert segments[0] == pytest.approx([-0.98, -0.965, -0.95, -0.85, -0.75, -0.65, -0.55, -0.45, -0.35, -0.25,
+                                         -0.15, -0.05])
+    assert segments[1] == pytest.approx([-0.15, -0.05, 0.05, 0.15, 0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85, 0.95])
+
+
+def test_agreement_ramp_converts_every_code_clear_of_the_thresholds():
+    judged = [level for segment in modelbench.ramp_levels() for level in segment[2:]]
+    assert min(abs(level - threshold) for level in judged for threshold in transfer.THRESHOLDS) > 0.024
+    codes = [transfer.code(level, 1.0) for level in judged]
+    assert all(2 <= codes.count(code) <= 4 for code in transfer.CODES)
+
+
+def test_segment_with_a_missing_conversion_fails(tmp_path):
+    segments = [[0.10, 0.15, 0.30, 0.55]]
+    write_raw(tmp_path / "segment0.raw", segment_stage(segments[0][:3], 0.0).waves())
+    with pytest.raises(WaveformError):
+        modelbench.agreement(ideal_parameters(), tmp_path, segments)
+
+
 # block runs
 
 def test_timing_run_reads_delays_attenuation_and_offset(tmp_path):
@@ -295,11 +317,16 @@ def test_truncated_timing_raw_file_fails(tmp_path):
         blockruns.timing_figures(path)
 
 
-def test_truncated_segment_raw_file_fails(tmp_path):
+@pytest.mark.parametrize("damage", ["truncated", "garbled"])
+def test_damaged_segment_raw_file_fails(tmp_path, damage):
     segments = [[0.10, 0.15, 0.30, 0.55]]
     write_raw(tmp_path / "segment0.raw", segment_stage(segments[0], 0.0).waves())
-    data = (tmp_path / "segment0.raw").read_bytes()
-    (tmp_path / "segment0.raw").write_bytes(data[: len(data) - 1000])
+    data = bytearray((tmp_path / "segment0.raw").read_bytes())
+    if damage == "truncated":
+        data = data[: len(data) - 1000]
+    else:
+        data[-4000:-3000] = b"\xff" * 1000
+    (tmp_path / "segment0.raw").write_bytes(bytes(data))
     with pytest.raises(RawFileError):
         modelbench.agreement(ideal_parameters(), tmp_path, segments)
 
