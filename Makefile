@@ -98,7 +98,7 @@ clean:
 # Run the ramp at typical on a copy with the threshold fault planted
 # The patch changes the SA DAC schematic, while the stage simulates the extracted SA core
 # wherever a layout exists, so the ramp runs on the schematics here. The target passes
-# only when ramp_thresholds is missed, and takes about 11 minutes on two cores.
+# only when ramp_thresholds is missed, and takes about 4 minutes on two cores.
 FAULT_COPY := build/fault-threshold
 .PHONY: fault-threshold
 fault-threshold:

@@ -112,8 +112,10 @@ Planted threshold fault
 
 The ramp's threshold row must catch a threshold that has moved by more than Vref/8. The planted
 fault ``tests/faults/threshold_unit.patch`` draws the P-side bit-0 unit of the SA DAC 7.85 µm
-square in place of 4.85 µm, which moves the thresholds at ±5Vref/8 by about 133 mV towards zero and
-those at ±Vref/8 by about 92 mV. You run it with::
+square in place of 4.85 µm. On the ramp at tt the thresholds at ±5Vref/8 then lie 100 to 150 mV
+nearer zero, those at ±Vref/8 52.5 to 100 mV nearer zero, and those at ±3Vref/8 52.5 to 100 mV
+further from zero. The bounds are the levels of the previous staircase on either side of each
+moved threshold. You run it with::
 
     make fault-threshold
 
@@ -121,26 +123,38 @@ The target copies the project's tracked files into ``build/fault-threshold``, ap
 builds the netlists and the co-simulation library, and runs the ramp at tt on two cores. The patch
 changes the schematic, and the stage simulates the extracted SA core wherever a layout exists, so
 the ramp runs with ``--schematic``. The target fails unless the row ramp_thresholds is missed.
-The ramp takes about 20 CPU-minutes (14 s a conversion), too long for CI.
+The ramp takes about 6 CPU-minutes (10 s a conversion on a loaded machine), and the fault is run
+outside CI.
 
-.. list-table:: Run of ``make fault-threshold`` at commit 8bddf29 (2026-12-21, 10.7 minutes of wall time)
+.. list-table:: Runs of ``make fault-threshold``, 2026-12-21
    :header-rows: 1
 
    * - Segment
-     - threshold_error_mv
-     - Threshold that moved
+     - Current staircase, commit ab6440f
+     - Previous staircase, commit f1bd935
    * - 0
-     - 150
-     - −5Vref/8
+     - 205 mV
+     - 150 mV
    * - 1
-     - 100
-     - −Vref/8
+     - 205 mV
+     - 100 mV
    * - 2
-     - 100
-     - +Vref/8
+     - 205 mV
+     - 100 mV
    * - 3
-     - 150
-     - +5Vref/8
+     - 205 mV
+     - 150 mV
+   * - Wall time
+     - 3.4 minutes
+     - 7.7 minutes
+   * - Analysis time, four runs
+     - 346 s
+     - 875 s
 
-Segments 0 and 3 miss the 125 mV limit, so the fault is caught. The ±Vref/8 thresholds move by
-less than Vref/8, and segments 1 and 2 stay within the limit, as they should.
+Every segment of the current staircase misses the 125 mV limit, so the fault is caught. Each moved
+threshold has passed the outer level of its group, 45 mV from its place, so each reads that level's
+45 mV and its step of 160 mV to the next group (Stage integration, Ramp staircase). The codes go
+from −3 straight to −1 between the levels −0.58 and −0.42 V, and from +1 straight to +3 between
+0.42 and 0.58 V. The previous staircase caught the fault in segments 0 and 3 on the thresholds at
+±5Vref/8, while segments 1 and 2 read 100 mV, the ±3Vref/8 and ±Vref/8 thresholds having moved by
+less than Vref/8.

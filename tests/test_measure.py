@@ -358,8 +358,8 @@ def test_threshold_beyond_the_fine_levels_reads_the_coarse_step(tmp_path):
 
 @pytest.mark.parametrize("segment", range(4))
 def test_planted_threshold_fault_fails_every_segment(tmp_path, segment):
-    # the thresholds at +-5Vref/8 moved 133 mV and those at +-Vref/8 92 mV towards zero
-    moves = {-0.625: 0.133, 0.625: -0.133, -0.125: 0.092, 0.125: -0.092}
+    # +-5Vref/8 133 mV and +-Vref/8 92 mV nearer zero, +-3Vref/8 60 mV further out, as the fault's ramps place them
+    moves = {-0.625: 0.133, 0.625: -0.133, -0.125: 0.092, 0.125: -0.092, -0.375: -0.060, 0.375: 0.060}
     levels = ramp_deck_segments()[segment]
     stage = ramp_stage(levels[:-1], single_threshold_code(moves), following=levels[-1])
     figures = run("ramp", stage, tmp_path)
