@@ -125,10 +125,12 @@ Ramp staircase
 
 The ramp bench is a staircase in four segments (parameter ``segment``, 0 to 3) that run side by
 side. Each level is set 5 ns after CLK rises and held through the next sampling edge, so the
-input is still when it is sampled and no aperture delay enters. The levels step by 15 mV within
-±52.5 mV of each threshold that decides a code (±Vref/8, ±3Vref/8, ±5Vref/8), offset by 7.5 mV
-so that no level sits on a threshold, and from ±0.89 to ±0.95 Vref at the ends. Between these,
-steps are 42.5 to 50 mV.
+input is still when it is sampled and no aperture delay enters. The judged levels lie 15 mV and
+45 mV either side of each threshold that decides a code (±Vref/8, ±3Vref/8, ±5Vref/8), and at
+±0.95 Vref. These are the levels that set the two figures. The threshold figure is read next to a
+threshold, and the residue is largest at the ends (800 mV), against 440 mV next to a threshold. No
+level lies between the groups, so the staircase steps by 160 mV from one threshold's group to the
+next and by 280 mV from each end to the nearest group.
 
 .. list-table:: Staircase segments
    :header-rows: 1
@@ -139,28 +141,163 @@ steps are 42.5 to 50 mV.
      - Following level (V)
    * - 0
      - −0.98, −0.965
-     - −0.95 to −0.475
-     - −0.4275
+     - −0.95, −0.67, −0.64, −0.61, −0.58, −0.42, −0.39
+     - −0.36
    * - 1
-     - −0.525, −0.475
-     - −0.4275 to −0.025
-     - 0.025
+     - −0.42, −0.39
+     - −0.36, −0.33, −0.17, −0.14, −0.11, −0.08
+     - 0.08
    * - 2
-     - −0.0725, −0.025
-     - 0.025 to 0.4275
-     - 0.475
+     - −0.11, −0.08
+     - 0.08, 0.11, 0.14, 0.17, 0.33, 0.36
+     - 0.39
    * - 3
-     - 0.4125, 0.4275
-     - 0.475 to 0.95
+     - 0.33, 0.36
+     - 0.39, 0.42, 0.58, 0.61, 0.64, 0.67, 0.95
      - 0.965
 
-Each segment converts two lead-in levels and 19 judged levels, 76 judged conversions in all
-against 128 on the earlier continuous ramp. After the last conversion the staircase steps once
-more, and the measurement takes that following level from the source at the end of the run as
-the upper neighbour of the last judged level. A run that ends without that step stops with an
-error. You run one segment with ``signoff sim signoff/gangsample.toml ramp --corner tt --at
-segment=1``. At tt segments 0, 1 and 3 took 340 to 456 s of CPU each (runs of 2026-12-20, 21
-conversions), 16.2 to 21.7 s a conversion as the load of the machine varied.
+Each segment converts two lead-in levels and then its judged levels, 26 judged levels and 34
+conversions a corner. Segments 1 and 2 judge six levels and stop one period earlier than 0 and 3,
+which the deck's parameter ``conversions`` sets. After the last conversion the staircase steps
+once more, and the measurement takes that following level from the source at the end of the run
+as the upper neighbour of the last judged level. A run that ends without that step stops with an
+error. The measurement tests read the levels from the deck and check that every deciding
+threshold has its four levels, that the segments join into one rising staircase, and that each
+segment crosses a threshold, since a segment without a crossing gives no threshold reading. You
+run one segment with ``signoff sim signoff/gangsample.toml ramp --corner tt --at segment=1``.
+
+With exact thresholds the figure reads 30 mV, the step across each threshold. A threshold that
+has moved by 15 to 45 mV reads 45 mV, the 15 mV by which it passed a level and that level's step.
+A threshold that has moved by more than 45 mV gives the outer level of its group the wrong code,
+and that level's local step is the 160 mV or 280 mV step to the next group, so the figure reads
+at least 205 mV and the row fails. The row therefore fails from 45 mV of threshold error, where
+the previous staircase failed from about 100 mV. It is stricter than Vref/8 and still passes no
+threshold beyond it.
+
+The previous staircase stepped by 15 mV within ±52.5 mV of each threshold and from ±0.89 to
+±0.95 Vref, and by 42.5 to 50 mV between, with 19 judged levels and 21 conversions a segment. It
+read 15 mV at every corner in the CI run of commit 53fe81e. The current staircase reads 30 mV at
+every corner, so every threshold lies within 15 mV of its place, and the residue peak stays at
+the ends.
+
+.. list-table:: Ramp figures, ``signoff sim`` at each corner, commit a903613, 2026-12-21
+   :header-rows: 1
+
+   * - Corner
+     - threshold_error_mv
+     - residue_peak_mv
+   * - tt
+     - 30
+     - 799.99
+   * - ss_cold
+     - 30
+     - 799.95
+   * - ss_hot
+     - 30
+     - 799.85
+   * - ff_cold
+     - 30
+     - 800.22
+
+The previous and the current staircase were run at the same time, one segment of each at once,
+at tt and at ss_cold (``signoff sim`` of 2026-12-21, commit f1bd935 against a903613). Analysis
+times follow the load of the machine, and two runs of the previous staircase took 606 and 647 s
+at tt and 558 and 800 s at ss_cold. The count of accepted time points does not depend on the
+load, and it fell to 44 % at both corners.
+
+.. list-table:: Cost of the ramp, four runs a corner
+   :header-rows: 1
+
+   * - Corner
+     - Staircase
+     - Conversions
+     - Analysis time
+     - Per conversion
+     - Longest run
+     - Time points
+   * - tt
+     - previous
+     - 84
+     - 647 s
+     - 7.7 s
+     - 194 s
+     - 55,216
+   * - tt
+     - current
+     - 34
+     - 267 s
+     - 7.8 s
+     - 79 s
+     - 24,506
+   * - ss_cold
+     - previous
+     - 84
+     - 800 s
+     - 9.5 s
+     - 226 s
+     - 55,203
+   * - ss_cold
+     - current
+     - 34
+     - 350 s
+     - 10.3 s
+     - 113 s
+     - 24,531
+
+A conversion costs a little more than before, because each run spends about 920 time points
+(14 % of a segment of nine conversions) before its first conversion at 700 ns. About 90 of them
+fall before the first CLK edge, 200 in the first reset cycle and 630 in the cycle in which RSTN
+rises. RSTN must stay low for two cycles and the fixture sets the first CLK fall, so that time is
+kept. The two lead-ins are kept as well, although the first conversion after reset gives the
+same code as the same level inside the staircase, with a residue within 8 µV of it at tt and
+ss_cold (previous staircase, lead-ins of segments 1 to 3 against the same levels judged in
+segments 0 to 2).
+
+Start-up bench
+--------------
+
+The start-up bench ramps VDD from 0 in 1 µs with the clock running, holds RSTN low for two
+cycles, and converts +0.30, −0.30, +0.95 and −0.95 Vref in turn from the first CLK fall after
+the ramp (1.2 µs), 12 conversions. The figure can therefore read up to 12 cycles, and each level
+is converted once more after the eighth cycle, the row's limit, so a stage that never converts
+one of the levels right reads 9 to 12. The measurement stops with an error when the run holds
+fewer than 12 cycles after the ramp.
+
+Before commit 4d60a87 the bench converted 16 levels after the ramp and ran to 5.1 µs. Both
+versions were run at the same time at each corner (``signoff sim`` of 2026-12-21), and every one
+read 0 cycles.
+
+.. list-table:: Cost of the start-up bench
+   :header-rows: 1
+
+   * - Corner
+     - Conversions
+     - Analysis time
+     - Per conversion
+     - Time points
+   * - tt
+     - 16
+     - 122 s
+     - 7.6 s
+     - 11,570
+   * - tt
+     - 12
+     - 103 s
+     - 8.6 s
+     - 9,054
+   * - ss_cold
+     - 16
+     - 179 s
+     - 11.2 s
+     - 11,495
+   * - ss_cold
+     - 12
+     - 131 s
+     - 10.9 s
+     - 8,978
+
+The 1.2 µs before the first counted conversion take about 1,730 time points, so the bench keeps
+78 % of its time points with three quarters of its conversions.
 
 Simulation settings
 -------------------
