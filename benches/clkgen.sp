@@ -105,6 +105,39 @@ echo "gap_phi1_phi2_ns = $&gap_phi1_phi2_ns"
 * Hold PHI2 past the sampling edge of a following stage on inverted CLK
 let hold_margin_ns = phi2_fall_ns - phi1e_fall_ns - 0.5
 echo "hold_margin_ns = $&hold_margin_ns"
+
+* Time the 10 to 90 % edges of the loaded phases
+meas tran early_fall_start when v(PHI1E)=high fall=1 td=clk_fall > /dev/null
+meas tran early_rise_end when v(PHI1E)=high rise=1 td=clk_rise > /dev/null
+meas tran track_fall_start when v(PHI1)=high fall=1 td=clk_fall > /dev/null
+meas tran track_rise_end when v(PHI1)=high rise=1 td=clk_rise > /dev/null
+meas tran track_b_rise_end when v(PHI1B)=high rise=1 td=clk_fall > /dev/null
+meas tran track_b_rise_start when v(PHI1B)=low rise=1 td=clk_fall > /dev/null
+meas tran track_b_fall_end when v(PHI1B)=low fall=1 td=clk_rise > /dev/null
+meas tran amplify_rise_end when v(PHI2)=high rise=1 td=clk_fall > /dev/null
+meas tran amplify_fall_start when v(PHI2)=high fall=1 td=clk_rise > /dev/null
+meas tran amplify_b_fall_end when v(PHI2B)=low fall=1 td=clk_fall > /dev/null
+meas tran amplify_b_rise_start when v(PHI2B)=low rise=1 td=clk_rise > /dev/null
+let phi1e_fall_edge_ns = (early_off - early_fall_start) * 1e9
+let phi1e_rise_edge_ns = (early_rise_end - early_on) * 1e9
+let phi1_fall_edge_ns = (track_off - track_fall_start) * 1e9
+let phi1_rise_edge_ns = (track_rise_end - track_on) * 1e9
+let phi1b_rise_edge_ns = (track_b_rise_end - track_b_rise_start) * 1e9
+let phi1b_fall_edge_ns = (track_b_fall_end - track_b_on) * 1e9
+let phi2_rise_edge_ns = (amplify_rise_end - amplify_on) * 1e9
+let phi2_fall_edge_ns = (amplify_off - amplify_fall_start) * 1e9
+let phi2b_fall_edge_ns = (amplify_b_fall_end - amplify_b_on) * 1e9
+let phi2b_rise_edge_ns = (amplify_b_off - amplify_b_rise_start) * 1e9
+echo "phi1e_fall_edge_ns = $&phi1e_fall_edge_ns"
+echo "phi1e_rise_edge_ns = $&phi1e_rise_edge_ns"
+echo "phi1_fall_edge_ns = $&phi1_fall_edge_ns"
+echo "phi1_rise_edge_ns = $&phi1_rise_edge_ns"
+echo "phi1b_rise_edge_ns = $&phi1b_rise_edge_ns"
+echo "phi1b_fall_edge_ns = $&phi1b_fall_edge_ns"
+echo "phi2_rise_edge_ns = $&phi2_rise_edge_ns"
+echo "phi2_fall_edge_ns = $&phi2_fall_edge_ns"
+echo "phi2b_fall_edge_ns = $&phi2b_fall_edge_ns"
+echo "phi2b_rise_edge_ns = $&phi2b_rise_edge_ns"
 .endc
 
 .end
