@@ -33,8 +33,9 @@ at ff, −40 C, 1.98 V, where the PMOS is strongest and the capacitor smallest.
 
 Each source feeds a splitter that makes the phase and its complement. One branch
 has two inverters. The other has an always-on pass gate and one inverter, and the
-pass gate is sized so that both branches have the same delay. The two output
-inverters of a splitter are identical.
+pass gate is sized so that both branches have about the same delay. The two
+output inverters of a splitter are equal, except in the PHI1 splitter, where
+PHI1B carries 1.6 times the load of PHI1 and its inverter is a tenth wider.
 
 .. list-table:: clkgen ports, in netlist order
    :header-rows: 1
@@ -74,17 +75,17 @@ inverters of a splitter are identical.
      - nor2_4
      - forms ``early`` and drives a splitter and the delay cell
    * - x3
-     - clkdlybuf4s50_2
-     - PHI1 falls about 0.8 ns after PHI1E at ss_cold
+     - clkdlybuf4s18_2
+     - PHI1 falls 0.92 ns after PHI1E at ss_cold and 0.50 ns at ff_cold
    * - x4
      - nand3_2
      - forms ``amplify_n``
    * - x5, x8
      - clkdlybuf4s50_1, clkdlybuf4s25_1
-     - hold PHI1 and PHI1E off after the loaded PHI2 falls, 0.35 ns at ff_cold
+     - hold PHI1 and PHI1E off after the loaded PHI2 falls, 0.53 ns at ff_cold
    * - Mh1
      - W 0.42 / L 2 µm
-     - charges ``hold_n`` slowly, PHI2 falls 2.8 ns after CLK rises at ff_cold
+     - charges ``hold_n`` slowly, PHI2 falls 2.9 ns after CLK rises at ff_cold
    * - Mh2
      - W 1 / L 0.15 µm
      - resets ``hold_n`` within 0.3 ns
@@ -94,15 +95,30 @@ inverters of a splitter are identical.
    * - x6
      - inv_2
      - restores the edge of ``hold_n`` as ``clk_late``
-   * - pre-driver
-     - W 1 / 2 µm
-     - fan-out of 8 into the output pair
-   * - pass gate
-     - W 0.5 / 5 µm
-     - matches the pre-driver delay on both edges within 60 ps at ss_cold
-   * - output pair
-     - W 8 / 16 µm, 4 fingers
-     - about 0.3 pF of switch gates with 10 to 90 % edges under 0.3 ns
+   * - Me1, Me2 and Ma1, Ma2
+     - W 2 / 4 µm
+     - pre-drivers of the PHI1E and PHI2 splitters, fan-out of 8 into the output pair
+   * - Ml1, Ml2
+     - W 2.25 / 4.5 µm
+     - pre-driver of the PHI1 splitter, fan-out of 8 into the PHI1 pair
+   * - Me3, Me4 and Ma3, Ma4
+     - W 1 / 10 µm
+     - pass gates, PHI1EB within 60 ps of PHI1E and PHI2 within 0.12 ns of PHI2B at ss_cold
+   * - Ml3, Ml4
+     - W 1.4 / 14 µm
+     - pass gate, PHI1B crosses mid-supply 0.34 ns after PHI1 at ss_cold
+   * - Me5 to Me8
+     - W 16 / 32 µm, 8 fingers
+     - PHI1E (0.09 pF) with a 0.10 ns falling edge at ss_cold, and PHI1EB at the same size
+   * - Ml5, Ml6
+     - W 18 / 36 µm, 9 fingers
+     - PHI1 (1.6 pF) with edges of 0.36 and 0.80 ns at ss_cold
+   * - Ml7, Ml8
+     - W 20 / 40 µm, 10 fingers
+     - PHI1B (2.5 pF) with edges of 1.06 and 0.69 ns at ss_cold
+   * - Ma5 to Ma8
+     - W 16 / 32 µm, 8 fingers
+     - PHI2B (0.76 pF) and PHI2 (0.72 pF) with edges of 0.55 ns or less at ss_cold
 
 Each phase line carries a 20 fF wire estimate inside the cell.
 
@@ -113,9 +129,11 @@ timed at half the supply from the CLK crossing. The two gaps are taken between 1
 and 90 % crossings, so that both switches are off, and each is the smaller of the
 gap between the phases and the gap between their complements. hold_margin_ns is
 the time from a following stage's sampling instant, CLK rising + d + 0.5 ns, to
-PHI2 falling, and must be at least 1 ns.
+PHI2 falling, and must be at least 1 ns. The bench also prints the 10 to 90 % edge
+of every loaded phase in both directions (``phi1b_rise_edge_ns`` and the like),
+which no row judges.
 
-.. list-table:: clkgen timing, ``benches/clkgen.sp`` through ``signoff sim`` at commit badbad4, schematic (ns)
+.. list-table:: clkgen timing, ``signoff sim signoff/gangsample.toml clkgen`` at each corner, 2026-12-21, schematic (ns)
    :header-rows: 1
 
    * - Figure
@@ -126,63 +144,282 @@ PHI2 falling, and must be at least 1 ns.
      - ff_cold
    * - phi1e_fall_ns
      - CLK falling
-     - 0.568
-     - 0.828
-     - 0.734
-     - 0.453
+     - 0.585
+     - 0.854
+     - 0.762
+     - 0.455
    * - phi1_fall_ns
      - CLK falling
-     - 1.289
-     - 1.861
-     - 1.784
-     - 0.978
+     - 1.267
+     - 1.775
+     - 1.776
+     - 0.951
    * - phi2_rise_ns
      - CLK falling
-     - 26.65
-     - 26.89
-     - 26.99
-     - 26.44
+     - 26.76
+     - 27.03
+     - 27.18
+     - 26.50
    * - phi2_fall_ns
      - CLK rising
-     - 3.722
-     - 3.987
-     - 3.916
-     - 2.792
+     - 3.870
+     - 4.267
+     - 4.132
+     - 2.916
    * - phi1_rise_ns
      - CLK rising
-     - 5.423
-     - 6.723
-     - 6.472
-     - 4.017
+     - 5.670
+     - 7.137
+     - 6.775
+     - 4.287
    * - phi1e_rise_ns
      - CLK rising
-     - 4.697
-     - 5.548
-     - 5.400
-     - 3.482
+     - 4.986
+     - 6.051
+     - 5.794
+     - 3.731
    * - gap_phi2_phi1_ns
      - PHI2 falling
-     - 0.554
-     - 1.142
-     - 0.922
-     - 0.351
+     - 0.777
+     - 1.567
+     - 1.211
+     - 0.528
    * - gap_phi1_phi2_ns
      - PHI1 falling
-     - 24.34
-     - 23.50
-     - 23.68
-     - 24.74
+     - 24.68
+     - 24.10
+     - 24.18
+     - 24.98
    * - hold_margin_ns
      - following stage's sample
-     - 2.654
-     - 2.659
-     - 2.682
-     - 1.839
+     - 2.785
+     - 2.913
+     - 2.870
+     - 1.961
 
 Loaded with the real switch gates, PHI2 falls more slowly than it did against the
 estimated loads of the first bench, and one clkdlybuf4s50_1 left only 0.24 ns
 between PHI2 falling and PHI1 rising at ff_cold. A clkdlybuf4s25_1 was added in
-series, which gives 0.35 ns there.
+series, which gave 0.35 ns there.
+
+Drivers
+~~~~~~~
+
+Each output pair is sized for the charge that its line moves in one edge. The
+table gives that charge over VDD at tt, wire estimate included. It was taken by
+running the clkgen bench's deck from a signoff run folder in ngspice, with the
+kit's ``spinit`` and a 0 V source in series with each output (2026-12-21). The
+PMOS halves of the samplers are only partly inverted between the input level and
+either rail, so the load of PHI1B is about a third of the gate-oxide capacitance
+of its devices. The 8 / 16 µm pairs of the first cut were noted as sized for about
+0.3 pF of gates, while they drove up to 1.37 pF with the 450 fF units.
+
+.. list-table:: Phase loads at tt, charge of one edge over VDD (pF)
+   :header-rows: 1
+
+   * - Line
+     - Gates it drives
+     - 450 fF units
+     - 1.1 pF units
+   * - PHI1E
+     - top-plate switches of both branches
+     - 0.063
+     - 0.092
+   * - PHI1EB
+     - none
+     - 0.019
+     - 0.019
+   * - PHI1
+     - sampler NMOS, SA reference gates
+     - 0.89
+     - 1.59
+   * - PHI1B
+     - sampler PMOS, SA reference gates, x4
+     - 1.37
+     - 2.54
+   * - PHI2
+     - feedback and output-reset samplers, code gates, CMFB
+     - 0.55
+     - 0.72
+   * - PHI2B
+     - feedback and output-reset samplers, CMFB
+     - 0.48
+     - 0.76
+
+The pairs are sized so that every edge at the switches is at least as fast at
+ss_cold as it was with the 450 fF units. The table compares the three states with
+the same bench. The first two columns come from copies of commits 4e70503 and
+f1bd935 with this bench in place of their own.
+
+.. list-table:: 10 to 90 % edges at ss_cold, ``signoff sim signoff/gangsample.toml clkgen --corner ss_cold``, 2026-12-21 (ns)
+   :header-rows: 1
+
+   * - Edge
+     - 450 fF units, 8 / 16 µm pairs
+     - 1.1 pF units, 8 / 16 µm pairs
+     - 1.1 pF units, this design
+   * - PHI1E falling
+     - 0.107
+     - 0.109
+     - 0.095
+   * - PHI1E rising
+     - 0.143
+     - 0.167
+     - 0.135
+   * - PHI1 falling
+     - 0.444
+     - 0.746
+     - 0.362
+   * - PHI1 rising
+     - 0.966
+     - 1.696
+     - 0.800
+   * - PHI1B rising
+     - 1.379
+     - 2.488
+     - 1.062
+   * - PHI1B falling
+     - 0.702
+     - 1.198
+     - 0.690
+   * - PHI2 rising
+     - 0.662
+     - 0.831
+     - 0.549
+   * - PHI2 falling
+     - 0.348
+     - 0.409
+     - 0.337
+   * - PHI2B falling
+     - 0.279
+     - 0.398
+     - 0.249
+   * - PHI2B rising
+     - 0.514
+     - 0.768
+     - 0.422
+
+At tt, ss_hot and ff_cold every edge is also as fast as with the 450 fF units,
+except PHI1E rising, which starts tracking and sets no sample. It takes 0.130
+against 0.127 ns at tt, 0.177 against 0.169 ns at ss_hot and 0.101 against
+0.098 ns at ff_cold (runs of the same day at each corner).
+
+The sampling instant stays on PHI1E, which falls first and drives the top-plate
+switches of both branches. With the wider pairs PHI1E falls 0.02 to 0.05 ns later
+than with the 450 fF units, within the 0.4 to 1 ns of d at every corner. At
+ff_cold PHI1 starts to fall (90 %) 0.33 ns after PHI1E has reached 10 %, against
+0.37 ns with the 450 fF units, and PHI1B starts to rise 0.35 ns after it. The
+lvt top-plate switches are already off when PHI1E passes mid-supply, because
+their sources sit at VCMI. These margins come from the same deck run in ngspice.
+
+The conversion starts when PHI1 crosses mid-supply at sa_ctrl's input, so the
+delay from CLK falling to PHI1 adds to every conversion, and the first code
+reaches the SA DAC's references through the gates on PHI1 and PHI1B. The stage
+benches give, with the 8 / 16 µm pairs of commit f1bd935 and with this design
+(``signoff sim`` of the conversion, aperture and power benches at each corner,
+2026-12-21):
+
+.. list-table:: Stage figures before and after the driver change
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - conversion time_ns, f1bd935
+     - 30.00
+     - 38.03
+     - 32.95
+     - 29.63
+   * - conversion time_ns, this design
+     - 29.77
+     - 37.80
+     - 32.67
+     - 29.17
+   * - time_ns with ``logic_fast = 1``, this design
+     - 20.46
+     - 28.41
+     - 23.28
+     - 19.75
+   * - unsettled_decisions, both sets of logic delays, this design
+     - 0
+     - 0
+     - 0
+     - 0
+   * - late_code_moves, this design
+     - 0
+     - 0
+     - 0
+     - 0
+   * - aperture difference_mv, f1bd935
+     - 1.09
+     - 0.84
+     - 1.12
+     - 1.11
+   * - aperture difference_mv, this design
+     - 1.07
+     - 0.83
+     - 1.09
+     - 8.17
+
+The power bench at tt reads 1.217 mW for the whole stage with the 8 / 16 µm pairs
+and 1.223 mW with this design (``signoff sim`` of the power bench, 2026-12-21).
+Because PHI1 now falls closer behind PHI1E, the step bench was run at ff_cold on
+both netlists side by side. It reads a residue error of 0.215 mV with the
+8 / 16 µm pairs and 0.122 mV with this design, and a hold excursion of 7.09 and
+7.54 mV.
+
+The wider drivers add 1.5 to 2.8 % to the accepted time points of the stage
+benches (conversion, aperture, power and step at each corner they were run), and
+the clkgen bench keeps its 8562 points and about 40 s. Runs of both netlists side
+by side took the same analysis time within the machine's spread: 142.0 against
+141.2 s for the aperture bench at tt, 113.3 against 107.1 s for the power bench at
+tt, 64.3 against 62.8 s for the step bench at ff_cold, and 73.2 and 73.0 against
+84.9 and 78.5 s for the conversion bench at ss_cold in two pairs of runs.
+
+The aperture figure at ff_cold comes from one of its 16 samples. In that
+conversion the simulator takes a 0.15 ns step across the first comparator clock,
+where the SA branch is read, and the comparator's kickback starts inside that
+step, so the top-plate difference interpolated at the clock crossing is 7 mV off.
+The other 15 samples differ by at most 1.7 mV, and the branch delays differ by
+8 ps. The figure depends on how the bench reads the SA branch, not on the clock
+generator.
+
+Attempts on the way to these sizes, with the runs that judged them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+     - Run
+   * - none, 8 / 16 µm pairs with the 1.1 pF units
+     - gap_phi2_phi1_ns 0.24 at ff_cold (0.35 before), PHI1B rising 2.49 ns at
+       ss_cold, PHI1 crossing mid-supply 0.20 ns later, conversion 38.03 ns at
+       ss_cold
+     - ``signoff sim`` clkgen and conversion at each corner
+   * - pairs scaled with the loads (PHI1E and PHI2 × 1.5, PHI1 × 2), x3 kept
+     - most edges restored and a gap of 0.42 ns at ff_cold, but PHI1 at 2.11 ns at
+       ss_cold, later than before, because the output stage of clkdlybuf4s50_2
+       (1 µm PMOS, 0.42 µm NMOS) drives the wider pre-driver and pass gate
+       0.14 ns slower
+     - the clkgen deck in ngspice, ss_cold and ff_cold
+   * - x3 clkdlybuf4s25_2, PHI1E and PHI2 pairs × 1.75
+     - PHI1 at 1.87 ns, conversion 37.93 ns at ss_cold. The worst conversion is
+       the input on +Vref/8, whose first decision regenerates for 1.7 ns, and
+       PHI1E rose in 0.146 ns against 0.143
+     - ``signoff sim`` conversion at ss_cold, the clkgen deck in ngspice
+   * - a PHI1 pre-driver with a fan-out of 5 (W 3 / 6 µm)
+     - PHI1 unchanged at 1.89 ns at ss_cold, because x3 lost what the splitter
+       gained
+     - the clkgen deck in ngspice
+   * - x3 clkdlybuf4s15_2
+     - PHI1 only 0.02 ns earlier at ss_cold than with clkdlybuf4s18_2, so not taken
+     - the clkgen deck in ngspice
+   * - x3 clkdlybuf4s18_2, PHI1E and PHI2 pairs × 2 (this design)
+     - every row met at every corner, conversion 37.80 ns at ss_cold
+     - ``signoff sim`` of each bench at each corner
 
 SA control
 ----------
@@ -640,6 +877,14 @@ Problems met
    * - Complements led their phases by up to 100 ps at ss_cold.
      - A 1 / 2 µm pass gate is faster than the pre-driver on a falling input.
      - The pass gate is 0.5 / 5 µm, which brings every edge within 60 ps.
+   * - With the switch gates of the stage as loads, PHI1B crossed mid-supply
+       0.53 ns after PHI1 at ss_cold, and 0.34 ns after it with the drivers of
+       the 1.1 pF units.
+     - PHI1B carries 1.6 times the load of PHI1, and the pass gate was matched
+       to the pre-driver against equal loads.
+     - None needed, because both open after PHI1E and the first comparator clock
+       comes at least 3.9 ns after PHI1B (ff_cold, fast logic delays). PHI1B's
+       inverter is a tenth wider than PHI1's.
    * - The bench stopped with no valid model for the lvt PMOS load.
      - The kit's pfet_01v8_lvt starts at L = 0.35 µm.
      - The sampler PMOS loads use L = 0.35 µm. The sampler itself must do the same.
@@ -659,7 +904,8 @@ Not done yet
 ------------
 
 The conversion figures above come from a behavioural comparator, so they do not
-stand for the conversion bench of the stage. The loads of PHI1EB, PHI2 and PHI2B
-are estimates until the MDAC and OTA schematics exist. sa_ctrl has been through
+stand for the conversion bench of the stage. clkgen's loads come from the MDAC,
+SA core and CMFB netlists with a 20 fF wire estimate on each line, so its drivers
+are checked again once the MDAC is drawn. sa_ctrl has been through
 the flow (see Flow), but the bridges still carry the 1 ns default, so the stage's
 benches do not use its path delays yet.
