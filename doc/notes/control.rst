@@ -539,7 +539,9 @@ decisions at ss_hot, up to 110 mV off at the input, and 15.3 mV at tt (runs of
 settles within 1.2 mV at ss_hot, 0.3 mV at tt, 0.1 mV at ss_cold and 6.4 mV at
 ff_cold (4.1 mV with the fast delays). The conversion takes 37.9 ns at ss_cold,
 32.8 ns at ss_hot, 29.7 ns at tt and 29.2 ns at ff_cold with the slow delays
-(19.8 ns with the fast ones), against the 40 ns limit.
+(19.8 ns with the fast ones), against the 40 ns limit. With the 1.1 pF MDAC units and
+clkgen's re-sized drivers it takes 37.80, 32.67, 29.77 and 29.17 ns (19.75 ns at ff_cold with the
+fast delays), as the clock section gives.
 
 Build the library with ``make cosim``. It writes ``build/sa_ctrl_cosim.so``,
 which sa_logic loads through ``$ROOT/build/sa_ctrl_cosim.so``. In a deck of your
@@ -903,9 +905,7 @@ Problems met
 Not done yet
 ------------
 
-The conversion figures above come from a behavioural comparator, so they do not
+The figures of the conversion check come from a behavioural comparator, so they do not
 stand for the conversion bench of the stage. clkgen's loads come from the MDAC,
 SA core and CMFB netlists with a 20 fF wire estimate on each line, so its drivers
-are checked again once the MDAC is drawn. sa_ctrl has been through
-the flow (see Flow), but the bridges still carry the 1 ns default, so the stage's
-benches do not use its path delays yet.
+are checked again once the MDAC is drawn.
