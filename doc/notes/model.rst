@@ -19,8 +19,8 @@ model on the next run. Two command benches hold the model:
      - every parameter, ``enob_bits``, ``dnl_yield_pct`` and the yield under the kit's simulated
        MIM statistic
    * - agreement
-     - the block decks and a transistor ramp of 32 conversions in four segments side by side
-       (about 10 CPU minutes at tt)
+     - the block decks and a transistor ramp of 20 conversions in two segments side by side
+       (about 3 CPU minutes at tt)
      - every parameter, ``residue_difference_mv``
 
 You run them one corner at a time while you work::
@@ -117,7 +117,7 @@ cell library.
      - 3.33 mV rms at the input, its budget of 10 mV 3σ, because ngspice devices are silent in
        transient and no noise run of the comparator exists
 
-Figures of the model bench at each corner (runs of 2026-12-21, ``signoff sim``, schematic MDAC,
+Figures of the model bench at each corner (clean-clone CI run of commit f43ce4b, schematic MDAC,
 OTA, CMFB, bias and clkgen with the extracted SA core):
 
 .. list-table::
@@ -129,72 +129,72 @@ OTA, CMFB, bias and clkgen with the extracted SA core):
      - ss_hot
      - ff_cold
    * - MDAC unit (fF)
-     - 450.0
-     - 508.1
-     - 508.1
-     - 395.4
+     - 1118.6
+     - 1257.3
+     - 1257.3
+     - 987.6
    * - SA unit (fF)
      - 50.0
      - 57.9
      - 57.9
      - 42.8
    * - β
-     - 0.2344
-     - 0.2374
-     - 0.2350
-     - 0.2341
+     - 0.2430
+     - 0.2445
+     - 0.2432
+     - 0.2429
    * - summing-node parasitic (fF)
-     - 120
-     - 107
-     - 130
-     - 107
+     - 129
+     - 113
+     - 140
+     - 115
    * - OTA DC gain (dB)
-     - 89.6
-     - 88.6
-     - 83.6
-     - 93.3
+     - 89.7
+     - 89.0
+     - 83.7
+     - 93.4
    * - crossover (MHz)
-     - 38.0
-     - 38.8
-     - 28.2
-     - 51.8
+     - 31.2
+     - 31.6
+     - 23.3
+     - 42.7
    * - phase margin (°)
-     - 83.5
-     - 94.6
-     - 88.3
-     - 77.7
+     - 84.3
+     - 94.8
+     - 88.5
+     - 79.0
    * - amplify time (ns)
-     - 85.9
-     - 85.8
-     - 85.6
+     - 85.7
+     - 85.7
+     - 85.5
      - 85.9
    * - settling error (ppm)
-     - 5·10\ :sup:`−5`
-     - 8·10\ :sup:`−4`
-     - 0.16
-     - 3·10\ :sup:`−13`
+     - 6·10\ :sup:`−3`
+     - 4·10\ :sup:`−2`
+     - 2.68
+     - 1·10\ :sup:`−8`
    * - aperture delay (ns)
-     - 1.380
-     - 1.360
-     - 1.679
-     - 1.285
+     - 2.503
+     - 2.348
+     - 2.912
+     - 2.340
    * - branch difference, SA less MDAC (ns)
-     - −0.035
-     - +0.003
-     - −0.034
-     - −0.023
+     - −0.054
+     - −0.027
+     - −0.071
+     - −0.038
    * - SA attenuation
      - 0.882
      - 0.894
      - 0.895
      - 0.867
    * - residue offset (mV)
-     - 0.005
-     - 0.011
-     - 0.010
-     - 0.011
+     - 0.069
+     - 0.047
+     - 0.175
+     - 0.030
    * - comparator offset σ (mV)
-     - 5.57
+     - 5.58
      - 5.50
      - 5.50
      - 5.67
@@ -204,15 +204,17 @@ OTA, CMFB, bias and clkgen with the extracted SA core):
      - 2.57
      - 2.57
    * - sampling noise (µV rms)
-     - 65.7
-     - 54.8
-     - 67.6
-     - 61.7
+     - 42.4
+     - 35.4
+     - 43.7
+     - 39.8
 
-The aperture delays agree with the aperture bench of the CI run in gangsample-frontend, Results
-(1.30, 1.37, 1.62 and 1.10 ns), which fits a sine over 16 conversions of the whole stage, within 0.19 ns, and the
-branch differences within 0.01 ns. The comparator offset σ from the kit's data for the input pair
-alone lies within the 5.29 to 5.93 mV that the offset bench draws from 30 samples.
+The aperture delays agree with the aperture bench of the same CI run (2.39, 2.41, 2.80 and
+2.09 ns at tt, ss_cold, ss_hot and ff_cold), which fits a sine over 16 conversions of the whole
+stage, within 0.25 ns, and the branch differences within 0.012 ns. The comparator offset σ from the
+kit's data for the input pair alone lies 1.0 to 1.4 mV below the 6.60 to 6.91 mV that the offset
+bench draws from 30 samples at the slow corners, because the rest of the comparator and the DAC
+are not counted.
 
 ENOB
 ----
@@ -228,17 +230,17 @@ that of every other bin but DC, and ENOB = (SINAD − 1.76 dB)/6.02 dB.
      - ENOB (bits)
      - SINAD (dB)
    * - tt
-     - 9.907
-     - 61.40
+     - 9.915
+     - 61.45
    * - ss_cold
-     - 9.914
-     - 61.44
+     - 9.919
+     - 61.47
    * - ss_hot
-     - 9.903
-     - 61.38
-   * - ff_cold
      - 9.906
-     - 61.39
+     - 61.40
+   * - ff_cold
+     - 9.918
+     - 61.47
 
 The same sine through the model with ideal blocks and no noise reads 9.91 bits, so at these
 parameters the stage's ENOB is set by the 10-bit quantization, and the stretch row's 9.3 bits is
@@ -249,7 +251,7 @@ DNL yield
 ---------
 
 Each draw scales every MDAC and SA DAC unit by 1 + σ·N(0, 1), with σ the MIM statistic over the
-root of the unit's drawn area (220.5 µm² and 23.5 µm²), and adds a comparator and an OTA offset
+root of the unit's drawn area (552.25 µm² and 23.5 µm²), and adds a comparator and an OTA offset
 drawn with the σ above. A static ramp over ±1.02 Vref with 32 points to an LSB then gives the DNL
 of codes 1 to 1022 from their counts over the mean count, so a DNL is read to 1/32 LSB. A draw
 passes when every one of these codes occurs and every \|DNL\| is below 0.5 LSB. The draws come
@@ -269,59 +271,61 @@ run here uses give 0.47 % over the same root, and that is
      - Yield, 0.47 % (%)
      - Median worst DNL (LSB)
    * - tt
-     - 92.1
-     - 0.281
+     - 99.5
+     - 0.187
      - 100
-     - 0.063
+     - 0.031
    * - ss_cold
-     - 92.0
-     - 0.281
+     - 99.6
+     - 0.187
      - 100
-     - 0.063
+     - 0.031
    * - ss_hot
-     - 92.1
-     - 0.281
+     - 99.4
+     - 0.187
      - 100
      - 0.063
    * - ff_cold
-     - 91.7
-     - 0.281
+     - 99.6
+     - 0.187
      - 100
-     - 0.063
+     - 0.031
 
-Under the reference statistic the 500 fF units miss the 99 % stretch row, as the hand estimate in MDAC,
-Mismatch and the unit size foresaw (90 %). Each residue jump is Vref·C\ :sub:`s,k`/C\ :sub:`f`, so its error
-has a σ of about √2 times the unit's, 0.27 %, or 0.34 LSB of the 10-bit output, at six
-thresholds. The comparator and OTA offsets do not enter the DNL, since redundancy absorbs the
+Under the reference statistic the 1.1 pF units meet the 99 % stretch row at every corner, as the
+hand estimate in MDAC, Mismatch and the unit size foresaw (99.4 %). Each residue jump is
+Vref·C\ :sub:`s,k`/C\ :sub:`f`, so its error has a σ of about √2 times the unit's, 0.17 %, or
+0.21 LSB of the 10-bit output, at six thresholds. The 450 fF units (220.5 µm²) gave 0.27 %,
+0.34 LSB and a yield of 91.7 to 92.1 % (clean-clone CI run of commit 53fe81e). The comparator and OTA offsets do not enter the DNL, since redundancy absorbs the
 first and the second shifts every code alike.
 
 Agreement with the transistors
 ------------------------------
 
-The agreement bench converts 32 levels evenly spaced over ±0.95 Vref (61.3 mV apart) on the whole
-stage, in four segments of eight. Each segment starts after reset with two lead-in conversions,
-the two levels below its first one (−0.98 and −0.965 Vref for the first segment), which are not
-judged. The measurement reads each conversion as the stage benches do, and the model computes the
-residue at the same input and the transistors' code. The figure is the largest difference.
+The agreement bench converts 20 levels evenly spaced over ±0.95 Vref (100 mV apart) on the whole
+stage, in two segments of ten. Every level lies 25 mV from a threshold, two to four levels a code.
+Each segment starts after reset with two lead-in conversions, which are not judged: the two levels
+below the ramp (−0.98 and −0.965 Vref) for the first segment, and the last two levels of the first
+segment for the second. The measurement reads each conversion as the stage benches do, and the
+model computes the residue at the same input and the transistors' code. The figure is the largest
+difference.
 
-At tt (run of 2026-12-21) the largest difference is 0.133 mV, against the 1.5 mV row, and every
-one of the 32 codes equals the model's. The difference is odd in the input, from +0.132 mV at
-−0.95 Vref to −0.133 mV at +0.95 Vref, because the transistors' residue gain is closer to 4 than
-the finite-gain term 1/(1 + 1/(A0·β)) that the model takes from the loop run. Each segment took
-135 to 138 s of ngspice analysis.
+In the clean-clone CI run of commit f43ce4b the largest difference at tt is 0.155 mV, against the
+1.5 mV row, and every one of the 20 codes equals the model's. Each segment took 93 to 95 s of
+ngspice analysis. The earlier ramp of 32 levels in four segments read 0.193 mV at tt on the same
+circuit, and the shorter one 0.184 mV (``signoff sim``, 2026-12-21).
 
 Planted fault
 -------------
 
-``tests/faults/feedback_unit_by_area.patch`` draws both MDAC feedback units 15.81 µm square, the
-size that gives 500 fF from the area capacitance alone, while the sampling units keep 14.85 µm.
-With the 0.15 µm edge growth of the kit's model each feedback unit is 13 % larger than a sampling
-unit. At ±Vref every unit goes to the same reference, so the full-scale residue stays exact and
-the step bench can't see the fault. Away from full scale the residue is off by
-(e/(1 + e))·(D − 3·Vin/Vref)·Vref for a feedback unit e larger, 47 mV at the stage bench's
+``tests/faults/feedback_unit_by_area.patch`` draws both MDAC feedback units 25 µm square, a
+rounded size, while the sampling units keep 23.5 µm. Each feedback unit then has 13 % more area
+than a sampling unit. At ±Vref every unit goes to the same reference, so the full-scale residue
+stays exact and the step bench can't see the fault. Away from full scale the residue is off by
+(e/(1 + e))·(D − 3·Vin/Vref)·Vref for a feedback unit e larger, 46 mV at the stage bench's
 +0.2 Vref, so the fault entry names the row ``function_typical``, whose stage bench at tt allows
 10 mV. The model reads the larger unit from the netlist. With the patch applied to a copy, the
-model bench at ss_cold gives (run of 2026-12-21):
+model bench at ss_cold gives (``signoff sim``, 2026-12-21; the design column is the clean-clone CI
+run of commit f43ce4b):
 
 .. list-table::
    :header-rows: 1
@@ -330,23 +334,24 @@ model bench at ss_cold gives (run of 2026-12-21):
      - Design
      - With the fault
    * - mdac_feedback_unit_ff
-     - 508.1
-     - 574.8
+     - 1257.3
+     - 1421.2
    * - enob_bits
-     - 9.914
-     - 5.877
+     - 9.919
+     - 5.890
    * - nominal_missing_codes
      - 0
-     - 84
+     - 82
    * - dnl_yield_pct
-     - 92.0
+     - 99.6
      - 0
 
-In a fault run (``signoff run signoff/gangsample.toml --only faults``, 2026-12-21) the patched
-copy's stage bench at tt reads 5 failures, with residue errors of −40.9 mV at −0.55 Vref and
-+46.7 mV at +0.2 Vref, so the row fails as it should.
+In the fault run of that CI run the patched copy's stage bench at tt reads 5 failures, with
+residue errors of −40.5 mV at −0.55 Vref and +46.3 mV at +0.2 Vref, so the row fails as it should.
+With the 450 fF units the same slip (15.81 µm against 14.85 µm) gave 5.88 bits, 84 missing codes
+and 5 failures.
 
-A feedback unit only 2 % larger (15 µm square) moves the model as clearly, to 8.32 bits and 8
-missing codes at ss_cold, but no binding row sees it. The residue then moves by at most 8 mV at
+With the 450 fF units, a feedback unit only 2 % larger (15 µm square) moved the model as clearly, to 8.32 bits and 8
+missing codes at ss_cold, but no binding row saw it. The residue then moved by at most 8 mV at
 the stage bench's levels, inside its 10 mV, and the ENOB row is a stretch row, which a fault run
 does not judge.
