@@ -79,8 +79,9 @@ tt and 5.6 mV at ff_cold (``signoff sim``, step at the four corners, 2026-12-21)
 The wider reset loads PHI2 and PHI2B. The clkgen bench, which loads the phases with the MDAC,
 gives a gap of 0.217 ns between PHI2 falling and PHI1 rising at ff_cold against the 0.2 ns row,
 where the 16-unit reset with the 1.1 pF units gave 0.240 ns and the 450 fF design 0.353 ns
-(``signoff sim``, clkgen, 2026-12-21, and the CI run of commit 53fe81e). The clock generator's
-drivers have not yet been scaled for the larger switches.
+(``signoff sim``, clkgen, 2026-12-21, and the CI run of commit 53fe81e). clkgen's drivers were
+then scaled with the switch gates (control note, Clock generator), and the gap is 0.517 ns at
+ff_cold in the clean-clone CI run of commit f43ce4b.
 
 The step bench at ff_cold showed a static gain error of +0.22 % (2.28 mV of the 3 mV residue
 limit, the same 10 ns before the end of PHI2) while ss_cold showed −0.02 %. Four short runs of
@@ -189,8 +190,11 @@ ss_hot and 1.12 mV at ff_cold against the 15 mV row, with the SA branch's delay 
 shorter than the MDAC branch's (``signoff sim``, aperture at the four corners, 2026-12-21). The
 aperture delay, the mean of the two branches' delays from PHI1E falling, is 2.40 ns at tt, 2.42 ns
 at ss_cold, 2.81 ns at ss_hot and 2.10 ns at ff_cold, about 1 ns longer than with the 450 fF units
-(1.31 ns at tt in the CI run of commit 53fe81e). The larger switches load PHI1E, PHI1 and PHI1B,
-and clkgen has not been re-sized for them. That is the likely cause, but it was not isolated.
+(1.31 ns at tt in the CI run of commit 53fe81e). The 200 Ω source now drives about 4.9 pF in each
+leg in place of about 2.2 pF, which alone adds about 0.6 ns at tt by hand (200 Ω times the added
+2.7 pF). The rest was not isolated. The delay is common to both branches. With clkgen's scaled
+drivers the clean-clone CI run of commit f43ce4b gives 2.39, 2.41, 2.80 and 2.09 ns, with branch
+differences of 1.08, 0.82, 1.08 and 1.12 mV (README, Results).
 
 Mismatch and the unit size
 --------------------------
@@ -200,34 +204,36 @@ and +Vref/4 after reset, with mismatch in every device. At ±Vref every unit goe
 reference, so the residue error there splits into the offset (the mean of the two errors) and
 the gain part (half their difference). At ±Vref/2 and ±Vref/4 the code is ±2 and ±1 and the
 ideal residue is 0, so the error less the offset shows the capacitor ratios. Ten samples at tt
-(``signoff sim`` with ``--samples 10``, 2026-12-20, 89 to 116 CPU seconds a sample) give:
+with the 1.1 pF units (clean-clone CI run of commit f43ce4b, 41 to 56 s a sample) give:
 
 ======  ========  ========  ========  ========  ========  ========  ========
 Sample  Residue   Offset    Gain      +Vref/2   −Vref/2   +Vref/4   −Vref/4
         (mV)      (mV)      part(mV)  (mV)      (mV)      (mV)      (mV)
 ======  ========  ========  ========  ========  ========  ========  ========
-1       6.20      −6.05     0.15      0.54      −0.52     0.30      −0.27
-2       10.45     −10.35    0.10      0.22      −0.17     0.37      −0.34
-3       1.55      1.44      0.11      0.64      −0.58     0.18      −0.13
-4       14.44     14.36     0.08      0.02      0.02      0.16      −0.11
-5       0.90      −0.77     0.13      0.21      −0.15     0.27      −0.22
-6       7.38      −7.27     0.12      0.49      −0.47     0.16      −0.15
-7       16.09     15.99     0.11      0.29      −0.25     −0.03     0.07
-8       6.82      6.69      0.13      0.39      −0.36     0.41      −0.38
-9       4.54      4.46      0.08      0.09      −0.05     0.22      −0.20
-10      15.24     −15.14    0.10      0.58      −0.53     0.37      −0.36
+1       4.46      4.42      0.039     −0.19     0.20      −0.03     0.05
+2       6.06      6.02      0.040     0.03      0.01      0.04      −0.01
+3       13.49     −13.45    0.046     −0.01     0.02      0.24      −0.25
+4       5.49      5.42      0.075     −0.09     0.10      −0.03     0.03
+5       0.41      0.37      0.038     −0.13     0.13      −0.06     0.06
+6       27.97     −27.92    0.049     −0.08     0.07      0.07      −0.09
+7       1.10      1.04      0.060     −0.08     0.11      −0.12     0.15
+8       11.39     −11.35    0.039     0.07      −0.06     0.11      −0.11
+9       2.77      2.72      0.056     0.09      −0.08     −0.06     0.06
+10      9.79      9.74      0.056     0.28      −0.24     0.16      −0.13
 ======  ========  ========  ========  ========  ========  ========  ========
 
-The gain part is at most 0.15 mV against the 3 mV row. The offset is the amplifier's input
-offset times about 4.5 and is the same for every code, so the back end sees it as an offset of
-the whole converter. The ratio errors are odd in the input (the same units go to opposite
-references for opposite inputs), and their spread, 0.13 mV at ±Vref/4 and 0.22 mV at ±Vref/2,
-is what the simulated capacitor statistics predict.
+The gain part is at most 0.075 mV against the 3 mV row. The offset is the amplifier's input
+offset times 1/β, about 4.1, and is the same for every code, so the back end sees it as an offset
+of the whole converter. The ratio errors are odd in the input (the same units go to opposite
+references for opposite inputs), and they reach 0.28 mV. With the 450 fF units the same seeds gave
+ratio errors up to 0.64 mV and gain parts up to 0.15 mV (``signoff sim`` with ``--samples 10``,
+2026-12-20).
 
 Those statistics are not the ones the plan used. The kit's reference model of cap_mim_m3_1
 gives a mismatch σ of 2.8 % divided by the square root of the area in µm², 0.19 % for a 500 fF
 unit. The continuous models that every bench simulates give 0.47 % divided by the same root,
-0.032 % for a 500 fF unit, so these samples see a sixth of the planned spread. Each unit's
+0.032 % for a 500 fF unit and 0.020 % for a 1.1 pF unit, so the samples above see a sixth of
+the spread that the reference model gives. Each unit's
 residue jump has an error of about Vref times the unit σ, and one LSB at 10 bits is 7.8 mV at
 the residue. A draw of the six jumps, each unit's error appearing at two thresholds, gives:
 
@@ -240,12 +246,13 @@ Unit                        Unit σ      DNL σ (LSB)     Draws with \|DNL\| < 0
 500 fF, 0.47 % statistic    0.032 %     0.04            100 %
 ==========================  ==========  ==============  ============================
 
-Under the statistic that the simulations draw from, 500 fF meets the 99 % DNL-yield row with a
-wide margin, and the ratio errors measured above (at most 0.64 mV, 0.08 LSB) agree with it.
+Under the statistic that the simulations draw from, even 500 fF meets the 99 % DNL-yield row with
+a wide margin, and the ratio errors measured with those units (at most 0.64 mV, 0.08 LSB) agree
+with it.
 The design holds the row under the reference model's 2.8 %, which needs units of 1.1 pF, so the
 units are now 23.5 µm square. The samplers and switches were scaled with them (Devices), and the
 amplify-phase load grew from about 1.35 to 1.84 pF. With the second stage of the 450 fF design
 the amplify loop then had 69.3° at ff_cold against its 70° design margin, so the second stage
-was re-biased for the heavier load (amplifier note, Re-bias for the 1.1 pF units). The mismatch
-samples above are of the 450 fF units, and the mismatch and model benches have not been run with
-the 1.1 pF units.
+was re-biased for the heavier load (amplifier note, Re-bias for the 1.1 pF units). The model bench
+of the clean-clone CI run of commit f43ce4b gives a DNL yield of 99.4 to 99.6 % under the 2.8 %
+statistic and 100 % under the 0.47 % statistic at every corner (model note, DNL yield).
