@@ -45,6 +45,11 @@ bench reads 0.71 mV at tt and 2.26 mV at ff_cold (runs of 2026-12-20 at commit 9
    * - step
      - hold_excursion_mv
      - Largest distance of OUTP or OUTN from VCM between PHI1 falling and 0.5 ns before PHI2 rises
+   * - step
+     - output_cm_error_mv, output_cm_mean_mv
+     - Largest distance of (OUTP + OUTN)/2 from VCM at the read instant, and its signed mean, printed
+       without a row. In the clean-clone CI run of commit f43ce4b the largest distance is 6.8 mV at
+       tt, 19.6 mV at ss_cold, 9.6 mV at ss_hot and 25.1 mV at ff_cold
    * - step, mismatch
      - missing_conversions
      - CLK falls without a complete conversion
