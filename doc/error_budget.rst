@@ -20,17 +20,17 @@ and a random contribution is taken at 3σ.
      - 45 mV
      - 20.7 mV (σ 6.91 mV, ss_hot)
      - offset bench, extracted SA core, 30 samples at ss_cold and ss_hot, clean-clone CI run of
-       commit 53fe81e
+       commit f43ce4b
    * - Difference of the two sampled values
      - 15 mV
-     - 7.14 mV (ff_cold), 0.52 to 0.83 mV at the other corners
+     - 1.12 mV (ff_cold), 0.82 to 1.08 mV at the other corners
      - aperture bench, 1.9 MHz full-scale sine, same CI run
    * - DAC settling at each decision
      - 15 mV
-     - 6.4 mV (ff_cold), 1.2 mV at ss_hot
-     - conversion bench, every corner, same CI run (``unsettled_decisions`` 0); the largest
-       distance from the final value was read from the raw files of the same netlist's runs of
-       2026-12-21 (control note, Co-simulation)
+     - 6.5 mV (ff_cold with the fast corner's logic delays), 1.6 mV at tt and ss_hot
+     - conversion bench, every corner and at ff_cold with the fast logic delays, same CI run
+       (``unsettled_decisions`` 0); the largest distance from the final value was read from the
+       run's raw files with the bench's own measurement
    * - Comparator noise and kickback, 3σ
      - 10 mV
      - 2.47 mV (ff_cold)
@@ -43,7 +43,7 @@ and a random contribution is taken at 3σ.
        worst threshold (±Vref/8)
    * - Reserve
      - 37 mV
-     - 84.3 mV left
+     - 90.2 mV left
      - 125 mV less the measured figures above, with 4.0 mV for mismatch
    * - Total
      - 125 mV
@@ -52,8 +52,8 @@ and a random contribution is taken at 3σ.
 
 The figures are added as if every error took its worst value together, so the margin left is a
 lower bound. The ramp bench, which sees all of them at once without mismatch, finds every decision
-within its 15 mV step of the ideal threshold at every corner (``threshold_error_mv`` 15 in the same
-CI run).
+on the right side of the levels 15 mV either side of each threshold at every corner
+(``threshold_error_mv`` 30, the step across a threshold, in the same CI run).
 
 The offset samples draw the SA DAC's units as well, so the offset figure already holds the
 capacitor mismatch under the statistic that the simulations draw. The mismatch line matters only if
@@ -62,14 +62,18 @@ which is 1 mV over its share and is taken from the reserve.
 
 The conversion bench counts a decision as unsettled when its top-plate difference, referred to the
 input, lies more than Vref/64 from its final value at the comparator clock, and no decision at any
-corner did. The largest such distance is 6.4 mV at ff_cold, where the bridges carry the slow
-corners' logic delays, and 4.1 mV there with the fast corner's.
+corner did. The largest such distance is 6.5 mV at ff_cold with the fast corner's logic delays,
+and 0.46 mV there with the slow corners' delays, which leave the DAC longer before each clock.
 
-The branch difference at ff_cold grew from 1.0 mV to 7.1 mV when the bridges took the routed
-logic's delays, which read the SA branch's sample about 1.5 ns later after the sampling edge. With
-the fast corner's logic delays, which belong with ff_cold, it reads 0.99 mV (``signoff sim`` of
-2026-12-21 with ``--at logic_fast=1``). The drift behind it is not yet explained, and it still fits
-its 15 mV share.
+The aperture bench reads the SA branch's sample on the top plates where the first comparator
+clock leaves 5 % of the supply. Read at the clock's 50 % crossing, as it was until commit
+f43ce4b, the sample holds part of the comparator's kickback, which had begun. That reading gave
+7.14 mV at ff_cold in the CI run of commit 53fe81e and 2.01 mV for the same design in another
+clean-clone run, because the figure then depends on where the solver's time points fall on a
+fast edge. With the 1.1 pF units at ff_cold (``signoff sim``, aperture, 2026-12-21) it reads
+1.96 mV at the 50 % crossing and 1.13 mV at the start of the rise, and in one conversion the
+top-plate difference moves by 2.6 mV between the two instants while it moves by less than
+0.01 mV in the 0.5 ns before the clock starts.
 
 The noise and kickback figure adds three parts at the corner where their sum is largest: 3σ of the
 decision path's noise (the comparator's estimated noise and the SA DAC's sampled kT/C), the
@@ -106,6 +110,41 @@ kickback at the decision, and the kickback left from the previous decision.
 
 The noise figures are estimates from ``.noise``, because ngspice has no periodic noise analysis and
 its devices are silent in a transient (Noise and kickback).
+
+Residue offset
+--------------
+
+The stage's residue carries the amplifier's input offset times 1/β, about 4.1, the same for every
+code. The back end built from copies of this stage sees it as an input offset of the following
+stage, so it moves every decision of that stage by the same amount and comes out of that stage's
+Vref/8 margin. The OTA's input pair is lvt PMOS, whose threshold mismatch in the kit's
+statistics is 10.89 mV·µm against 5.86 mV·µm for the regular-Vt PMOS, and the model takes an
+input offset σ of 2.57 mV from it.
+
+.. list-table:: Residue offset, 10 mismatch samples at tt (mismatch bench, clean-clone CI run of commit f43ce4b)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Offsets of the ten samples
+     - +4.42, +6.02, −13.45, +5.42, +0.37, −27.92, +1.04, −11.35, +2.72 and +9.74 mV
+   * - Mean and standard deviation of the samples
+     - −2.3 mV and 11.7 mV
+   * - σ from the model's input offset (2.57 mV over β = 0.243)
+     - 10.6 mV
+   * - 3σ, with the samples' standard deviation
+     - 35 mV
+   * - Share of a following stage's Vref/8 margin at 3σ
+     - 28 %
+   * - Largest sample
+     - 27.9 mV, 22 % of that margin
+
+In a following stage of this design the offset adds to the measured decision errors of the table
+above (35.0 mV in all, with 4.0 mV for mismatch), which leaves about 55 mV of its 125 mV at 3σ of
+this stage's offset. Against the shares of the budget it would take all but 2 mV of the 37 mV
+reserve, so the following stage's reserve is where it is taken from. The ten samples are too few
+to set a tail beyond 3σ. Storing the offset on the summing nodes in PHI1 would remove it and is a
+later mode.
 
 Planted threshold fault
 -----------------------
