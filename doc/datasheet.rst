@@ -36,7 +36,8 @@ The blocks are:
 - sa_ctrl is the synthesised control, routed by the kit's stock OpenROAD flow. It runs a
   four-phase handshake with the comparator, and sa_delay gives the DAC time to settle after each
   request.
-- mdac is the flip-around MDAC, three sampling units and one feedback unit of 450 fF on each side.
+- mdac is the flip-around MDAC, three sampling units and one feedback unit of 1.1 pF on each side,
+  sized for the DNL yield under the kit's larger MIM mismatch statistic.
 - ota is a two-stage Miller OTA with a local first-stage common-mode loop, and cmfb its
   switched-capacitor common-mode feedback.
 - bias makes every bias from IBIAS and VCMI, the top-plate reset level, from like resistors.
@@ -142,24 +143,24 @@ Every time below is measured from CLK falling at the stage's pins.
      - Time
      - Source
    * - PHI1E falls and both branches sample (d)
-     - 0.44 ns (ff_cold) to 0.81 ns (ss_cold)
+     - 0.46 ns (ff_cold) to 0.85 ns (ss_cold)
      - clkgen bench
    * - The source is held as it was before PHI1E falls (aperture delay)
-     - 1.06 ns (ff_cold) to 1.62 ns (ss_hot) before PHI1E falls
+     - 2.09 ns (ff_cold) to 2.80 ns (ss_hot) before PHI1E falls
      - aperture bench
    * - DONE rises with D settled at the MDAC switches (conversion time)
-     - at most 37.9 ns (ss_cold)
+     - at most 37.6 ns (ss_cold)
      - conversion bench
    * - D2, D1, D0 valid
      - from DONE rising to PHI1 rising
      -
    * - PHI2 falls, the residue is held until then
-     - at least 1.85 ns after a following stage samples, CLK rising + d + 0.5 ns
+     - at least 1.97 ns after a following stage samples, CLK rising + d + 0.5 ns
      - clkgen bench
 
 A following stage runs on inverted CLK and samples the residue d after CLK rises. Its own PHI1E
-falls between 0.44 and 0.81 ns after CLK rises, and this stage holds its residue until at least
-1.85 ns after CLK rising + d + 0.5 ns at every corner. Read the residue there, as every bench
+falls between 0.46 and 0.85 ns after CLK rises, and this stage holds its residue until at least
+1.97 ns after CLK rising + d + 0.5 ns at every corner. Read the residue there, as every bench
 does. The aperture delay is common to both branches, so it only shifts the sampling instant.
 
 Performance
@@ -171,7 +172,7 @@ its schematic with estimated wire loads. Model figures come from the Python mode
 are taken from block runs at the same corner. The noise figures are estimates from ``.noise``,
 because ngspice has no periodic noise analysis.
 
-.. list-table:: Figures of the clean-clone CI run of commit 53fe81e, worst corner
+.. list-table:: Figures of the clean-clone CI run of commit f43ce4b, worst corner
    :header-rows: 1
    :widths: 34 18 24 24
 
@@ -189,7 +190,7 @@ because ngspice has no periodic noise analysis.
      - step bench, extracted SA core
    * - Threshold error over the ramp
      - at most 125 mV
-     - 15 mV, one ramp step
+     - 30 mV, the step across a threshold
      - ramp bench, extracted SA core
    * - Largest residue over the ramp
      - at most 1000 mV
@@ -201,11 +202,11 @@ because ngspice has no periodic noise analysis.
      - offset bench, extracted SA core alone
    * - Branch difference, 1.9 MHz full-scale sine
      - at most 15 mV
-     - 7.14 mV (ff_cold), 0.52 to 0.83 mV elsewhere
+     - 1.12 mV (ff_cold), 0.82 to 1.08 mV elsewhere
      - aperture bench, extracted SA core
    * - Conversion time, DONE with D settled
      - at most 40 ns
-     - 37.9 ns (ss_cold)
+     - 37.6 ns (ss_cold)
      - conversion bench, extracted SA core
    * - Decisions before the DAC settled within Vref/64
      - 0
@@ -217,19 +218,19 @@ because ngspice has no periodic noise analysis.
      - decision bench, extracted SA core
    * - Amplify loop phase margin
      - at least 70° (design), 55° (limit)
-     - 77.7° (ff_cold)
+     - 78.8° (ff_cold)
      - stability bench, schematic
    * - Amplify loop crossover
      - at least 17.6 MHz
-     - 28.2 MHz (ss_hot)
+     - 23.8 MHz (ss_hot)
      - stability bench, schematic
    * - Common-mode loop phase margin
      - at least 55°
-     - 96.8° (ff_cold)
+     - 97.7° (ff_cold)
      - stability bench, schematic
    * - OTA first-stage common-mode loop phase margin
      - at least 55°
-     - 81.0° (ff_cold)
+     - 92.7° (ff_cold)
      - stability bench, schematic
    * - OTA gain, outputs at 0.3 V and 1.3 V
      - at least 74 dB
@@ -237,7 +238,7 @@ because ngspice has no periodic noise analysis.
      - ota bench, schematic
    * - Supply power at 1.8 V
      - at most 4 mW
-     - 1.18 mW (tt)
+     - 1.48 mW (tt)
      - power bench, extracted SA core
    * - Start-up after the supply ramp
      - at most 8 cycles
@@ -245,35 +246,35 @@ because ngspice has no periodic noise analysis.
      - startup bench, extracted SA core
    * - Output distance from VCM while the code is formed
      - at most 50 mV
-     - 35.2 mV (ss_cold)
+     - 31.2 mV (ss_cold)
      - step bench, extracted SA core
    * - Mismatch gain part, 10 samples at tt
      - at most 3 mV
-     - 0.053 mV
+     - 0.075 mV
      - mismatch bench, extracted SA core
-   * - Mismatch offset, 10 samples at tt
+   * - Residue offset, 10 mismatch samples at tt
      - stated
-     - −28.9 to +10.1 mV
-     - mismatch bench, extracted SA core
+     - −27.9 to +9.7 mV, σ 11.7 mV; 3σ is 28 % of a following stage's Vref/8 margin
+     - mismatch bench, extracted SA core; error budget, Residue offset
    * - Hold after a following stage samples
      - at least 1 ns
-     - 1.85 ns (ff_cold)
+     - 1.97 ns (ff_cold)
      - clkgen bench, schematic
    * - Sampling delay d, CLK falling to PHI1E falling
      - 0.4 to 1 ns
-     - 0.44 to 0.81 ns
+     - 0.46 to 0.85 ns
      - clkgen bench, schematic
    * - Model against the transistors over the ramp
      - at most 1.5 mV
-     - 0.13 mV (tt)
+     - 0.15 mV (tt)
      - agreement bench, model and transistors
    * - ENOB at 1.9 MHz, ideal 8-bit back end
      - at least 9.3 bits (stretch)
-     - 9.90 bits (ss_hot)
+     - 9.91 bits (ss_hot)
      - model bench
    * - Share of 1000 draws with |DNL| < 0.5 LSB and no missing code
      - at least 99 % (stretch)
-     - 92 % with the kit's 2.8 %/√µm² MIM statistic, missed; 100 % with 0.47 %
+     - 99.4 % (ss_hot) with the kit's 2.8 %/√µm² MIM statistic; 100 % with 0.47 %
      - model bench
    * - SA control bench, failed checks
      - 0
@@ -293,8 +294,8 @@ because ngspice has no periodic noise analysis.
      - flow bench, routed SA control
    * - Residue path noise, referred to the input
      - 
-     - 135 to 168 µV rms, an estimate
-     - noise bench, schematic, commit 8bddf29
+     - 112 to 138 µV rms, an estimate
+     - noise bench, schematic, ``signoff sim`` of 2026-12-21 (noise note)
    * - Decision path noise and kickback, 3σ
      - 
      - 2.5 mV (ff_cold), an estimate
@@ -344,20 +345,18 @@ Limitations
 
 - The first decision of the SA core alone takes 1.63 ns at ss_cold against 1.3 ns. Three layout
   attempts are recorded in the SA branch note. The stage's conversion time is met with it.
-- The DNL yield reaches 92 % under the kit's 2.8 %/√µm² MIM statistic against the 99 % stretch
-  row, and 100 % under the 0.47 % statistic that the simulated models draw. MDAC units of about
-  twice the area would reach 99 % at twice the OTA load.
-- The branch difference at ff_cold reads 7.1 mV with the routed logic's slow-corner delays and
-  0.99 mV with the fast corner's, which belong with ff_cold. Reading the SA sample later lets it
-  drift, by a mechanism not yet explained. Both figures are inside the 15 mV share of the error
-  budget.
+- The conversion takes 37.6 ns at ss_cold against the 40 ns limit.
 - The MDAC, OTA, CMFB, bias, clock generator and sa_delay are simulated as schematics with
   estimated wire loads. Only the SA core is drawn.
 - Noise figures are estimates from ``.noise`` at a held operating point plus the sampled kT/C. The
   model adds the comparator's noise at its budget (10 mV at 3σ), well above the 0.13 mV rms
   estimate.
-- The mismatch offset of the stage, up to 29 mV in the ten samples, is the amplifier's input offset
-  times about 4.5. It is the same for every code, so the back end sees an offset of the converter.
+- The residue offset, −27.9 to +9.7 mV in the ten mismatch samples (σ 11.7 mV), is the amplifier's
+  input offset times 1/β, about 4.1. It is the same for every code, so the back end sees an offset
+  of the converter, and a following stage absorbs it in its redundancy at the cost of 28 % of its
+  Vref/8 margin at 3σ. Storing the offset in PHI1 is not built.
+- The ramp's threshold figure is a bound: it reads 30 mV while every threshold lies within 15 mV
+  of its place, 45 mV up to 45 mV, and at least 205 mV beyond, where the ramp has no level.
 
 The error budget of the decisions is in ``doc/error_budget.rst``, and each block's design note is
 in ``doc/notes/``.
