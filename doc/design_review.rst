@@ -406,7 +406,122 @@ Findings while closing the corners
        branch's sample at ff_cold reads 0.085 ns earlier and the branch difference grows from
        1.0 mV to 7.1 mV. The other corners moved by less than 0.05 mV.
      - minor
-     - None yet. With the fast corner's logic delays, which belong with ff_cold, the difference
-       is 0.99 mV, so the growth comes from reading the SA sample later. The row holds (limit
-       15 mV, its share of the error budget), and the drift behind it is not explained.
+     - Closed by R23. There was no drift. The bench read the SA sample at the first comparator
+       clock's 50 % crossing, where the comparator's kickback had begun, so the figure depended on
+       where the solver's time points fell on that edge. With the 1.1 pF units at ff_cold it reads
+       1.96 mV at the 50 % crossing and 1.13 mV where the clock starts to rise, and in one
+       conversion the top-plate difference moves by 2.6 mV between the two instants, while it moves
+       by less than 0.01 mV in the 0.5 ns before the clock starts (``signoff sim``, aperture,
+       2026-12-21).
      - aperture bench (row branch_difference)
+   * - D14
+     - The stability bench tied the feedback and CMFB capacitors through 1 MΩ to sources at 0 V
+       during its transient as well, which drained the CMFB capacitors. The AC runs were then taken
+       with the output common mode at 0.60 V at ss_cold, against 0.77 V in the step bench. The
+       noise bench had the same ties.
+     - minor
+     - The ties are open in the transient and 1 MΩ to their end-of-PHI2 voltages in the AC and
+       noise runs, as the sampling units' ties were. The margins moved by at most 6°, and the
+       operating-point error fell from 3.8 mV to 0.02 mV.
+     - stability bench at every corner (row stability_operating_point, 0.021 mV worst in the
+       clean-clone CI run of commit f43ce4b); noise bench
+   * - D15
+     - With the 1.1 pF units the OTA's local first-stage common-mode loop had 53.3° at ff_cold
+       against its 55° row. Above the first-stage pole its loop gain levels off near
+       (4/N)·(1 + Cout/Cc), where N is the driver-to-sense ratio, so the heavier output load moved
+       its crossover from 109 to 145 MHz, into the poles at SENSE, LOADBIAS and the cascodes.
+     - serious
+     - Sense ratio 1:20 with a driver of 20 fingers, Miller capacitors of 0.73 pF and nulling
+       resistors of six squares (amplifier note). The local loop has 92.7° at ff_cold, and 74.4°
+       at the crossing ff, −40 C, 1.98 V with high resistors.
+     - stability bench at every corner (row local_cm_loop_pm)
+   * - D16
+     - With clkgen's output pairs scaled for the larger switches, the delay cell ahead of the PHI1
+       splitter (clkdlybuf4s50_2) drove the wider pre-driver 0.14 ns slower, and PHI1 fell at
+       2.11 ns at ss_cold, later than before.
+     - minor
+     - clkdlybuf4s18_2 in its place. The conversion takes 37.6 ns at ss_cold.
+     - conversion bench at every corner (row conversion_time); clkgen bench
+
+Review of the built stage and of the plan for margins
+-----------------------------------------------------
+
+The built stage and the plan's new section on margins and the drawn amplifier were reviewed by
+reading its netlists, benches and waveforms and by short simulations. The findings below are
+those of its first part: the DNL yield, the measurement of the branch difference, the residue
+offset and CI time. R25, R27 and N1 to N4, on the decision loop, the compact SA core, the
+crossings and the drawn blocks, are not fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The branch difference read the SA top plates at the first comparator clock's 50 %
+       crossing, where the comparator's kickback had begun. One design read 2.01 mV and 7.14 mV at
+       ff_cold in two clean-clone runs, and 0.99 mV when read 4 ns after PHI1E.
+     - serious
+     - The aperture bench reads the SA sample where the first comparator clock leaves 5 % of the
+       supply, after the top plates have settled and before the kickback, and says so in the deck.
+       D13 is closed with the waveform's figures.
+     - aperture bench at every corner (row branch_difference, 0.82 to 1.12 mV in the clean-clone CI
+       run of commit f43ce4b); pytest (kickback during the clock edge is left out, and a clock that
+       never starts fails)
+   * - R24
+     - CI took 33.0 minutes of wall time and 223 CPU-minutes of user time on 8 cores, and a 2-core
+       machine would need about 115 of its 120 minutes.
+     - serious
+     - CI is held to 150 CPU-minutes and 25 minutes on 8 cores. The ramp judges 26 levels, 15 and
+       45 mV either side of each deciding threshold and at ±0.95 Vref (34 conversions a corner
+       against 84), the start-up bench converts 12 times after the supply ramp against 16, and the
+       agreement bench runs 20 levels in two segments against 32 in four. The threshold fault is
+       still caught, every segment reading 205 mV.
+     - clean-clone CI run of commit f43ce4b: 12.9 minutes and 82.3 CPU-minutes of user time
+       (README, CI time); ``make fault-threshold``
+   * - R26
+     - The DNL-yield stretch row read 92 % under the kit's 2.8 % MIM statistic with 450 fF units.
+     - serious
+     - MDAC units of 1.1 pF (23.5 µm square), with the samplers, reference, VCM, feedback and
+       top-plate switches scaled with them, the OTA's second stage re-biased for the 1.84 pF load
+       (N7) and clkgen's drivers scaled (N6). The yield under 0.47 % is printed beside it.
+     - model bench at every corner (row dnl_yield, 99.4 to 99.6 %, and 100 % under 0.47 %); step
+       (0.26 mV worst), stability (78.8° worst) and aperture benches, same CI run
+   * - R28
+     - The residue offset (the OTA's lvt input pair, σ about 16 mV in the plan) and its share of a
+       following stage's Vref/8 margin were stated nowhere.
+     - minor
+     - The error budget and the datasheet state the offsets of the mismatch run (−27.9 to
+       +9.7 mV, σ 11.7 mV with the 1.1 pF units) and their 3σ of 35 mV, 28 % of a following
+       stage's margin.
+     - mismatch bench, 10 samples at tt (row mismatch_gain_part); error budget, Residue offset
+   * - N5
+     - Drawing more of the stage would take CI to about 255 CPU-minutes, about 130 minutes on 2
+       cores.
+     - serious
+     - The ramp was cut first (20.6 CPU-minutes in the CI run against 78.8 in the run of commit
+       53fe81e), and the cost of each change was measured before it landed: the 1.1 pF units
+       changed no deck's time points by more than clkgen's drivers, which add 1.5 to 2.8 %.
+     - CI report of each clean-clone run (README, CI time)
+   * - N6
+     - The larger MDAC switches load PHI1B, PHI1 and PHI2B about twice as heavily, and clkgen's
+       drivers were sized for about 0.3 pF of gates. With them PHI1B rose in 2.49 ns at ss_cold and
+       the gap from PHI2 falling to PHI1 rising was 0.24 ns at ff_cold.
+     - minor
+     - clkgen's output pairs, pre-drivers and pass gates are scaled with the switch gates, and
+       D16. PHI1B rises in 1.06 ns at ss_cold, and the gap is 0.517 ns at ff_cold.
+     - clkgen bench at every corner (rows clock_nonoverlap_amplify, clock_nonoverlap_sample,
+       clock_hold_for_next_stage, sampling_delay); conversion bench with both logic delay sets
+   * - N7
+     - A second stage re-biased by current alone leaves the CMFB's replica reference behind, and
+       the output common mode would move 80 to 100 mV, which the OTA bench, forcing VCM, can't see.
+     - minor
+     - The driver (20 fingers), the sense ratio (1:20), the source fingers (16), VCMREF's replica
+       (16.7 µA), the CMFB's hold capacitors (200 fF) and the output reset (21 units) were changed
+       together. The step bench prints the output common mode where the residue is read.
+     - step bench at every corner (output_cm_error_mv, 25.1 mV worst at ff_cold, printed without a
+       row; row hold_excursion, 31.2 mV worst)
