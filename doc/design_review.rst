@@ -422,7 +422,7 @@ Findings while closing the corners
      - minor
      - The ties are open in the transient and 1 MΩ to their end-of-PHI2 voltages in the AC and
        noise runs, as the sampling units' ties were. The margins moved by at most 6°, and the
-       operating-point error fell from 3.8 mV to 0.02 mV.
+       operating-point error fell from 3.8 mV to 0.02 mV or less.
      - stability bench at every corner (row stability_operating_point, 0.021 mV worst in the
        clean-clone CI run of commit f43ce4b); noise bench
    * - D15
@@ -504,8 +504,9 @@ crossings and the drawn blocks, are not fixed yet.
        cores.
      - serious
      - The ramp was cut first (20.6 CPU-minutes in the CI run against 78.8 in the run of commit
-       53fe81e), and the cost of each change was measured before it landed: the 1.1 pF units
-       changed no deck's time points by more than clkgen's drivers, which add 1.5 to 2.8 %.
+       53fe81e), and the cost of each change was measured before it landed: the step bench at tt
+       took 6.2 CPU-seconds a conversion with the 1.1 pF units, and clkgen's larger drivers add 1.5
+       to 2.8 % of time points to the stage benches (control note, Clock generator).
      - CI report of each clean-clone run (README, CI time)
    * - N6
      - The larger MDAC switches load PHI1B, PHI1 and PHI2B about twice as heavily, and clkgen's
