@@ -296,9 +296,9 @@ The changes above were read once more against the specification and the plan.
      - The mismatch samples also convert ±Vref/2 and ±Vref/4. Their ratio errors are at most 0.64
        mV. The continuous models that every bench simulates give cap_mim_m3_1 a mismatch of 0.47 %
        over the square root of the area in µm², a sixth of the 2.8 % in the kit's reference model
-       file. The unit stays at 500 fF (MDAC note), and the model will draw the units from both
-       statistics.
-     - mismatch bench; the model's DNL-yield row (not built yet)
+       file. The unit stayed at 500 fF then (MDAC note), and the model draws the units from both
+       statistics. R26 made the units 1.1 pF.
+     - mismatch bench; the model bench (row dnl_yield)
    * - R21
      - Three hold rules disagreed, and a delay sized to a fixed 2 ns failed at ss_cold.
      - serious
