@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stage_waves import Stage, write_raw
+from stage_waves import Stage, write_raw, damage_raw
 from gangsample import measure, transfer
 from gangsample.rawfile import RawFileError, read
 from gangsample.waveform import WaveformError
@@ -394,12 +394,7 @@ def test_planted_threshold_fault_fails_every_segment(tmp_path, segment):
 def test_damaged_ramp_raw_file_fails(tmp_path, damage):
     levels = ramp_deck_segments()[1]
     write_raw(tmp_path / "ramp.raw", ramp_stage(levels[:-1], offset_code(0.0), following=levels[-1]).waves())
-    data = bytearray((tmp_path / "ramp.raw").read_bytes())
-    if damage == "truncated":
-        data = data[: len(data) // 2]
-    else:
-        data[-4000:-3000] = b"\xff" * 1000
-    (tmp_path / "ramp.raw").write_bytes(bytes(data))
+    damage_raw(tmp_path / "ramp.raw", damage, keep=lambda size: size // 2)
     assert measure.main(["ramp", "--folder", str(tmp_path)]) == 1
 
 
@@ -595,12 +590,7 @@ def test_startup_run_with_too_few_cycles_fails(tmp_path):
 @pytest.mark.parametrize("damage", ["truncated", "garbled"])
 def test_damaged_startup_raw_file_fails(tmp_path, damage):
     write_raw(tmp_path / "startup.raw", deck_startup_stage().waves())
-    data = bytearray((tmp_path / "startup.raw").read_bytes())
-    if damage == "truncated":
-        data = data[: len(data) - 1000]
-    else:
-        data[-4000:-3000] = b"\xff" * 1000
-    (tmp_path / "startup.raw").write_bytes(bytes(data))
+    damage_raw(tmp_path / "startup.raw", damage)
     assert measure.main(["startup", "--folder", str(tmp_path)]) == 1
 
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model_waves import timing_waves
-from stage_waves import Stage, write_raw
+from stage_waves import Stage, write_raw, damage_raw
 from gangsample import blockruns, linearity, model, modelbench, spectrum, transfer
 from gangsample.blocks import BackEnd, Mdac, SaAdc, correct, two_pole_settling
 from gangsample.rawfile import RawFileError
@@ -321,12 +321,7 @@ def test_truncated_timing_raw_file_fails(tmp_path):
 def test_damaged_segment_raw_file_fails(tmp_path, damage):
     segments = [[0.10, 0.15, 0.30, 0.55]]
     write_raw(tmp_path / "segment0.raw", segment_stage(segments[0], 0.0).waves())
-    data = bytearray((tmp_path / "segment0.raw").read_bytes())
-    if damage == "truncated":
-        data = data[: len(data) - 1000]
-    else:
-        data[-4000:-3000] = b"\xff" * 1000
-    (tmp_path / "segment0.raw").write_bytes(bytes(data))
+    damage_raw(tmp_path / "segment0.raw", damage)
     with pytest.raises(RawFileError):
         modelbench.agreement(ideal_parameters(), tmp_path, segments)
 

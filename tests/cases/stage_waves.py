@@ -220,3 +220,13 @@ def write_raw(path, waves):
     with open(path, "wb") as handle:
         handle.write(("\n".join(header) + "\n").encode("ascii"))
         handle.write(data.tobytes())
+
+
+def damage_raw(path, damage, keep=lambda size: size - 1000):
+    """Cut a raw file to keep(size) bytes ("truncated"), or overwrite 1000 bytes near its end ("garbled")."""
+    data = bytearray(path.read_bytes())
+    if damage == "truncated":
+        data = data[: keep(len(data))]
+    else:
+        data[-4000:-3000] = b"\xff" * 1000
+    path.write_bytes(bytes(data))
