@@ -46,3 +46,28 @@ def sinad_db(samples, cycles):
 def enob_bits(samples, cycles):
     """Effective number of bits from the SINAD, as 6.02 N + 1.76 dB for an ideal quantizer."""
     return (sinad_db(samples, cycles) - 1.76) / 6.02
+
+
+def harmonic_bin(harmonic, cycles, length):
+    """The bin that a harmonic of a coherent sine folds into."""
+    folded = (harmonic * cycles) % length
+    return min(folded, length - folded)
+
+
+def sine_figures(samples, cycles):
+    """SNDR, HD2, HD3 and SFDR of a coherent sine record, DC left out."""
+    samples = np.asarray(samples, dtype=float)
+    sndr = sinad_db(samples, cycles)
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    signal = power[cycles]
+    spurs = np.delete(power[1:], cycles - 1)
+
+    # A harmonic that folds onto DC or the signal itself can't be told apart.
+    harmonics = {}
+    for harmonic in (2, 3):
+        index = harmonic_bin(harmonic, cycles, len(samples))
+        if index in (0, cycles):
+            raise SpectrumError(f"harmonic {harmonic} of {cycles} cycles in {len(samples)} samples folds onto bin {index}")
+        harmonics[harmonic] = 10 * math.log10(max(power[index], 1e-300) / signal)
+    return {"sndr_db": sndr, "hd2_dbc": harmonics[2], "hd3_dbc": harmonics[3],
+            "sfdr_db": 10 * math.log10(signal / spurs.max())}
