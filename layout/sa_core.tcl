@@ -860,11 +860,15 @@ proc repeat_entry {count entry} {
 proc dac_half {side type} {
     if {$type eq "nmos"} {
         set sampler {nfet_01v8_lvt 4 0.15}
+        set vcm_switch $sampler
         lassign {PHI1 PHI1B} track hold
         set switch {nfet_01v8 1 0.15 1 REFN}
         set gate GN$side
     } else {
-        set sampler {pfet_01v8_lvt 7 0.35}
+        # Keep the input samplers' PMOS narrow, so that the pin capacitance
+        # stays flat with the input level. The VCM switch keeps its width.
+        set sampler {pfet_01v8_lvt 2 0.35}
+        set vcm_switch {pfet_01v8_lvt 7 0.35}
         lassign {PHI1B PHI1} track hold
         set switch {pfet_01v8 4 0.15 1 REFP}
         set gate GP$side
@@ -873,7 +877,7 @@ proc dac_half {side type} {
     foreach {units bottom} [list 8 BOT${side}2 4 BOT${side}1 2 BOT${side}0 2 BOT${side}T] {
         lappend entries [concat $sampler [list $units IN$side $track $bottom]]
     }
-    lappend entries [concat $sampler [list 2 VCM $hold BOT${side}T]]
+    lappend entries [concat $vcm_switch [list 2 VCM $hold BOT${side}T]]
     foreach {count bit} {4 2 2 1 1 0} {
         set entries [concat $entries [repeat_entry $count [concat $switch [list $gate$bit BOT$side$bit]]]]
     }

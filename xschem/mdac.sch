@@ -32,13 +32,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -900 0 0 {name=Cp1 model=cap_mim_m3_1 W=23.5
 C {lab_pin.sym} 0 -930 0 1 {name=l24 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 0 -870 0 1 {name=l25 sig_type=std_logic lab=bp1}
 T {23.5 um square, 1.1 pF: 0.12 % sigma under the 2.8 % statistic keeps 99 % of draws within 0.5 LSB of DNL} 70 -920 0 0 0.2 0.2 {}
-C {sampler.sym} 200 -900 0 0 {name=xsip1 units=22}
-C {lab_pin.sym} 130 -920 0 0 {name=l26 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 270 -920 0 1 {name=l27 sig_type=std_logic lab=bp1}
-C {lab_pin.sym} 130 -900 0 0 {name=l28 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 130 -880 0 0 {name=l29 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 270 -900 0 1 {name=l30 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 270 -880 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {input_sampler.sym} 200 -900 0 0 {name=xsip1 units=22}
+C {lab_pin.sym} 130 -940 0 0 {name=l26 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 270 -940 0 1 {name=l27 sig_type=std_logic lab=bp1}
+C {lab_pin.sym} 130 -920 0 0 {name=l28 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 130 -900 0 0 {name=l29 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 130 -880 0 0 {name=l31 sig_type=std_logic lab=pwp}
+C {lab_pin.sym} 270 -920 0 1 {name=l30 sig_type=std_logic lab=nwp}
 T {units=22: 22 times the 50 fF unit, so R C matches the SA branch} 270 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -900 0 0 {name=MRp1 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -870 0 1 {name=l32 sig_type=std_logic lab=bp1}
@@ -63,13 +63,13 @@ T {units=9: VCM at mid-supply needs both halves, scaled with the unit} 1070 -920
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -640 0 0 {name=Cp2 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -670 0 1 {name=l46 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 0 -610 0 1 {name=l47 sig_type=std_logic lab=bp2}
-C {sampler.sym} 200 -640 0 0 {name=xsip2 units=22}
-C {lab_pin.sym} 130 -660 0 0 {name=l48 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 270 -660 0 1 {name=l49 sig_type=std_logic lab=bp2}
-C {lab_pin.sym} 130 -640 0 0 {name=l50 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 130 -620 0 0 {name=l51 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 270 -640 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 270 -620 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {input_sampler.sym} 200 -640 0 0 {name=xsip2 units=22}
+C {lab_pin.sym} 130 -680 0 0 {name=l48 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 270 -680 0 1 {name=l49 sig_type=std_logic lab=bp2}
+C {lab_pin.sym} 130 -660 0 0 {name=l50 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 130 -640 0 0 {name=l51 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 130 -620 0 0 {name=l53 sig_type=std_logic lab=pwp}
+C {lab_pin.sym} 270 -660 0 1 {name=l52 sig_type=std_logic lab=nwp}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -640 0 0 {name=MRp2 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -610 0 1 {name=l54 sig_type=std_logic lab=bp2}
 C {lab_pin.sym} 480 -640 0 0 {name=l55 sig_type=std_logic lab=upb2}
@@ -90,13 +90,13 @@ C {lab_pin.sym} 1070 -620 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -380 0 0 {name=Cp3 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -410 0 1 {name=l68 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 0 -350 0 1 {name=l69 sig_type=std_logic lab=bp3}
-C {sampler.sym} 200 -380 0 0 {name=xsip3 units=22}
-C {lab_pin.sym} 130 -400 0 0 {name=l70 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 270 -400 0 1 {name=l71 sig_type=std_logic lab=bp3}
-C {lab_pin.sym} 130 -380 0 0 {name=l72 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 130 -360 0 0 {name=l73 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 270 -380 0 1 {name=l74 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 270 -360 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {input_sampler.sym} 200 -380 0 0 {name=xsip3 units=22}
+C {lab_pin.sym} 130 -420 0 0 {name=l70 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 270 -420 0 1 {name=l71 sig_type=std_logic lab=bp3}
+C {lab_pin.sym} 130 -400 0 0 {name=l72 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 130 -380 0 0 {name=l73 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 130 -360 0 0 {name=l75 sig_type=std_logic lab=pwp}
+C {lab_pin.sym} 270 -400 0 1 {name=l74 sig_type=std_logic lab=nwp}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -380 0 0 {name=MRp3 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -350 0 1 {name=l76 sig_type=std_logic lab=bp3}
 C {lab_pin.sym} 480 -380 0 0 {name=l77 sig_type=std_logic lab=upb3}
@@ -117,13 +117,13 @@ C {lab_pin.sym} 1070 -360 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -120 0 0 {name=Cpf model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -150 0 1 {name=l90 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 0 -90 0 1 {name=l91 sig_type=std_logic lab=bpf}
-C {sampler.sym} 200 -120 0 0 {name=xsipf units=22}
-C {lab_pin.sym} 130 -140 0 0 {name=l92 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 270 -140 0 1 {name=l93 sig_type=std_logic lab=bpf}
-C {lab_pin.sym} 130 -120 0 0 {name=l94 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 130 -100 0 0 {name=l95 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 270 -120 0 1 {name=l96 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 270 -100 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {input_sampler.sym} 200 -120 0 0 {name=xsipf units=22}
+C {lab_pin.sym} 130 -160 0 0 {name=l92 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 270 -160 0 1 {name=l93 sig_type=std_logic lab=bpf}
+C {lab_pin.sym} 130 -140 0 0 {name=l94 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 130 -120 0 0 {name=l95 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 130 -100 0 0 {name=l97 sig_type=std_logic lab=pwp}
+C {lab_pin.sym} 270 -140 0 1 {name=l96 sig_type=std_logic lab=nwp}
 C {sampler.sym} 500 -120 0 0 {name=xsfp units=22}
 C {lab_pin.sym} 430 -140 0 0 {name=l98 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 570 -140 0 1 {name=l99 sig_type=std_logic lab=bpf}
@@ -157,13 +157,13 @@ T {wire estimate} 820 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -900 0 0 {name=Cn1 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -930 0 1 {name=l118 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 1400 -870 0 1 {name=l119 sig_type=std_logic lab=bn1}
-C {sampler.sym} 1600 -900 0 0 {name=xsin1 units=22}
-C {lab_pin.sym} 1530 -920 0 0 {name=l120 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1670 -920 0 1 {name=l121 sig_type=std_logic lab=bn1}
-C {lab_pin.sym} 1530 -900 0 0 {name=l122 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 1530 -880 0 0 {name=l123 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 1670 -900 0 1 {name=l124 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1670 -880 0 1 {name=l125 sig_type=std_logic lab=VSS}
+C {input_sampler.sym} 1600 -900 0 0 {name=xsin1 units=22}
+C {lab_pin.sym} 1530 -940 0 0 {name=l120 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1670 -940 0 1 {name=l121 sig_type=std_logic lab=bn1}
+C {lab_pin.sym} 1530 -920 0 0 {name=l122 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 1530 -900 0 0 {name=l123 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 1530 -880 0 0 {name=l125 sig_type=std_logic lab=pwn}
+C {lab_pin.sym} 1670 -920 0 1 {name=l124 sig_type=std_logic lab=nwn}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -900 0 0 {name=MRn1 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -870 0 1 {name=l126 sig_type=std_logic lab=bn1}
 C {lab_pin.sym} 1880 -900 0 0 {name=l127 sig_type=std_logic lab=dnb1}
@@ -184,13 +184,13 @@ C {lab_pin.sym} 2470 -880 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -640 0 0 {name=Cn2 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -670 0 1 {name=l140 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 1400 -610 0 1 {name=l141 sig_type=std_logic lab=bn2}
-C {sampler.sym} 1600 -640 0 0 {name=xsin2 units=22}
-C {lab_pin.sym} 1530 -660 0 0 {name=l142 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1670 -660 0 1 {name=l143 sig_type=std_logic lab=bn2}
-C {lab_pin.sym} 1530 -640 0 0 {name=l144 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 1530 -620 0 0 {name=l145 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 1670 -640 0 1 {name=l146 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1670 -620 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {input_sampler.sym} 1600 -640 0 0 {name=xsin2 units=22}
+C {lab_pin.sym} 1530 -680 0 0 {name=l142 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1670 -680 0 1 {name=l143 sig_type=std_logic lab=bn2}
+C {lab_pin.sym} 1530 -660 0 0 {name=l144 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 1530 -640 0 0 {name=l145 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 1530 -620 0 0 {name=l147 sig_type=std_logic lab=pwn}
+C {lab_pin.sym} 1670 -660 0 1 {name=l146 sig_type=std_logic lab=nwn}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -640 0 0 {name=MRn2 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -610 0 1 {name=l148 sig_type=std_logic lab=bn2}
 C {lab_pin.sym} 1880 -640 0 0 {name=l149 sig_type=std_logic lab=dnb2}
@@ -211,13 +211,13 @@ C {lab_pin.sym} 2470 -620 0 1 {name=l161 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -380 0 0 {name=Cn3 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -410 0 1 {name=l162 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 1400 -350 0 1 {name=l163 sig_type=std_logic lab=bn3}
-C {sampler.sym} 1600 -380 0 0 {name=xsin3 units=22}
-C {lab_pin.sym} 1530 -400 0 0 {name=l164 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1670 -400 0 1 {name=l165 sig_type=std_logic lab=bn3}
-C {lab_pin.sym} 1530 -380 0 0 {name=l166 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 1530 -360 0 0 {name=l167 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 1670 -380 0 1 {name=l168 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1670 -360 0 1 {name=l169 sig_type=std_logic lab=VSS}
+C {input_sampler.sym} 1600 -380 0 0 {name=xsin3 units=22}
+C {lab_pin.sym} 1530 -420 0 0 {name=l164 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1670 -420 0 1 {name=l165 sig_type=std_logic lab=bn3}
+C {lab_pin.sym} 1530 -400 0 0 {name=l166 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 1530 -380 0 0 {name=l167 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 1530 -360 0 0 {name=l169 sig_type=std_logic lab=pwn}
+C {lab_pin.sym} 1670 -400 0 1 {name=l168 sig_type=std_logic lab=nwn}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -380 0 0 {name=MRn3 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -350 0 1 {name=l170 sig_type=std_logic lab=bn3}
 C {lab_pin.sym} 1880 -380 0 0 {name=l171 sig_type=std_logic lab=dnb3}
@@ -238,13 +238,13 @@ C {lab_pin.sym} 2470 -360 0 1 {name=l183 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -120 0 0 {name=Cnf model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -150 0 1 {name=l184 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 1400 -90 0 1 {name=l185 sig_type=std_logic lab=bnf}
-C {sampler.sym} 1600 -120 0 0 {name=xsinf units=22}
-C {lab_pin.sym} 1530 -140 0 0 {name=l186 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1670 -140 0 1 {name=l187 sig_type=std_logic lab=bnf}
-C {lab_pin.sym} 1530 -120 0 0 {name=l188 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 1530 -100 0 0 {name=l189 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 1670 -120 0 1 {name=l190 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1670 -100 0 1 {name=l191 sig_type=std_logic lab=VSS}
+C {input_sampler.sym} 1600 -120 0 0 {name=xsinf units=22}
+C {lab_pin.sym} 1530 -160 0 0 {name=l186 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1670 -160 0 1 {name=l187 sig_type=std_logic lab=bnf}
+C {lab_pin.sym} 1530 -140 0 0 {name=l188 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 1530 -120 0 0 {name=l189 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 1530 -100 0 0 {name=l191 sig_type=std_logic lab=pwn}
+C {lab_pin.sym} 1670 -140 0 1 {name=l190 sig_type=std_logic lab=nwn}
 C {sampler.sym} 1900 -120 0 0 {name=xsfn units=22}
 C {lab_pin.sym} 1830 -140 0 0 {name=l192 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1970 -140 0 1 {name=l193 sig_type=std_logic lab=bnf}
@@ -350,3 +350,37 @@ C {lab_pin.sym} 1310 1260 0 1 {name=l263 sig_type=std_logic lab=midb3}
 C {sky130_stdcells/inv_1.sym} 1500 1260 0 0 {name=xim3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1460 1260 0 0 {name=l264 sig_type=std_logic lab=midb3}
 C {lab_pin.sym} 1540 1260 0 1 {name=l265 sig_type=std_logic lab=mida3}
+T {Sampler wells} 3000 300 0 0 0.4 0.4 {}
+T {The input samplers' NMOS sit in a deep n-well, and each pin's p-well and n-well follow the pin while tracking, so neither half has body effect. That removes the conduction gap between the halves at low supply, and the narrow PMOS then keeps the pin capacitance flat with the input level} 3000 340 0 0 0.2 0.2 {}
+C {well_switch.sym} 3100 500 0 0 {name=xwp}
+C {lab_pin.sym} 3030 460 0 0 {name=l301 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 3030 480 0 0 {name=l302 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 3030 500 0 0 {name=l303 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 3170 460 0 1 {name=l304 sig_type=std_logic lab=pwp}
+C {lab_pin.sym} 3170 480 0 1 {name=l305 sig_type=std_logic lab=nwp}
+C {lab_pin.sym} 3170 500 0 1 {name=l306 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3170 520 0 1 {name=l307 sig_type=std_logic lab=VSS}
+C {capa.sym} 3500 500 0 0 {name=CPWP m=1 value=290f footprint=1206 device="junction estimate"}
+C {lab_pin.sym} 3500 530 0 0 {name=l308 sig_type=std_logic lab=pwp}
+C {lab_pin.sym} 3500 470 0 0 {name=l309 sig_type=std_logic lab=VDD}
+T {p-well to deep n-well, estimated for 88 units of 8/0.15 in 4 um fingers: about 800 um2 and 120 um, 290 fF at 0.5 V in the kit's well diode. A linear estimate stands in, because the kit's diodes at -40 C void the operating point of the sweep (MDAC note)} 3560 480 0 0 0.18 0.18 {}
+C {capa.sym} 4300 500 0 0 {name=CNWP m=1 value=150f footprint=1206 device="junction estimate"}
+C {lab_pin.sym} 4300 530 0 0 {name=l310 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4300 470 0 0 {name=l311 sig_type=std_logic lab=nwp}
+T {n-well to substrate, estimated at about 500 um2 and 100 um, 150 fF, linear as the p-well's} 4360 480 0 0 0.18 0.18 {}
+C {well_switch.sym} 3100 800 0 0 {name=xwn}
+C {lab_pin.sym} 3030 760 0 0 {name=l312 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 3030 780 0 0 {name=l313 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 3030 800 0 0 {name=l314 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 3170 760 0 1 {name=l315 sig_type=std_logic lab=pwn}
+C {lab_pin.sym} 3170 780 0 1 {name=l316 sig_type=std_logic lab=nwn}
+C {lab_pin.sym} 3170 800 0 1 {name=l317 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3170 820 0 1 {name=l318 sig_type=std_logic lab=VSS}
+C {capa.sym} 3500 800 0 0 {name=CPWN m=1 value=290f footprint=1206 device="junction estimate"}
+C {lab_pin.sym} 3500 830 0 0 {name=l319 sig_type=std_logic lab=pwn}
+C {lab_pin.sym} 3500 770 0 0 {name=l320 sig_type=std_logic lab=VDD}
+T {p-well to deep n-well, estimated for 88 units of 8/0.15 in 4 um fingers: about 800 um2 and 120 um, 290 fF at 0.5 V in the kit's well diode. A linear estimate stands in, because the kit's diodes at -40 C void the operating point of the sweep (MDAC note)} 3560 780 0 0 0.18 0.18 {}
+C {capa.sym} 4300 800 0 0 {name=CNWN m=1 value=150f footprint=1206 device="junction estimate"}
+C {lab_pin.sym} 4300 830 0 0 {name=l321 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4300 770 0 0 {name=l322 sig_type=std_logic lab=nwn}
+T {n-well to substrate, estimated at about 500 um2 and 100 um, 150 fF, linear as the p-well's} 4360 780 0 0 0.18 0.18 {}

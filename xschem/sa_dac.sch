@@ -88,37 +88,37 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 600 0 0 {name=CNT model=cap_mim_m3_1 W=4.
 C {lab_pin.sym} 1040 570 0 0 {name=l31 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 1040 630 0 0 {name=l32 sig_type=std_logic lab=BOTNT}
 T {termination unit, to VCM after sampling} 1130 640 0 0 0.18 0.18 {}
-C {sampler.sym} 260 800 0 0 {name=xsP2 units=4}
-C {lab_pin.sym} 190 780 0 0 {name=l33 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 330 780 0 1 {name=l34 sig_type=std_logic lab=BOTP2}
-C {lab_pin.sym} 190 800 0 0 {name=l35 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 190 820 0 0 {name=l36 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 330 800 0 1 {name=l37 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 330 820 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {input_sampler.sym} 260 800 0 0 {name=xsP2 units=4}
+C {lab_pin.sym} 190 760 0 0 {name=l33 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 330 760 0 1 {name=l34 sig_type=std_logic lab=BOTP2}
+C {lab_pin.sym} 190 780 0 0 {name=l35 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 190 800 0 0 {name=l36 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 190 820 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 330 780 0 1 {name=l37 sig_type=std_logic lab=VDD}
 T {units = capacitors driven, so every R.C equals the unit's} 200 850 0 0 0.18 0.18 {}
-C {sampler.sym} 680 800 0 0 {name=xsP1 units=2}
-C {lab_pin.sym} 610 780 0 0 {name=l39 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 750 780 0 1 {name=l40 sig_type=std_logic lab=BOTP1}
-C {lab_pin.sym} 610 800 0 0 {name=l41 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 610 820 0 0 {name=l42 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 750 800 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 750 820 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {input_sampler.sym} 680 800 0 0 {name=xsP1 units=2}
+C {lab_pin.sym} 610 760 0 0 {name=l39 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 750 760 0 1 {name=l40 sig_type=std_logic lab=BOTP1}
+C {lab_pin.sym} 610 780 0 0 {name=l41 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 610 800 0 0 {name=l42 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 610 820 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 750 780 0 1 {name=l43 sig_type=std_logic lab=VDD}
 T {units = capacitors driven, so every R.C equals the unit's} 620 850 0 0 0.18 0.18 {}
-C {sampler.sym} 1100 800 0 0 {name=xsP0 units=1}
-C {lab_pin.sym} 1030 780 0 0 {name=l45 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1170 780 0 1 {name=l46 sig_type=std_logic lab=BOTP0}
-C {lab_pin.sym} 1030 800 0 0 {name=l47 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 1030 820 0 0 {name=l48 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 1170 800 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1170 820 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {input_sampler.sym} 1100 800 0 0 {name=xsP0 units=1}
+C {lab_pin.sym} 1030 760 0 0 {name=l45 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1170 760 0 1 {name=l46 sig_type=std_logic lab=BOTP0}
+C {lab_pin.sym} 1030 780 0 0 {name=l47 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 1030 800 0 0 {name=l48 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 1030 820 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1170 780 0 1 {name=l49 sig_type=std_logic lab=VDD}
 T {units = capacitors driven, so every R.C equals the unit's} 1040 850 0 0 0.18 0.18 {}
-C {sampler.sym} 1520 800 0 0 {name=xsPT units=1}
-C {lab_pin.sym} 1450 780 0 0 {name=l51 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1590 780 0 1 {name=l52 sig_type=std_logic lab=BOTPT}
-C {lab_pin.sym} 1450 800 0 0 {name=l53 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 1450 820 0 0 {name=l54 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 1590 800 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1590 820 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {input_sampler.sym} 1520 800 0 0 {name=xsPT units=1}
+C {lab_pin.sym} 1450 760 0 0 {name=l51 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1590 760 0 1 {name=l52 sig_type=std_logic lab=BOTPT}
+C {lab_pin.sym} 1450 780 0 0 {name=l53 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 1450 800 0 0 {name=l54 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 1450 820 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1590 780 0 1 {name=l55 sig_type=std_logic lab=VDD}
 T {one unit for the termination capacitor} 1460 850 0 0 0.18 0.18 {}
 C {sampler.sym} 1940 800 0 0 {name=xvPT units=1}
 C {lab_pin.sym} 1870 780 0 0 {name=l57 sig_type=std_logic lab=VCM}
@@ -128,37 +128,37 @@ C {lab_pin.sym} 1870 820 0 0 {name=l60 sig_type=std_logic lab=PHI1}
 C {lab_pin.sym} 2010 800 0 1 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2010 820 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {VCM switch: sampler unit on the inverse phase} 1880 850 0 0 0.18 0.18 {}
-C {sampler.sym} 260 1000 0 0 {name=xsN2 units=4}
-C {lab_pin.sym} 190 980 0 0 {name=l63 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 330 980 0 1 {name=l64 sig_type=std_logic lab=BOTN2}
-C {lab_pin.sym} 190 1000 0 0 {name=l65 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 190 1020 0 0 {name=l66 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 330 1000 0 1 {name=l67 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 330 1020 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {input_sampler.sym} 260 1000 0 0 {name=xsN2 units=4}
+C {lab_pin.sym} 190 960 0 0 {name=l63 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 330 960 0 1 {name=l64 sig_type=std_logic lab=BOTN2}
+C {lab_pin.sym} 190 980 0 0 {name=l65 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 190 1000 0 0 {name=l66 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 190 1020 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 330 980 0 1 {name=l67 sig_type=std_logic lab=VDD}
 T {units = capacitors driven, so every R.C equals the unit's} 200 1050 0 0 0.18 0.18 {}
-C {sampler.sym} 680 1000 0 0 {name=xsN1 units=2}
-C {lab_pin.sym} 610 980 0 0 {name=l69 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 750 980 0 1 {name=l70 sig_type=std_logic lab=BOTN1}
-C {lab_pin.sym} 610 1000 0 0 {name=l71 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 610 1020 0 0 {name=l72 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 750 1000 0 1 {name=l73 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 750 1020 0 1 {name=l74 sig_type=std_logic lab=VSS}
+C {input_sampler.sym} 680 1000 0 0 {name=xsN1 units=2}
+C {lab_pin.sym} 610 960 0 0 {name=l69 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 750 960 0 1 {name=l70 sig_type=std_logic lab=BOTN1}
+C {lab_pin.sym} 610 980 0 0 {name=l71 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 610 1000 0 0 {name=l72 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 610 1020 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 750 980 0 1 {name=l73 sig_type=std_logic lab=VDD}
 T {units = capacitors driven, so every R.C equals the unit's} 620 1050 0 0 0.18 0.18 {}
-C {sampler.sym} 1100 1000 0 0 {name=xsN0 units=1}
-C {lab_pin.sym} 1030 980 0 0 {name=l75 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1170 980 0 1 {name=l76 sig_type=std_logic lab=BOTN0}
-C {lab_pin.sym} 1030 1000 0 0 {name=l77 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 1030 1020 0 0 {name=l78 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 1170 1000 0 1 {name=l79 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1170 1020 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {input_sampler.sym} 1100 1000 0 0 {name=xsN0 units=1}
+C {lab_pin.sym} 1030 960 0 0 {name=l75 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1170 960 0 1 {name=l76 sig_type=std_logic lab=BOTN0}
+C {lab_pin.sym} 1030 980 0 0 {name=l77 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 1030 1000 0 0 {name=l78 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 1030 1020 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1170 980 0 1 {name=l79 sig_type=std_logic lab=VDD}
 T {units = capacitors driven, so every R.C equals the unit's} 1040 1050 0 0 0.18 0.18 {}
-C {sampler.sym} 1520 1000 0 0 {name=xsNT units=1}
-C {lab_pin.sym} 1450 980 0 0 {name=l81 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1590 980 0 1 {name=l82 sig_type=std_logic lab=BOTNT}
-C {lab_pin.sym} 1450 1000 0 0 {name=l83 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 1450 1020 0 0 {name=l84 sig_type=std_logic lab=PHI1B}
-C {lab_pin.sym} 1590 1000 0 1 {name=l85 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1590 1020 0 1 {name=l86 sig_type=std_logic lab=VSS}
+C {input_sampler.sym} 1520 1000 0 0 {name=xsNT units=1}
+C {lab_pin.sym} 1450 960 0 0 {name=l81 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1590 960 0 1 {name=l82 sig_type=std_logic lab=BOTNT}
+C {lab_pin.sym} 1450 980 0 0 {name=l83 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 1450 1000 0 0 {name=l84 sig_type=std_logic lab=PHI1B}
+C {lab_pin.sym} 1450 1020 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1590 980 0 1 {name=l85 sig_type=std_logic lab=VDD}
 T {one unit for the termination capacitor} 1460 1050 0 0 0.18 0.18 {}
 C {sampler.sym} 1940 1000 0 0 {name=xvNT units=1}
 C {lab_pin.sym} 1870 980 0 0 {name=l87 sig_type=std_logic lab=VCM}
