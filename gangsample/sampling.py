@@ -28,7 +28,7 @@ SWEEP_LINE = re.compile(r"^sweep supply (\S+) level (\S+) delay_ns (\S+) gain (\
 
 
 class SweepError(Exception):
-    """A sweep log that can't give a delay curve."""
+    """A sweep that can't give a delay curve."""
 
 
 @dataclasses.dataclass
@@ -45,8 +45,9 @@ class DelayCurve:
         self.pin_capacitance = np.asarray(self.pin_capacitance, dtype=float)
         if len(self.levels) < 5:
             raise SweepError(f"{len(self.levels)} levels at {self.supply} V are too few for a curve")
-        if np.any(np.diff(self.levels) <= 0):
-            raise SweepError(f"the levels at {self.supply} V do not rise")
+        steps = np.diff(self.levels)
+        if np.any(steps <= 0) or np.ptp(steps) > 1e-3 * np.mean(steps):
+            raise SweepError(f"the levels at {self.supply} V are not an even grid, so a level is missing or repeated")
         if not (np.all(np.isfinite(self.delays)) and np.all(np.isfinite(self.pin_capacitance))):
             raise SweepError(f"the curve at {self.supply} V holds non-finite values")
         if self.levels[0] > -LEVEL_REACH or self.levels[-1] < LEVEL_REACH:
@@ -67,18 +68,21 @@ class DelayCurve:
 
 
 def parse(text):
-    """Delay curves of a sweep log, by supply, from its 'sweep supply ...' lines."""
+    """Delay curves of a sweep file, by supply, from its 'sweep supply ...' lines; '*' lines are comments."""
     rows = {}
     for line in text.splitlines():
-        if not line.startswith("sweep supply"):
+        if not line.strip() or line.startswith("*"):
             continue
         match = SWEEP_LINE.match(line)
         if not match:
             raise SweepError(f"unreadable sweep line: {line.strip()}")
-        supply, level, delay_ns, _, inp_pf, inn_pf = (float(value) for value in match.groups())
+        try:
+            supply, level, delay_ns, _, inp_pf, inn_pf = (float(value) for value in match.groups())
+        except ValueError:
+            raise SweepError(f"unreadable sweep line: {line.strip()}") from None
         rows.setdefault(supply, []).append((level, 1e-9 * delay_ns, 0.5e-12 * (inp_pf + inn_pf)))
     if not rows:
-        raise SweepError("the log holds no sweep line")
+        raise SweepError("the file holds no sweep line")
     curves = {}
     for supply, points in rows.items():
         points = np.array(sorted(points))
@@ -104,7 +108,7 @@ def figures(curves, corner_supply):
     """Printed figures of the sweep: each supply's prediction and the worst of them."""
     missing = [supply for supply in SUPPLY_ENDS + (corner_supply,) if not any(math.isclose(supply, known) for known in curves)]
     if missing:
-        raise SweepError(f"the log holds no sweep at {', '.join(f'{supply:g} V' for supply in missing)}")
+        raise SweepError(f"the file holds no sweep at {', '.join(f'{supply:g} V' for supply in missing)}")
     result = {}
     for supply, curve in sorted(curves.items()):
         name = f"{round(1000 * supply)}mv"
@@ -121,19 +125,19 @@ def figures(curves, corner_supply):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Predict the sine's SNDR from the delay curves of a sweep log.")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder holding run.log")
+    parser = argparse.ArgumentParser(description="Predict the sine's SNDR from the delay curves of a sweep.")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder holding sweep.txt")
     parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")),
                         help="the corner's own supply, in volts")
     arguments = parser.parse_args(argv)
-    log = Path(arguments.folder) / "run.log"
-    print(f"predicting the sine from {log}", file=sys.stderr)
+    path = Path(arguments.folder) / "sweep.txt"
+    print(f"predicting the sine from {path}", file=sys.stderr)
     try:
         if not math.isfinite(arguments.supply):
             raise SweepError("no corner supply given (SIGNOFF_VDD or --supply)")
-        if not log.exists():
-            raise SweepError(f"{log} is missing")
-        result = figures(parse(log.read_text(errors="replace")), arguments.supply)
+        if not path.exists():
+            raise SweepError(f"{path} is missing")
+        result = figures(parse(path.read_text(errors="replace")), arguments.supply)
     except (SweepError, spectrum.SpectrumError) as error:
         print(f"Error: sweep: {error}")
         return 1

@@ -35,7 +35,8 @@ def sinad_db(samples, cycles):
     check_coherent(len(samples), cycles)
     power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
     signal = power[cycles]
-    rest = power[1:].sum() - signal
+    # sum the other bins directly, since the total less the signal can round to zero or below
+    rest = np.delete(power[1:], cycles - 1).sum()
     if signal <= 0:
         raise SpectrumError("the record holds no sine at its bin")
     if rest <= 0:
