@@ -1,0 +1,23 @@
+* Sine: a coherent full-scale sine through the whole stage
+.include $ROOT/benches/fixture.inc
+
+* supply and reset
+vvdd vdd 0 {vdd}
+vrstn rstn 0 pwl(0 0 {2*period} 0 {2*period+1n} {vdd})
+
+* coherent sine, amplitude in units of Vref
+.param frequency=@FREQUENCY@ amplitude=@AMPLITUDE@
+vinp sinp 0 sin({vcm_level} {amplitude*(vref_high-vref_low)/2} {frequency})
+vinn sinn 0 sin({vcm_level} {-amplitude*(vref_high-vref_low)/2} {frequency})
+
+.save v(vdd) v(rstn) v(clk) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn)
+.option klu
+.tran 1n @STOP@ 0 4n
+
+.control
+set num_threads=1
+run
+write sine.raw v(vdd) v(rstn) v(clk) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn)
+rusage time
+.endc
+.end

@@ -1,0 +1,108 @@
+"""Front-end figures of a coherent sine through the whole stage"""
+
+import numpy as np
+
+from . import blockruns, spectrum
+from . import conversions as found
+from .measure import STAGE_TRACES, sine_phasor, source_phasor
+from .sampling import SAMPLE_RATE, SINE_AMPLITUDE, SINE_CONVERSIONS, SINE_CYCLES
+from .waveform import WaveformError, sample
+
+TRACES = STAGE_TRACES
+LEAD_IN = 2
+PERIOD = 1 / SAMPLE_RATE
+FREQUENCY = SINE_CYCLES * SAMPLE_RATE / SINE_CONVERSIONS
+OMEGA = 2 * np.pi * FREQUENCY
+# first CLK fall after reset, as in the agreement bench
+FIRST_SAMPLE = 700e-9
+# the run ends once the last conversion's read instant and slot are inside it
+STOP_AFTER_LAST = 135e-9
+# A source 1e-4 cycles off coherence leaks 74 dB below the signal into the other bins.
+COHERENCE_TOLERANCE = 1e-4
+# The period enters the record's cycles 31 times over, so it is held to 1e-6 (0.25 ps).
+PERIOD_TOLERANCE = 1e-6
+# points a cycle of the source fit
+SOURCE_POINTS = 64
+
+
+def deck():
+    """Text of the transistor sine deck, filled from its template."""
+    stop = FIRST_SAMPLE + (LEAD_IN + SINE_CONVERSIONS - 1) * PERIOD + STOP_AFTER_LAST
+    template = (blockruns.DECKS / "sine.sp").read_text()
+    return (template.replace("@FREQUENCY@", f"{FREQUENCY:.10g}").replace("@AMPLITUDE@", f"{SINE_AMPLITUDE:g}")
+            .replace("@STOP@", f"{stop:.4e}"))
+
+
+def record(conversions):
+    """(D Vref + residue) / 4 of each conversion, the input that a following stage sees, in volts."""
+    return np.array([(item.code * item.vref + item.residue) / 4 for item in conversions])
+
+
+def check_coherent(waves, judged):
+    """The CLK period and the source's frequency must give SINE_CYCLES whole cycles in the record."""
+    clocks = np.array([item.clock for item in judged])
+    period = (clocks[-1] - clocks[0]) / (len(clocks) - 1)
+    if abs(period - PERIOD) > PERIOD_TOLERANCE * PERIOD:
+        raise WaveformError(f"CLK falls every {period * 1e9:.4f} ns, not {PERIOD * 1e9:g} ns")
+    omega, _ = source_phasor(waves["time"], found.differential(waves, "sinp", "sinn"))
+    cycles = omega / (2 * np.pi) * SINE_CONVERSIONS / SAMPLE_RATE
+    if abs(cycles - SINE_CYCLES) > COHERENCE_TOLERANCE:
+        raise WaveformError(f"the source at {omega / (2 * np.pi) * 1e-6:.6f} MHz gives {cycles:.5f} cycles in "
+                            f"{SINE_CONVERSIONS} conversions, not {SINE_CYCLES}")
+
+
+def source_at_known_frequency(waves, start):
+    """Phasor of the source sine at the sine's own frequency, over whole cycles from start."""
+    time = waves["time"]
+    cycles = int(np.floor((time[-1] - start) * FREQUENCY))
+    if cycles < 1:
+        raise WaveformError("the run holds no whole source cycle after the first judged conversion")
+    grid = start + np.arange(cycles * SOURCE_POINTS) / (SOURCE_POINTS * FREQUENCY)
+    phasor, _ = sine_phasor(grid, sample(time, found.differential(waves, "sinp", "sinn"), grid), OMEGA)
+    if abs(phasor) < 1e-3:
+        raise WaveformError("the source holds no sine")
+    return phasor
+
+
+def measure(waves):
+    """Figures, table lines and judged conversions of the sine bench."""
+    conversions = found.complete(found.find(waves))
+    judged = conversions[LEAD_IN:]
+    if len(judged) != SINE_CONVERSIONS:
+        raise WaveformError(f"the run holds {len(judged)} conversions after {LEAD_IN} lead-ins, "
+                            f"not {SINE_CONVERSIONS}")
+    check_coherent(waves, judged)
+
+    # take the spectrum of the record
+    values = record(judged)
+    try:
+        figures = spectrum.sine_figures(values, SINE_CYCLES)
+    except spectrum.SpectrumError as error:
+        raise WaveformError(f"sine record: {error}") from None
+
+    # fit a sine of the known frequency at the sampling instants
+    sampled = np.array([item.sampled for item in judged])
+    source = source_at_known_frequency(waves, sampled[0])
+    phasor, offset = sine_phasor(sampled, values, OMEGA)
+    ratio = phasor / source
+    delay = -np.angle(ratio) / OMEGA
+    fitted = phasor.real * np.sin(OMEGA * sampled) + phasor.imag * np.cos(OMEGA * sampled) + offset
+    error = values - fitted
+
+    figures.update({
+        "fitted_delay_ns": 1e9 * float(delay),
+        "fitted_gain": float(abs(ratio)),
+        "fit_error_rms_mv": 1e3 * float(np.sqrt(np.mean(error ** 2))),
+        "fit_error_peak_mv": 1e3 * float(np.max(np.abs(error))),
+        "conversions": len(judged),
+    })
+    return figures, table(judged, values, fitted), judged
+
+
+def table(judged, values, fitted):
+    """Lines of the conversion table, without equals signs."""
+    lines = ["  n   PHI1E fall ns   vin mV   D   residue mV   record mV   fitted mV   error mV"]
+    for number, (item, value, fit) in enumerate(zip(judged, values, fitted)):
+        lines.append(f"{number:3d} {item.sampled * 1e9:15.3f} {item.vin * 1e3:8.2f} {item.code:+3d}"
+                     f" {item.residue * 1e3:12.2f} {value * 1e3:11.3f} {fit * 1e3:11.3f} {(value - fit) * 1e3:10.4f}")
+    return lines
