@@ -44,14 +44,14 @@ vinn sinn 0 pwl(0 {vcm_level-p0/2} {t0+1*period} {vcm_level-p0/2} {t0+1*period+1
 + {t0+8*period} {vcm_level-p7/2} {t0+8*period+1n} {vcm_level-p8/2}
 + {t0+9*period} {vcm_level-p8/2} {t0+9*period+1n} {vcm_level-p9/2})
 
-.save v(vdd) v(rstn) v(clk) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn)
+.save v(vdd) v(rstn) v(clk) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn) v(xdut.ckc) v(xdut.xsa.topp) v(xdut.xsa.topn)
 .option klu
 .tran 1n {t0+conversions*period+10n} 0 4n
 
 .control
 set num_threads=1
 run
-write ramp.raw v(vdd) v(rstn) v(clk) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn)
+write ramp.raw v(vdd) v(rstn) v(clk) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn) v(xdut.ckc) v(xdut.xsa.topp) v(xdut.xsa.topn)
 rusage time
 .endc
 .end

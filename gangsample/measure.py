@@ -26,6 +26,7 @@ STAGE_TRACES = ["v(vdd)", "v(rstn)", "v(clk)", "v(sinp)", "v(sinn)", "v(srefp)",
                 "v(xdut.phi2)", "v(d2)", "v(d1)", "v(d0)", "v(outp)", "v(outn)"]
 HOLD_TRACES = ["v(xdut.phi1)", "v(vcm)"]
 SA_TRACES = ["v(xdut.ckc)", "v(xdut.ready)", "v(xdut.xsa.topp)", "v(xdut.xsa.topn)"]
+RAMP_TRACES = ["v(xdut.ckc)", "v(xdut.xsa.topp)", "v(xdut.xsa.topn)"]
 THERMOMETER_TRACES = [f"v(xdut.{line}{unit})" for line in ("up", "dn") for unit in (1, 2, 3)]
 CODE_TRACES = THERMOMETER_TRACES + ["v(d2)", "v(d1)", "v(d0)"]
 BIT_TRACES = ["v(xdut.b2)", "v(xdut.b1)", "v(xdut.b0)"]
@@ -119,7 +120,7 @@ def mismatch(waves):
 
 
 def ramp(waves):
-    """Threshold error that never under-reads, and the residue peak, over a staircase."""
+    """Threshold error that never under-reads, the error of each decision and the residue peak, over a staircase."""
     conversions = found.complete(found.find(waves))
     if len(conversions) <= RAMP_LEAD_IN:
         raise WaveformError(f"the ramp holds {len(conversions)} conversions, no more than its lead-in")
@@ -141,13 +142,76 @@ def ramp(waves):
             readings.append(outside + local_step)
         if conversion.code != conversions[index - 1].code:
             readings.append(abs(levels[index] - levels[index - 1]))
+
+    # take the comparator input of each decision against its threshold
+    errors, attenuation = decision_errors(waves, judged)
     figures = {
         "threshold_error_mv": 1e3 * found.worst(readings),
+        "decision_error_mv": 1e3 * found.worst(np.abs(errors).ravel()),
+        "decision_error_mean_mv": 1e3 * float(np.mean(errors)),
+        "decisions": errors.size,
+        "sa_attenuation": attenuation,
         "residue_peak_mv": 1e3 * found.worst(abs(conversion.residue) for conversion in judged),
         "judged_conversions": len(judged),
         "conversions": len(conversions),
     }
-    return figures, found.table(conversions)
+    return figures, found.table(conversions) + decision_table(judged, errors, RAMP_LEAD_IN)
+
+
+def decision_thresholds(code, vref):
+    """Thresholds of the three decisions that end in code D, each set by the DAC code before it."""
+    if code not in transfer.CODES:
+        raise WaveformError(f"no SA search ends in the code {code}")
+
+    # codes 6 and 7 both give D = +3 and differ only in the last bit, which sets no threshold
+    final = code + 3
+    high, middle = final >> 2 & 1, final >> 1 & 1
+    dac = np.array([4, 4 * high + 2, 4 * high + 2 * middle + 1])
+    return transfer.THRESHOLDS[dac - 1] * vref
+
+
+def decision_errors(waves, conversions):
+    """Comparator input at each decision, referred to the input, less Vin minus that decision's threshold.
+
+    Rows are conversions and columns their three decisions. A positive error means that the
+    comparator sees the input above where it lies.
+    """
+    time, vdd = waves["time"], found.supply(waves)
+    clocks = crossings(time, waves["v(xdut.ckc)"], vdd / 2, +1)
+    starts = crossings(time, waves["v(xdut.ckc)"], CLOCK_START * vdd, +1)
+    top = found.differential(waves, "xdut.xsa.topp", "xdut.xsa.topn")
+
+    # find where each comparator clock starts to rise
+    reads, drives = [], []
+    for item in conversions:
+        own = clocks[(clocks > item.sampled) & (clocks < item.read)]
+        if len(own) != 3:
+            raise WaveformError(f"the conversion at {item.clock * 1e9:.1f} ns has {len(own)} comparator clocks, not 3")
+        since = item.sampled
+        for clock in own:
+            rising = starts[(starts > since) & (starts < clock)]
+            if not rising.size:
+                raise WaveformError(f"the comparator clock at {clock * 1e9:.2f} ns does not start from below "
+                                    f"{CLOCK_START:.0%} of the supply after the previous decision")
+            reads.append(rising[-1])
+            since = clock
+        drives.append(decision_thresholds(item.code, item.vref) - item.vin)
+
+    # refer the top plates to the input through the fitted attenuation
+    drive = np.array(drives)
+    value = sample(time, top, reads).reshape(drive.shape)
+    attenuation = fit_attenuation(drive.ravel(), value.ravel())
+    return drive - value / attenuation, attenuation
+
+
+def decision_table(conversions, errors, first):
+    """Lines of the decision table, numbered as the conversion table, without equals signs."""
+    lines = ["  n    vin mV   D   thresholds mV          decision errors mV"]
+    for number, (item, row) in enumerate(zip(conversions, errors), start=first):
+        thresholds = "".join(f"{1e3 * level:6.0f}" for level in decision_thresholds(item.code, item.vref))
+        lines.append(f"{number:3d} {item.vin * 1e3:9.2f} {item.code:+3d}  {thresholds}    "
+                     + "".join(f"{1e3 * error:+9.3f}" for error in row))
+    return lines
 
 
 def aperture(waves):
@@ -274,11 +338,16 @@ def sa_attenuation(conversions, requests, time, top):
     """Slope of the top-plate difference at the first comparator clock against Vref/8 - Vin."""
     value = sample(time, top, first_after(requests, [item.sampled for item in conversions]))
     drive = np.array([item.vref / 8 - item.vin for item in conversions])
+    return fit_attenuation(drive, value)
+
+
+def fit_attenuation(drive, value):
+    """Slope of the top-plate difference against the threshold less Vin, which must be that of a capacitive divider."""
     if np.ptp(drive) < 0.1:
         raise WaveformError("the inputs span too little to fit the SA attenuation")
     slope, _ = np.polyfit(drive, value, 1)
     if not ATTENUATION_RANGE[0] < slope <= ATTENUATION_RANGE[1]:
-        raise WaveformError(f"the SA top plates follow Vref/8 - Vin with a slope of {slope:.3f}")
+        raise WaveformError(f"the SA top plates follow the threshold less Vin with a slope of {slope:.3f}")
     return float(slope)
 
 
@@ -307,7 +376,7 @@ BENCHES = {
     "stage": (stage, STAGE_TRACES),
     "step": (step, STAGE_TRACES + HOLD_TRACES),
     "mismatch": (mismatch, STAGE_TRACES),
-    "ramp": (ramp, STAGE_TRACES),
+    "ramp": (ramp, STAGE_TRACES + RAMP_TRACES),
     "aperture": (aperture, STAGE_TRACES + SA_TRACES),
     "conversion": (conversion, STAGE_TRACES + SA_TRACES + DONE_TRACES),
     "startup": (startup, STAGE_TRACES),

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stage_waves import Stage, write_raw, damage_raw
+from stage_waves import COMPARATOR_CLOCKS, FIRST_FALL, PERIOD, VDD, Stage, write_raw, damage_raw
 from gangsample import measure, transfer
 from gangsample.rawfile import RawFileError, read
 from gangsample.waveform import WaveformError
@@ -396,6 +396,119 @@ def test_damaged_ramp_raw_file_fails(tmp_path, damage):
     write_raw(tmp_path / "ramp.raw", ramp_stage(levels[:-1], offset_code(0.0), following=levels[-1]).waves())
     damage_raw(tmp_path / "ramp.raw", damage, keep=lambda size: size // 2)
     assert measure.main(["ramp", "--folder", str(tmp_path)]) == 1
+
+
+# ramp decisions
+
+def deck_stage(segment, **knobs):
+    """The exact stage on one segment of the ramp deck."""
+    levels = ramp_deck_segments()[segment]
+    stage = ramp_stage(levels[:-1], offset_code(0.0), following=levels[-1])
+    for name, value in knobs.items():
+        setattr(stage, name, value)
+    return stage
+
+
+def decision_rows(lines):
+    """Decision errors in mV of each line of the decision table, by conversion number."""
+    start = next(index for index, line in enumerate(lines) if "decision errors" in line)
+    rows = {}
+    for line in lines[start + 1:]:
+        fields = line.split()
+        rows[int(fields[0])] = [float(field) for field in fields[-3:]]
+    return rows
+
+
+def test_decision_thresholds_follow_the_search():
+    assert measure.decision_thresholds(-3, 1.0) == pytest.approx([0.125, -0.375, -0.625])
+    assert measure.decision_thresholds(0, 1.0) == pytest.approx([0.125, -0.375, -0.125])
+    assert measure.decision_thresholds(1, 1.0) == pytest.approx([0.125, 0.625, 0.375])
+    assert measure.decision_thresholds(3, 1.0) == pytest.approx([0.125, 0.625, 0.875])
+    with pytest.raises(WaveformError):
+        measure.decision_thresholds(-4, 1.0)
+
+
+@pytest.mark.parametrize("segment", range(4))
+def test_exact_deck_segment_reads_no_decision_error(tmp_path, segment):
+    figures = run("ramp", deck_stage(segment), tmp_path)
+    assert figures["decision_error_mv"] < 1e-3
+    assert figures["sa_attenuation"] == pytest.approx(0.92, abs=1e-4)
+    assert figures["decisions"] == 3 * figures["judged_conversions"]
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_top_plates_twelve_millivolts_off_at_the_input_read_twelve(tmp_path, sign):
+    # top plates moved toward the threshold less Vin show the input that much lower
+    figures = run("ramp", deck_stage(2, drift=(sign * 0.012,) * 3), tmp_path)
+    assert figures["decision_error_mv"] == pytest.approx(12.0, abs=0.01)
+    assert figures["decision_error_mean_mv"] == pytest.approx(-sign * 12.0, abs=0.01)
+    assert figures["threshold_error_mv"] == pytest.approx(30.0, abs=0.01)
+
+
+@pytest.mark.parametrize("errors", [(0.008, 0.020), (0.020, 0.008)])
+def test_worst_decision_error_in_either_order(tmp_path, errors):
+    # 110 mV at its first decision and 360 mV at its third see the input high
+    # Both lie 15 mV below their thresholds, near the mean drive, so the errors barely tilt the attenuation fit.
+    stage = deck_stage(2, drift_at={3: (-errors[0], 0.0, 0.0), 7: (0.0, 0.0, -errors[1])})
+    write_raw(tmp_path / "ramp.raw", stage.waves())
+    function, traces = measure.BENCHES["ramp"]
+    figures, lines = function(read(tmp_path / "ramp.raw", traces))
+    print("\n".join(lines))
+    assert figures["decision_error_mv"] == pytest.approx(20.0, abs=0.1)
+    rows = decision_rows(lines)
+    assert rows[3][0] == pytest.approx(1e3 * errors[0], abs=0.1)
+    assert rows[7][2] == pytest.approx(1e3 * errors[1], abs=0.1)
+    others = [error for number, row in rows.items() for decision, error in enumerate(row)
+              if (number, decision) not in ((3, 0), (7, 2))]
+    assert max(np.abs(others)) < 0.1
+
+
+def clock_pulse(waves, start, width=1.5e-9):
+    """Add a comparator clock pulse to the waves."""
+    time = waves["time"]
+    waves["v(xdut.ckc)"] = np.where((time >= start) & (time < start + width), VDD, waves["v(xdut.ckc)"])
+
+
+@pytest.mark.parametrize("fault", ["first missing", "third missing", "fourth clock", "no start"])
+def test_conversion_without_three_whole_comparator_clocks_fails(tmp_path, fault):
+    waves = deck_stage(1).waves()
+    time, clock = waves["time"], waves["v(xdut.ckc)"]
+
+    # damage the clocks of conversion 4, two periods after the reset
+    fall = FIRST_FALL + (4 + 2) * PERIOD
+    if fault == "first missing":
+        clock[(time > fall + COMPARATOR_CLOCKS[0] - 1e-9) & (time < fall + COMPARATOR_CLOCKS[0] + 2e-9)] = 0.0
+    elif fault == "third missing":
+        clock[(time > fall + COMPARATOR_CLOCKS[2] - 1e-9) & (time < fall + COMPARATOR_CLOCKS[2] + 2e-9)] = 0.0
+    elif fault == "fourth clock":
+        clock_pulse(waves, fall + COMPARATOR_CLOCKS[2] + 3e-9)
+    else:
+        # the clock stays at 30 % of the supply between the first and second decision
+        between = (time > fall + COMPARATOR_CLOCKS[0]) & (time < fall + COMPARATOR_CLOCKS[1])
+        clock[between] = np.maximum(clock[between], 0.3 * VDD)
+    write_raw(tmp_path / "ramp.raw", waves)
+    function, traces = measure.BENCHES["ramp"]
+    with pytest.raises(WaveformError, match="comparator clock"):
+        function(read(tmp_path / "ramp.raw", traces))
+    assert measure.main(["ramp", "--folder", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("trace", measure.RAMP_TRACES)
+def test_ramp_without_a_comparator_trace_fails(tmp_path, trace):
+    waves = deck_stage(1).waves()
+    del waves[trace]
+    write_raw(tmp_path / "ramp.raw", waves)
+    with pytest.raises(RawFileError):
+        read(tmp_path / "ramp.raw", measure.BENCHES["ramp"][1])
+    assert measure.main(["ramp", "--folder", str(tmp_path)]) == 1
+
+
+def test_ramp_deck_saves_and_writes_every_measured_trace():
+    text = (BENCHES / "ramp.sp").read_text()
+    saved = re.search(r"(?m)^\.save (.*)$", text)[1].split()
+    written = re.search(r"(?m)^write ramp\.raw (.*)$", text)[1].split()
+    for trace in measure.BENCHES["ramp"][1]:
+        assert trace in saved and trace in written
 
 
 # aperture

@@ -41,6 +41,12 @@ def sa_codes(vin):
     return codes, code
 
 
+def search_codes(final):
+    """DAC codes at the three decisions of the SA search that ends in the final code."""
+    high, middle = final >> 2 & 1, final >> 1 & 1
+    return [4, 4 * high + 2, 4 * high + 2 * middle + 1]
+
+
 @dataclasses.dataclass
 class Stage:
     """A stage that converts a level each CLK period after reset, with knobs for faults."""
@@ -60,6 +66,7 @@ class Stage:
     phases_stop_after: int = None
     clock_stops_after: int = None
     drift: tuple = (0.0, 0.0, 0.0)
+    drift_at: dict = None
     phi2_kick: float = 0.0
     kick: float = 0.0
     late_move: float = None
@@ -135,13 +142,19 @@ class Stage:
             common_points += [(amplify, 0.0), (amplify + 1e-9, shift), (collapse, shift), (collapse + 0.2e-9, 0.0)]
 
             # SA search: top plates settle to each code's value, drifting by the given input-referred amount at its clock
-            codes, final = sa_codes(sa_vin)
+            # steer the search by a given code function, so that the top plates follow its decisions
+            if self.code:
+                final = d + 3
+                codes = search_codes(final)
+            else:
+                codes, final = sa_codes(sa_vin)
+            drifts = (self.drift_at or {}).get(index, self.drift)
             changes = [sampled + 1e-9] + [fall + clock + READY_DELAY + BIT_DELAY for clock in COMPARATOR_CLOCKS[:2]]
             ends = changes[1:] + [done]
             for decision, (code, change, end) in enumerate(zip(codes, changes, ends)):
                 clock = fall + COMPARATOR_CLOCKS[decision]
                 value = ATTENUATION * ((2 * code - 7) / 8 * VREF - sa_vin)
-                drift = ATTENUATION * self.drift[decision]
+                drift = ATTENUATION * drifts[decision]
                 kick = ATTENUATION * self.kick if decision == 0 else 0.0
                 top_points += [(change + EDGE / 2, value + drift), (clock - EDGE / 2, value + drift),
                                (clock + EDGE / 2, value + drift + kick), (clock + 1e-9, value),
