@@ -14,6 +14,9 @@ import numpy as np
 
 from .model import SA_GROUPS, Parameters
 from .rawfile import read
+from .sampling import SweepError, predict
+from .sampling import parse as parse_sweep
+from .spectrum import SpectrumError
 from .waveform import WaveformError, crossings, sample
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -221,16 +224,19 @@ def write_deck(corner, name, body, defined):
 def run_decks(decks, jobs):
     """Run each deck in ngspice, side by side, and return its log text; any failure raises."""
     def run(deck):
-        log = deck.with_suffix(".log")
+        log, messages = deck.with_suffix(".log"), deck.with_suffix(".err")
         print(f"running {deck.name}", file=sys.stderr, flush=True)
-        with open(log, "w") as output:
+
+        # Keep ngspice's messages apart from its output, because a message
+        # written while output is buffered can land inside a printed line.
+        with open(log, "w") as output, open(messages, "w") as errors:
             code = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
-                                  stderr=subprocess.STDOUT).returncode
+                                  stderr=errors).returncode
         text = log.read_text(errors="replace")
-        failure = FAILURE.search(text)
+        failure = FAILURE.search(text) or FAILURE.search(messages.read_text(errors="replace"))
         if code or failure:
             reason = failure[0].strip() if failure else f"exit {code}"
-            raise RunError(f"{deck.name}: {reason} (see {log})")
+            raise RunError(f"{deck.name}: {reason} (see {log} and {messages})")
         print(f"finished {deck.name}", file=sys.stderr, flush=True)
         return text
 
@@ -399,6 +405,31 @@ def timing_figures(path):
     }
 
 
+# delay curve
+
+def delay_curve(text, vdd):
+    """The delay curve at the corner's own supply from the text of the sweep run's sweep.txt."""
+    try:
+        curves = parse_sweep(text)
+    except SweepError as error:
+        raise RunError(f"the sweep run: {error}") from None
+    for supply, curve in curves.items():
+        if math.isclose(supply, vdd, abs_tol=1e-3):
+            return curve
+    found = ", ".join(f"{supply:g} V" for supply in sorted(curves))
+    raise RunError(f"the sweep run holds curves at {found}, none at the corner's {vdd:g} V")
+
+
+def curve_figures(curve):
+    """The sine that the sweep predicts at the corner's supply."""
+    try:
+        predicted = predict(curve)
+    except SpectrumError as error:
+        raise RunError(f"the sweep's sine: {error}") from None
+    return {"predicted_sndr_db": predicted["sndr_db"], "predicted_hd3_dbc": predicted["hd3_dbc"],
+            "pin_capacitance_spread_pf": 1e12 * float(np.ptp(curve.pin_capacitance))}
+
+
 # all block runs of one corner
 
 def parameters(corner, jobs=3, extra=()):
@@ -412,10 +443,15 @@ def parameters(corner, jobs=3, extra=()):
     # write the decks and run them side by side, the longest first
     decks = [write_deck(corner, name, body, defined) for name, body in extra]
     decks += [write_deck(corner, "timing", (DECKS / "timing.sp").read_text(), defined),
+              write_deck(corner, "sweep", (DECKS / "sweep.sp").read_text(), defined),
               write_deck(corner, "loop", (DECKS / "loop.sp").read_text(), defined),
               capacitors_deck(corner, units, defined)]
     logs = run_decks(decks, jobs)
-    extra_logs, (_, loop_log, capacitor_log) = logs[:len(extra)], logs[len(extra):]
+    extra_logs, (_, _, loop_log, capacitor_log) = logs[:len(extra)], logs[len(extra):]
+    sweep_file = corner.folder / "sweep.txt"
+    if not sweep_file.exists():
+        raise RunError(f"the sweep run wrote no {sweep_file}")
+    curve = delay_curve(sweep_file.read_text(errors="replace"), corner.vdd)
 
     # read the units, the loop and the timing
     values = unit_values(capacitor_log, len(units))
@@ -449,8 +485,11 @@ def parameters(corner, jobs=3, extra=()):
         comparator_offset_sigma=comparator_pair_sigma(netlist, coefficient) / timing["sa_attenuation"],
         ota_offset_sigma=pair_sigma(netlist, coefficient, "ota", ("inp", "inn")),
         comparator_noise=COMPARATOR_NOISE,
+        sweep_levels=curve.levels,
+        sweep_delays=curve.delays,
     )
     block_figures = {"loop_dc_gain_db": loop["loop_dc_gain_db"], "mdac_gain": timing["mdac_gain"],
                      "sampling_delay_ns": 1e9 * timing["sampling_delay"],
-                     "sa_delay_ns": 1e9 * timing["sa_delay"], "mdac_delay_ns": 1e9 * timing["mdac_delay"]}
+                     "sa_delay_ns": 1e9 * timing["sa_delay"], "mdac_delay_ns": 1e9 * timing["mdac_delay"],
+                     **curve_figures(curve)}
     return result, block_figures, extra_logs

@@ -4,25 +4,52 @@ import dataclasses
 import math
 
 import numpy as np
-from scipy import optimize
+from scipy import interpolate, optimize
 
 BOLTZMANN = 1.380649e-23
 BACK_END_BITS = 8
 # first SA code, (B2, B1, B0) = (1, 0, 0), threshold +Vref/8
 FIRST_CODE = 4
+# the delay curve's mean is taken over the levels of the full-scale sine, 0.95 V at Vref = 1 V
+DELAY_MEAN_REACH = 0.95
+# The timing deck's ramp crosses zero at its sampling edge, so the aperture
+# delay is the curve's value at zero and the curve is taken relative to it.
+APERTURE_LEVEL = 0.0
 
 
 @dataclasses.dataclass
 class Sampler:
     """Both branches hold the source as it was a delay before the sampling edge.
 
-    The SA branch is later than the MDAC branch by branch_difference. The MDAC
-    samples kT/C noise on its four units and the summing-node parasitic of each side.
+    The SA branch is later than the MDAC branch by branch_difference. With a
+    sweep curve (sweep_levels in volts, sweep_delays in seconds) each sample's
+    delay moves with the source's level by the curve's change from its value at
+    APERTURE_LEVEL, where aperture_delay was measured. The MDAC samples kT/C
+    noise on its four units and the summing-node parasitic of each side.
     """
     aperture_delay: float
     branch_difference: float
     capacitance: float
     temperature: float
+    sweep_levels: np.ndarray = None
+    sweep_delays: np.ndarray = None
+
+    def __post_init__(self):
+        self.curve = None
+        if self.sweep_levels is None and self.sweep_delays is None:
+            return
+        if self.sweep_levels is None or self.sweep_delays is None:
+            raise ValueError("a delay curve needs both its levels and its delays")
+        levels = np.asarray(self.sweep_levels, dtype=float)
+        delays = np.asarray(self.sweep_delays, dtype=float)
+        if levels.shape != delays.shape or levels.ndim != 1:
+            raise ValueError(f"the delay curve has {levels.shape} levels and {delays.shape} delays")
+        inside = np.abs(levels) <= DELAY_MEAN_REACH + 1e-9
+        if not inside.any():
+            raise ValueError("the delay curve holds no level inside the sine's range")
+        self.curve = interpolate.CubicSpline(levels, delays)
+        self.curve_mean = float(np.mean(delays[inside]))
+        self.curve_at_aperture = float(self.curve(APERTURE_LEVEL))
 
     @property
     def sa_delay(self):
@@ -37,11 +64,25 @@ class Sampler:
         """Differential rms noise of the MDAC sample, two sides of kT/C."""
         return math.sqrt(2 * BOLTZMANN * self.temperature / self.capacitance)
 
+    def variation(self, level):
+        """Delay at each level less the curve's value at the aperture level, zero without a curve."""
+        level = np.asarray(level, dtype=float)
+        if self.curve is None:
+            return np.zeros_like(level)
+        return self.curve(level) - self.curve_at_aperture
+
     def sample(self, source, times, rng=None):
         """The SA and MDAC samples of source(t) at the sampling edges."""
         times = np.asarray(times, dtype=float)
-        sa = source(times - self.sa_delay)
-        mdac = source(times - self.mdac_delay)
+
+        # each sample is held from its own level's delay earlier
+        if self.curve is None:
+            sa = source(times - self.sa_delay)
+            mdac = source(times - self.mdac_delay)
+        else:
+            variation = self.variation(source(times))
+            sa = source(times - self.sa_delay - variation)
+            mdac = source(times - self.mdac_delay - variation)
         if rng is not None:
             mdac = mdac + rng.normal(0.0, self.noise, mdac.shape)
         return sa, mdac

@@ -6,7 +6,7 @@ import math
 import numpy as np
 
 from . import linearity, spectrum
-from .blocks import BackEnd, Mdac, SaAdc, Sampler, correct
+from .blocks import DELAY_MEAN_REACH, BackEnd, Mdac, SaAdc, Sampler, correct
 
 OUTPUT_BITS = 10
 SAMPLE_RATE = 4e6
@@ -49,9 +49,18 @@ class Parameters:
     comparator_offset_sigma: float
     ota_offset_sigma: float
     comparator_noise: float
+    # sampled delay against the differential input level at the corner's supply, volts and seconds
+    sweep_levels: np.ndarray = None
+    sweep_delays: np.ndarray = None
 
     def figures(self):
         """Every parameter as a printed figure in the units of the benches."""
+        sampler = self.stage().sampler
+        curve = {}
+        if sampler.curve is not None:
+            levels = np.linspace(-DELAY_MEAN_REACH, DELAY_MEAN_REACH, 381)
+            curve = {"sweep_mean_delay_ns": 1e9 * sampler.curve_mean,
+                     "sweep_delay_spread_ns": 1e9 * float(np.ptp(sampler.variation(levels)))}
         return {
             "mdac_sampling_unit_ff": 1e15 * np.mean(self.mdac_units[:, :3]),
             "mdac_feedback_unit_ff": 1e15 * np.mean(self.mdac_units[:, 3]),
@@ -72,7 +81,8 @@ class Parameters:
             "comparator_offset_sigma_mv": 1e3 * self.comparator_offset_sigma,
             "ota_offset_sigma_mv": 1e3 * self.ota_offset_sigma,
             "comparator_noise_mv": 1e3 * self.comparator_noise,
-            "sampling_noise_uv": 1e6 * self.stage().sampler.noise,
+            "sampling_noise_uv": 1e6 * sampler.noise,
+            **curve,
         }
 
     def stage(self, mdac_units=None, sa_units=None, comparator_offset=0.0, ota_offset=0.0):
@@ -98,7 +108,8 @@ class Stage:
         self.mdac.offset = parameters.residue_offset * nominal_beta(parameters) + ota_offset
         self.sampler = Sampler(aperture_delay=parameters.aperture_delay, branch_difference=parameters.branch_difference,
                                capacitance=mdac_units[0].sum() + parameters.summing_parasitic,
-                               temperature=parameters.temperature)
+                               temperature=parameters.temperature, sweep_levels=parameters.sweep_levels,
+                               sweep_delays=parameters.sweep_delays)
         self.back_end = BackEnd()
 
     def convert_samples(self, sa_input, mdac_input, rng=None):
@@ -111,6 +122,12 @@ class Stage:
         """10-bit codes of source(t) sampled at the given edges."""
         sa_input, mdac_input = self.sampler.sample(source, times, rng)
         return self.convert_samples(sa_input, mdac_input, rng)[2]
+
+    def front_end(self, source, times, rng=None):
+        """(D Vref + residue) / 4 of source(t) sampled at the given edges, the input that a following stage sees."""
+        sa_input, mdac_input = self.sampler.sample(source, times, rng)
+        d, residue, _ = self.convert_samples(sa_input, mdac_input, rng)
+        return (d * self.vref + residue) / 4
 
 
 def group(units):

@@ -8,12 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blockruns, model
+from . import blockruns, model, sine, spectrum
 from . import conversions as found
 from .measure import RAMP_LEAD_IN as LEAD_IN
-from .measure import STAGE_TRACES
+from .measure import STAGE_TRACES, sine_phasor
 from .rawfile import RawFileError, read
-from .waveform import WaveformError
+from .sampling import SAMPLE_RATE, SINE_CONVERSIONS, SINE_CYCLES
+from .waveform import WaveformError, sample
 
 # Levels 100 mV apart lie 25 mV from every threshold, two to four a code.
 SEGMENTS = 2
@@ -28,6 +29,9 @@ LEVEL_START = 580e-9
 EDGE = 1e-9
 # the run ends once the last conversion's read instant and slot are inside it
 STOP_AFTER_LAST = 135e-9
+SINE_FREQUENCY = SINE_CYCLES * SAMPLE_RATE / SINE_CONVERSIONS
+# source fit over whole cycles, points a cycle
+SOURCE_POINTS = 64
 
 
 def ramp_levels():
@@ -85,9 +89,50 @@ def agreement(parameters, folder, segments):
     return figures, lines
 
 
+def source_sine(waves, start):
+    """The transistor run's source as a sine of the bench's frequency, fitted over its whole cycles from start."""
+    time = waves["time"]
+    cycles = int(np.floor((time[-1] - start) * SINE_FREQUENCY))
+    if cycles < 1:
+        raise WaveformError("the sine run holds no whole source cycle after its first judged conversion")
+    omega = 2 * np.pi * SINE_FREQUENCY
+    grid = start + np.arange(cycles * SOURCE_POINTS) / (SOURCE_POINTS * SINE_FREQUENCY)
+    phasor, _ = sine_phasor(grid, sample(time, found.differential(waves, "sinp", "sinn"), grid), omega)
+    if abs(phasor) < 1e-3:
+        raise WaveformError("the sine run's source holds no sine")
+    return lambda t: phasor.real * np.sin(omega * t) + phasor.imag * np.cos(omega * t)
+
+
+def sine_against_model(parameters, judged, source, transistor_sndr, predicted_sndr):
+    """Model front end at the transistor conversions' sampling instants, against the transistors and the sweep."""
+    times = np.array([item.sampled for item in judged])
+    transistor = sine.record(judged)
+    modelled = parameters.stage().front_end(source, times)
+    try:
+        model_figures = spectrum.sine_figures(modelled, SINE_CYCLES)
+    except spectrum.SpectrumError as error:
+        raise WaveformError(f"sine record: {error}") from None
+
+    lines = ["  n   D   record mV   model mV   difference mV"]
+    for number, (item, value, model_value) in enumerate(zip(judged, transistor, modelled)):
+        lines.append(f"{number:3d} {item.code:+3d} {value * 1e3:11.3f} {model_value * 1e3:10.3f}"
+                     f" {(model_value - value) * 1e3:15.4f}")
+    figures = {
+        "predicted_sndr_db": predicted_sndr,
+        "prediction_difference_db": abs(predicted_sndr - transistor_sndr),
+        "model_sndr_db": model_figures["sndr_db"],
+        "model_hd2_dbc": model_figures["hd2_dbc"],
+        "model_hd3_dbc": model_figures["hd3_dbc"],
+        "model_sfdr_db": model_figures["sfdr_db"],
+        "model_difference_db": abs(model_figures["sndr_db"] - transistor_sndr),
+        "record_difference_rms_mv": 1e3 * float(np.sqrt(np.mean((modelled - transistor) ** 2))),
+    }
+    return figures, lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the block decks of one corner and print the model's figures.")
-    parser.add_argument("bench", choices=["model", "agreement"])
+    parser.add_argument("bench", choices=["model", "agreement", "sine"])
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("MODEL_JOBS", "4")),
                         help="ngspice runs side by side")
     arguments = parser.parse_args(argv)
@@ -97,16 +142,29 @@ def main(argv=None):
         print(f"{arguments.bench} bench at {corner.name} in {corner.folder}", file=sys.stderr, flush=True)
         segments = ramp_levels() if arguments.bench == "agreement" else []
         extra = [(f"segment{index}", segment_deck(index, levels)) for index, levels in enumerate(segments)]
+        if arguments.bench == "sine":
+            extra = [("sine", sine.deck())]
         parameters, figures, _ = blockruns.parameters(corner, arguments.jobs, extra)
         figures.update(parameters.figures())
 
         # keep the parameters for the datasheet's curves
-        np.savez(Path(corner.folder) / "parameters.npz", **dataclasses.asdict(parameters))
+        kept = {name: value for name, value in dataclasses.asdict(parameters).items() if value is not None}
+        np.savez(Path(corner.folder) / "parameters.npz", **kept)
 
-        # model figures, or the ramp against the model
+        # model figures, the transistor sine against the sweep and the model, or the ramp against the model
         if arguments.bench == "model":
             print("computing ENOB and 2 x 1000 DNL draws", file=sys.stderr, flush=True)
             figures.update(model.figures(parameters))
+        elif arguments.bench == "sine":
+            waves = read(corner.folder / "sine.raw", sine.TRACES)
+            sine_figures, lines, judged = sine.measure(waves)
+            source = source_sine(waves, judged[0].sampled)
+            compared, model_lines = sine_against_model(parameters, judged, source, sine_figures["sndr_db"],
+                                                       figures["predicted_sndr_db"])
+            for line in lines + model_lines:
+                print(line)
+            figures.update(sine_figures)
+            figures.update(compared)
         else:
             ramp_figures, lines = agreement(parameters, corner.folder, segments)
             for line in lines:

@@ -3,15 +3,20 @@
 import numpy as np
 import pytest
 
-from model_waves import timing_waves
+from model_waves import sine_source_waves, sweep_file, timing_waves
 from stage_waves import Stage, write_raw, damage_raw
-from gangsample import blockruns, linearity, model, modelbench, spectrum, transfer
-from gangsample.blocks import BackEnd, Mdac, SaAdc, correct, two_pole_settling
+from gangsample import blockruns, linearity, model, modelbench, sampling, spectrum, transfer
+from gangsample.blocks import BackEnd, Mdac, SaAdc, Sampler, correct, two_pole_settling
+from gangsample.conversions import Conversion
 from gangsample.rawfile import RawFileError
 from gangsample.waveform import WaveformError
 
 CYCLES = 1945
 SAMPLES = 4096
+# the transistor sine: 31 cycles in 64 conversions at 4 MS/s, 0.95 V
+SINE_OMEGA = 2 * np.pi * 1.9375e6
+SINE_TIMES = 0.7e-6 + 0.6e-9 + np.arange(64) / 4e6
+SWEEP_LEVELS = np.linspace(-1, 1, 41)
 
 
 def ideal_parameters(**changes):
@@ -329,3 +334,165 @@ def test_damaged_segment_raw_file_fails(tmp_path, damage):
 def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert modelbench.main(["model"]) == 1
+
+
+# level-dependent delay
+
+def curve_parameters(tau0, tau2, **changes):
+    """Ideal parameters with a delay curve tau0 + tau2 x^2 on the sweep's 41 levels."""
+    return ideal_parameters(sweep_levels=SWEEP_LEVELS, sweep_delays=tau0 + tau2 * SWEEP_LEVELS ** 2, **changes)
+
+
+def sine_source(t):
+    return 0.95 * np.sin(SINE_OMEGA * t)
+
+
+@pytest.mark.parametrize("tau2", [1e-9, 0.25e-9])
+def test_quadratic_delay_curve_gives_its_third_harmonic(tau2):
+    # a delay tau0 + tau2 x^2 on A sin(wt) leaves A w tau2 A^2 / 4 at 3w
+    expected = 20 * np.log10(tau2 * 0.95 ** 2 * SINE_OMEGA / 4)
+    record = curve_parameters(2.4e-9, tau2).stage().front_end(sine_source, SINE_TIMES)
+    figures = spectrum.sine_figures(record, 31)
+    print("tau2", tau2, "HD3", figures["hd3_dbc"], "expected", expected, "SNDR", figures["sndr_db"])
+    assert figures["hd3_dbc"] == pytest.approx(expected, abs=0.2)
+    assert figures["sndr_db"] == pytest.approx(-expected, abs=0.3)
+
+
+def test_fixed_delay_leaves_no_third_harmonic():
+    record = ideal_parameters().stage().front_end(sine_source, SINE_TIMES)
+    assert spectrum.sine_figures(record, 31)["hd3_dbc"] < -150
+
+
+@pytest.mark.parametrize("tau2", [1e-9, -1e-9])
+def test_each_branch_holds_its_own_level_from_further_back(tau2):
+    # a rising line k t reads k (t - delay), so a longer delay reads lower
+    slope = 1e6
+    sampler = Sampler(aperture_delay=2e-9, branch_difference=0.2e-9, capacitance=1e-12, temperature=300.0,
+                      sweep_levels=SWEEP_LEVELS, sweep_delays=2.1e-9 + tau2 * SWEEP_LEVELS ** 2)
+    levels = np.array([-0.8, 0.0, 0.5])
+    sa, mdac = sampler.sample(lambda t: slope * t, levels / slope)
+    # the aperture delay stands at level zero, where the timing deck's ramp is sampled
+    variation = tau2 * levels ** 2
+    assert mdac == pytest.approx(levels - slope * (1.9e-9 + variation), abs=1e-12)
+    assert sa == pytest.approx(levels - slope * (2.1e-9 + variation), abs=1e-12)
+
+
+def test_flat_curve_gives_the_fixed_delay_record():
+    fixed = ideal_parameters(branch_difference=-0.05e-9, comparator_noise=1e-3)
+    flat = curve_parameters(2.0e-9, 0.0, branch_difference=-0.05e-9, comparator_noise=1e-3)
+    codes, _, _ = model.sine_record(fixed)
+    flat_codes, _, _ = model.sine_record(flat)
+    assert np.array_equal(codes, flat_codes)
+    record = fixed.stage().front_end(sine_source, SINE_TIMES)
+    assert flat.stage().front_end(sine_source, SINE_TIMES) == pytest.approx(record, abs=1e-15)
+
+
+def test_delay_curve_moves_the_enob_record():
+    codes, cycles, _ = model.sine_record(ideal_parameters())
+    curved, _, _ = model.sine_record(curve_parameters(2.4e-9, 1e-9))
+    # HD3 near -51 dBc takes the SINAD from about 61.5 dB to about 51
+    assert spectrum.sinad_db(codes, cycles) > 61
+    assert spectrum.sinad_db(curved, cycles) == pytest.approx(51.0, abs=0.6)
+
+
+def test_curve_needs_levels_and_delays():
+    with pytest.raises(ValueError):
+        ideal_parameters(sweep_levels=SWEEP_LEVELS).stage()
+    with pytest.raises(ValueError):
+        ideal_parameters(sweep_levels=SWEEP_LEVELS, sweep_delays=np.full(40, 2e-9)).stage()
+
+
+# sweep block run
+
+def test_sweep_file_gives_the_corner_curve():
+    text = sweep_file(1.62, lambda level: 2.3e-9) + sweep_file(1.8, lambda level: 2.4e-9 + 0.3e-9 * level ** 2)
+    curve = blockruns.delay_curve(text, 1.8)
+    assert curve.supply == pytest.approx(1.8)
+    assert curve.delay(0.5) == pytest.approx(2.475e-9, rel=1e-4)
+    figures = blockruns.curve_figures(curve)
+    assert figures["predicted_hd3_dbc"] == pytest.approx(20 * np.log10(0.3e-9 * 0.95 ** 2 * SINE_OMEGA / 4), abs=0.2)
+
+
+@pytest.mark.parametrize("text", [
+    "* sampled delay of the input network at the corner's supply\n",
+    sweep_file(1.62, lambda level: 2.3e-9),
+    sweep_file(1.8, lambda level: 2.3e-9).replace("delay_ns 2.3 ", "delay_ns nan "),
+    sweep_file(1.8, lambda level: 2.3e-9).replace("gain 1.00427", "gain 1.00427Note: Starting dynamic gmin", 1),
+    sweep_file(1.8, lambda level: 2.3e-9, levels=np.linspace(-0.5, 0.5, 21)),
+], ids=["no lines", "other supply", "nan", "garbled", "short of the sine"])
+def test_sweep_file_without_a_usable_curve_fails(text):
+    with pytest.raises(blockruns.RunError):
+        blockruns.delay_curve(text, 1.8)
+
+
+@pytest.mark.parametrize("written", [None, "* sampled delay of the input network at the corner's supply\n"])
+def test_block_run_without_sweep_lines_fails(tmp_path, monkeypatch, written):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(NETLIST)
+    corner = blockruns.Corner(header=tmp_path / "header.spice", netlist=netlist, folder=tmp_path / "run",
+                              name="tt", temperature=27.0, vdd=1.8)
+    monkeypatch.setattr(blockruns, "write_deck", lambda corner, name, body, defined: corner.folder / f"{name}.sp")
+    monkeypatch.setattr(blockruns, "capacitors_deck", lambda corner, units, defined: corner.folder / "capacitors.sp")
+    ran = []
+
+    # every deck runs, and the sweep writes no curve
+    def run_decks(decks, jobs):
+        ran.extend(deck.stem for deck in decks)
+        if written is not None:
+            (corner.folder / "sweep.txt").write_text(written)
+        return ["Total analysis time (seconds) = 1.0\n" for _ in decks]
+
+    monkeypatch.setattr(blockruns, "run_decks", run_decks)
+    with pytest.raises(blockruns.RunError, match="sweep"):
+        blockruns.parameters(corner)
+    assert "sweep" in ran
+
+
+# sine bench
+
+def sine_conversions(parameters, source):
+    """Conversions that read the model's own front end at the sine's instants."""
+    stage = parameters.stage()
+    sa_input, mdac_input = stage.sampler.sample(source, SINE_TIMES)
+    d, residue, _ = stage.convert_samples(sa_input, mdac_input)
+    return [Conversion(clock=t - 0.6e-9, sampled=t, vin=float(source(t)), vref=1.0, code=int(code), residue=float(value))
+            for t, code, value in zip(SINE_TIMES, d, residue)]
+
+
+@pytest.mark.parametrize("tau2", [1e-9, 0.25e-9])
+def test_model_at_the_transistor_instants_meets_its_own_record(tau2):
+    parameters = curve_parameters(2.4e-9, tau2)
+    judged = sine_conversions(parameters, sine_source)
+    transistor_sndr = spectrum.sine_figures(np.array([(item.code + item.residue) / 4 for item in judged]), 31)["sndr_db"]
+    figures, lines = modelbench.sine_against_model(parameters, judged, sine_source, transistor_sndr, 60.0)
+    print("\n".join(lines[:4]))
+    assert figures["model_difference_db"] < 0.01
+    assert figures["record_difference_rms_mv"] < 1e-9
+    assert figures["prediction_difference_db"] == pytest.approx(abs(60.0 - transistor_sndr), abs=1e-9)
+    assert all("=" not in line for line in lines)
+
+
+def test_model_without_the_curve_differs_by_the_transistor_distortion():
+    # transistors with tau2 = 1 ns/V2 against a flat model: about -51.2 dBc against the model's clean sine
+    judged = sine_conversions(curve_parameters(2.4e-9, 1e-9), sine_source)
+    transistor_sndr = spectrum.sine_figures(np.array([(item.code + item.residue) / 4 for item in judged]), 31)["sndr_db"]
+    figures, _ = modelbench.sine_against_model(curve_parameters(2.4e-9, 0.0), judged, sine_source,
+                                               transistor_sndr, 60.0)
+    assert transistor_sndr == pytest.approx(51.2, abs=0.3)
+    assert figures["model_difference_db"] > 40
+
+
+@pytest.mark.parametrize("phase", [0.0, 2.0])
+def test_source_sine_is_fitted_from_the_run(phase):
+    waves = sine_source_waves(0.95, 1.9375e6, phase)
+    source = modelbench.source_sine(waves, 0.7e-6)
+    # sampling the waves at 1 ns shrinks the fitted amplitude by about 1e-5
+    assert source(SINE_TIMES) == pytest.approx(0.95 * np.sin(SINE_OMEGA * SINE_TIMES + phase), abs=3e-5)
+
+
+def test_run_without_a_source_sine_fails():
+    waves = sine_source_waves(0.0, 1.9375e6, 0.0)
+    with pytest.raises(WaveformError):
+        modelbench.source_sine(waves, 0.7e-6)
+    with pytest.raises(WaveformError):
+        modelbench.source_sine(sine_source_waves(0.95, 1.9375e6, 0.0, duration=1e-6), 0.7e-6)

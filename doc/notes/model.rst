@@ -314,6 +314,85 @@ In the clean-clone CI run of commit f43ce4b the largest difference at tt is 0.15
 ngspice analysis. The earlier ramp of 32 levels in four segments read 0.193 mV at tt on the same
 circuit, and the shorter one 0.184 mV (``signoff sim``, 2026-12-21).
 
+Delay against the input level
+-----------------------------
+
+The sampled delay of the input network moves with the input level, because the pins' capacitance
+behind the 200 Ω source does, and a delay that is even in the level puts a third harmonic on a
+sine. The block runs therefore include a fourth deck, ``benches/model/sweep.sp``. It holds the
+whole stage with CLK high and RSTN low, so that PHI1 and PHI1E stay high, and runs one AC point at
+1.9375 MHz at each of 41 differential levels from −1 V to +1 V, at the corner's own supply only.
+Each level writes a ``sweep supply`` line into ``sweep.txt`` as the sweep bench does, and
+``gangsample.sampling.parse`` reads them. A missing ``sweep.txt``, one that holds no curve at the
+corner's supply, or a line that does not parse stops the bench.
+
+The sampler keeps the timing deck's aperture delay and adds the curve's change from its value at
+zero. A sample taken where the source stands at x is held from τa + δ(x) − δ(0) before PHI1E
+falls, with ±Δτ/2 on each branch as before, where δ is the curve (a cubic spline through its 41
+points). The timing deck's ramp crosses zero at its sampling edge, so its delay is the one at zero,
+and it also holds the time from PHI1E falling to the instant at which the switches open, which the
+AC sweep leaves out because it holds them closed. Taking the timing deck's delay as the curve's
+mean over ±0.95 V instead would shift every sample by δ(0) less that mean (0.16 ns at tt on the
+network of commit f8f9545), which moves no SNDR but puts 1.35 mV rms between the model's record
+and the transistors'. The DNL draws take their inputs directly and do not see the delay.
+
+The model bench prints ``sweep_mean_delay_ns``, ``sweep_delay_spread_ns`` (the spread over
+±0.95 V) and ``predicted_sndr_db``, the SNDR that the sweep predicts for the transistor sine at the
+corner's supply. The ENOB record carries the delay term.
+
+The ``sine`` bench runs the block decks beside the transistor sine (``benches/model/sine.sp``, 31
+cycles in 64 conversions at 4 MS/s, 0.95 Vref) and compares three SNDRs of the record
+(D·Vref + residue)/4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Record
+   * - ``sndr_db``
+     - the transistor conversions
+   * - ``predicted_sndr_db``
+     - the sweep's delay curve at the corner's supply, on an ideal sine of 4096 points
+   * - ``model_sndr_db``
+     - the model stage converting the run's source (a sine fitted to it) at the transistor
+       conversions' PHI1E falls, with no back end and no noise, because the transient is noiseless
+   * - ``prediction_difference_db``, ``model_difference_db``
+     - \|predicted − transistor\| and \|model − transistor\|
+
+You run it one corner at a time::
+
+    signoff sim signoff/gangsample.toml sine --corner tt
+
+Figures of the sine bench at tt (``signoff sim``, 2026-12-21) on a copy of the tree with the input
+network of commit f8f9545. That run took the curve about its mean, so the model's figures are
+its raw file and parameters read again through the present code, which takes the curve from zero:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``sndr_db``, transistors
+     - 59.26 dB
+   * - ``hd3_dbc``, transistors
+     - −60.34 dBc
+   * - ``fitted_delay_ns``, transistors
+     - 2.390 ns
+   * - ``predicted_sndr_db``
+     - 59.33 dB
+   * - ``prediction_difference_db``
+     - 0.075 dB
+   * - ``model_sndr_db``
+     - 59.26 dB
+   * - ``model_difference_db``
+     - 0.001 dB
+   * - ``record_difference_rms_mv``
+     - 0.21 mV
+
+The transistor sine took 907 s of ngspice analysis, and the block decks ran beside it. On that
+network the delay term takes the model's ENOB at tt from 9.915 to 9.237 bits, below the stretch
+row's 9.3 bits, because the curve spans 0.26 ns over ±0.95 V.
+
 Planted fault
 -------------
 

@@ -64,3 +64,20 @@ def timing_waves(sa_delay=1.4e-9, mdac_delay=1.2e-9, attenuation=0.9, residue_of
         "v(outp)": VCM + residue / 2, "v(outn)": VCM - residue / 2,
         "v(xsa.topp)": 0.55 + top / 2, "v(xsa.topn)": 0.55 - top / 2,
     }
+
+
+def sweep_file(supply, delay, levels=None):
+    """Text of the sweep deck's sweep.txt for a delay curve delay(level) in seconds."""
+    levels = np.linspace(-1, 1, 41) if levels is None else levels
+    lines = ["* sampled delay of the input network at the corner's supply"]
+    for level in levels:
+        lines.append(f"sweep supply {supply:g} level {level:g} delay_ns {1e9 * delay(level):.6g} gain 1.00427"
+                     f" inp_pf 7.48 inn_pf 7.93")
+    return "\n".join(lines) + "\n"
+
+
+def sine_source_waves(amplitude, frequency, phase, duration=20e-6, step=1e-9):
+    """Source legs of a sine run about the common mode, differential amplitude in volts."""
+    time = np.arange(0, duration, step)
+    difference = amplitude * np.sin(2 * np.pi * frequency * time + phase)
+    return {"time": time, "v(sinp)": VCM + difference / 2, "v(sinn)": VCM - difference / 2}
