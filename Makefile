@@ -7,7 +7,7 @@ PYTHON ?= python3
 COSIM_SOURCES := rtl/sa_ctrl_cosim.sv rtl/sa_ctrl.sv
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all stage build netlists cosim layout extraction test pytest signoff crossings clean
+.PHONY: all stage build netlists cosim layout extraction test pytest signoff crossings sine-corners clean
 
 # Run the stage at typical and show its conversions
 all stage: build
@@ -75,6 +75,16 @@ crossings: build
 	    echo "$$0 $$1 exit $$code"; exit $$code' || status=1; \
 	  grep -h -e '^row ' -e ': .*=' build/crossings/*.log; \
 	  test $$status -eq 0 || { echo "a crossing run failed"; exit 1; }
+
+# Run the transistor sine at the four corners and at the other supply end of the cold corners
+SINE_CORNERS := tt ss_cold ss_hot ff_cold ss_cold_high ff_cold_low
+sine-corners: build
+	@mkdir -p build/sine
+	@status=0; for corner in $(SINE_CORNERS); do echo "$$corner"; done | MODEL_JOBS=2 xargs -P 3 -n 1 sh -c \
+	  'echo "sine at $$0"; signoff sim crossings/crossings.toml sine --corner $$0 --out build/sine/$$0 \
+	    > build/sine/$$0.log 2>&1; code=$$?; echo "$$0 exit $$code"; exit $$code' || status=1; \
+	  grep -h -e '^sine ' build/sine/*.log; \
+	  test $$status -eq 0 || { echo "a sine run failed"; exit 1; }
 
 # Compile the SA control for d_cosim
 cosim: build/sa_ctrl_cosim.so

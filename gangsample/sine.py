@@ -1,5 +1,7 @@
 """Front-end figures of a coherent sine through the whole stage"""
 
+import os
+
 import numpy as np
 
 from . import blockruns, spectrum
@@ -25,12 +27,19 @@ PERIOD_TOLERANCE = 1e-6
 SOURCE_POINTS = 64
 
 
-def deck():
-    """Text of the transistor sine deck, filled from its template."""
+def deck(fine=None):
+    """Text of the transistor sine deck, filled from its template.
+
+    With fine (default: the parameter fine = 1 of signoff sim --at) the run takes
+    reltol 1e-4 and steps of at most 0.5 ns, in place of the fixture's 2e-3 and 4 ns.
+    """
+    if fine is None:
+        fine = os.environ.get("SIGNOFF_FINE", "0") not in ("", "0")
     stop = FIRST_SAMPLE + (LEAD_IN + SINE_CONVERSIONS - 1) * PERIOD + STOP_AFTER_LAST
     template = (blockruns.DECKS / "sine.sp").read_text()
     return (template.replace("@FREQUENCY@", f"{FREQUENCY:.10g}").replace("@AMPLITUDE@", f"{SINE_AMPLITUDE:g}")
-            .replace("@STOP@", f"{stop:.4e}"))
+            .replace("@STOP@", f"{stop:.4e}").replace("@OPTIONS@", "reltol=1e-4" if fine else "")
+            .replace("@STEP@", "0.5n" if fine else "1n").replace("@STEP_LIMIT@", "0.5n" if fine else "4n"))
 
 
 def record(conversions):

@@ -11,8 +11,8 @@ vinp sinp 0 sin({vcm_level} {amplitude*(vref_high-vref_low)/2} {frequency})
 vinn sinn 0 sin({vcm_level} {-amplitude*(vref_high-vref_low)/2} {frequency})
 
 .save v(vdd) v(rstn) v(clk) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn)
-.option klu
-.tran 1n @STOP@ 0 4n
+.option klu @OPTIONS@
+.tran @STEP@ @STOP@ 0 @STEP_LIMIT@
 
 .control
 set num_threads=1
