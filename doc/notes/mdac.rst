@@ -29,8 +29,21 @@ Devices
      - the DNL-yield row under the kit's 2.8 % statistic (Mismatch and the unit size), and equal
        units set the gain of 4
    * - Input samplers
-     - sampler, units = 22
-     - 22 times the 50 fF unit of the SA DAC, so both branches have the same R·C
+     - input_sampler, units = 22: nfet_01v8_lvt 8 µm / 0.15 µm and pfet_01v8_lvt 4 µm / 0.35 µm
+       a unit, the NMOS in a deep n-well
+     - 22 times the 50 fF unit of the SA DAC. The bodies follow the pin while tracking and the
+       PMOS is narrow, so the pin capacitance and the on-resistance stay flat with the input
+       level (Input samplers)
+   * - Well switches
+     - well_switch, one for each pin: transmission gates of nfet_01v8_lvt 4/0.15 and
+       pfet_01v8_lvt 4/0.35 to the pin on PHI1, nfet_01v8 2/0.15 to VSS and pfet_01v8 2/0.15 to
+       VDD on PHI1B and PHI1
+     - the p-well follows the pin within about 30 mV at the sine's full slope at ss, −40 C,
+       1.62 V, and both wells reach their rails within 1 ns of PHI1 falling, long before PHI2
+       moves the bottom plates
+   * - Well junction estimates
+     - 290 fF from each p-well to VDD, 150 fF from each n-well to VSS, linear
+     - estimated for the wells of 88 units; see Input samplers
    * - Feedback switch
      - sampler, units = 22, on PHI2
      - 0.1 ns with 1.1 pF, far inside the loop bandwidth
@@ -195,6 +208,87 @@ leg in place of about 2.2 pF, which alone adds about 0.6 ns at tt by hand (200 �
 2.7 pF). The rest was not isolated. The delay is common to both branches. With clkgen's scaled
 drivers the clean-clone CI run of commit f43ce4b gives 2.39, 2.41, 2.80 and 2.09 ns, with branch
 differences of 1.08, 0.82, 1.08 and 1.12 mV (README, Results).
+
+Input samplers
+--------------
+
+Each input pin drives the bottom plates of 96 units (88 in the MDAC, 8 in the SA DAC) through
+bottom-plate transmission gates behind the 200 Ω source. The stage holds the source as it was one
+delay earlier, and that delay is the source resistance times the pin's capacitance plus each
+switch's on-resistance times its unit. A delay that depends on the input level turns a sine into
+harmonics. Only the even part of the delay over the differential swing matters, because the two
+pins sit at VCM + v/2 and VCM − v/2 and their odd parts cancel. The sweep bench
+(``benches/sweep.sp``) holds the tracking phase, sweeps the differential level from −1 V to +1 V
+in 41 steps at both supply ends (and at 1.8 V at tt), reads the delay to the voltage held across
+the MDAC units from the phase at 1.9375 MHz, and predicts the SNDR of the transistor bench's sine
+(0.95 Vref, 31 cycles in 64 conversions) from that curve.
+
+In the first design each unit was an lvt NMOS of 8 µm / 0.15 µm with its body at VSS and an lvt
+PMOS of 14 µm / 0.35 µm in an n-well at VDD. The PMOS channels form between about 0.5 and 0.9 V on
+the pin, which stepped one pin's capacitance from 7.85 pF at 0.3 V to 11.8 pF above 1.05 V at tt,
+and the sweep predicted 57.4 dB at 1.62 V and 61.0 dB at 1.98 V at tt (sweep bench at tt,
+2026-12-21, on the netlists of commit 8bc16fe). The transistor sine read 59.34 dB at 1.8 V, where
+the sweep predicted 59.33 dB.
+
+Narrowing the PMOS trades the capacitance step against the on-resistance between the halves. At
+ss, −40 C, 1.62 V the lvt NMOS with its body at VSS stops conducting near 0.85 V on the pin while
+the lvt PMOS is still weak, so a narrow PMOS leaves a resistance peak near 0.95 V. At ff, −40 C,
+1.62 V the PMOS turns on early and strongly, so a wide PMOS leaves the capacitance step. No width
+serves both. The attempts below were made in a reduced deck of the input network outside the
+project (the MDAC and SA DAC schematics with their phases held, the sweep bench's AC method), at
+the four corners and both supply ends; the figure is the worst predicted SNDR of the eight cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst predicted SNDR
+     - Where
+   * - PMOS 2, 4 and 7 µm a unit, bodies at the rails
+     - 61.4, 66.0, 61.3 dB
+     - ss_cold at 1.62 V; ss_cold and ff_cold at 1.62 V; ff_cold at 1.62 V
+   * - NMOS 12, 16 and 24 µm with PMOS 3 to 6 µm
+     - 65.7 dB at best
+     - ss_cold or ff_cold at 1.62 V
+   * - Regular-Vt PMOS, 2 to 8 µm / 0.15 µm
+     - 40 to 43 dB
+     - ss_cold at 1.62 V, where neither half conducts between 0.85 and 1.1 V
+   * - NMOS 0.25 and 0.5 µm long, width scaled
+     - 61.5 dB at best
+     - ss_cold and ff_cold at 1.62 V
+   * - PMOS n-well at a fixed 1.3 V, or following the pin
+     - 65.4 and 65.7 dB at best
+     - ff_cold and ss_cold at 1.62 V
+   * - NMOS in a deep n-well with its p-well on the pin, n-well at VDD
+     - 67.8 dB
+     - ss_cold at 1.62 V
+   * - Both wells on the pin, NMOS 8 µm, PMOS 4 µm
+     - 72.8 dB
+     - ss_cold at 1.62 V
+
+With both bodies on the pin neither half has body effect. The NMOS then conducts to about 1.1 V
+at ss, −40 C, 1.62 V, the PMOS from about 0.5 V, and the resistance peak between them is gone.
+The PMOS is needed only for the top of the range, so it stays at 4 µm, 0.29 of its old width,
+and its capacitance step is small. The wells can't stay on the pin while the stage holds: the
+bottom plates then go to REFP, REFN, VCM or the amplifier's output while the pin keeps moving, and
+a p-well on a pin at 1.3 V would forward-bias the junction of a bottom plate at 0.3 V. Each pin's
+well_switch therefore ties the p-well and the n-well to the pin while PHI1 is high and to VSS and
+VDD while it is low. The bottom-plate charge no longer counts once PHI1E has opened the top
+plates, so the wells' swing at PHI1 falling moves no sampled charge.
+
+The wells add their junction capacitance to the pin. It is estimated at 290 fF for each p-well
+(about 800 µm² and 120 µm against the deep n-well) and 150 fF for each n-well, and drawn as linear
+capacitors on the well nodes. The kit's well diodes at −40 C void the sweep's operating point at
+some levels (ngspice reports a failed operating point at ss_cold), so the estimates are linear.
+In the reduced deck, where the kit's diodes converged, they moved the eight predictions by −2.3 to
++1.6 dB against the linear estimates, and the worst of them from 72.5 to 71.6 dB. The MDAC is drawn later, and its extraction will replace these estimates.
+
+The SA branch's samplers take the same sizes, lvt 8 µm / 0.15 µm and 4 µm / 0.35 µm a unit, with
+their bodies at VSS and VDD. The SA branch's delay error is common to its decisions only, and
+redundancy absorbs decision errors below Vref/8, so it needs no switched wells. Its 8 units carry
+a twelfth of the pin's capacitance, and the sweep counts them. The drawn SA core was changed
+accordingly (the PMOS fingers of its input samplers are 2 µm in place of 7 µm), and it stays
+clean in DRC and matched in LVS.
 
 Mismatch and the unit size
 --------------------------
