@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from gangsample import conversions as found
-from gangsample import model, spectrum
+from gangsample import model, sampling, sine, spectrum
 from gangsample.measure import BENCHES
 from gangsample.rawfile import read
 
@@ -158,6 +158,49 @@ def dnl_histogram(run, corner, out):
     save(figure, out / "dnl_histogram.png")
 
 
+def sine_spectrum(run, corner, out):
+    """Spectrum of the transistor sine's 64 conversions, read as a following stage reads them."""
+    folder = run / "sine" / corner
+    print(f"reading {folder}")
+    _, _, conversions = sine.measure(read(folder / "sine.raw", sine.TRACES))
+    record = sine.record(conversions)
+    figures = spectrum.sine_figures(record, sampling.SINE_CYCLES)
+
+    # scale to the sine's own bin
+    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    decibels = 10 * np.log10(np.maximum(power / power[sampling.SINE_CYCLES], 1e-15))
+    bins = np.arange(len(power)) * sampling.SAMPLE_RATE / len(record)
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.stem(1e-6 * bins[1:], decibels[1:], basefmt=" ", markerfmt=".", linefmt="tab:blue")
+    axes.set_xlabel("frequency, MHz")
+    axes.set_ylabel("dB below the sine")
+    axes.set_ylim(-120, 5)
+    axes.set_title(f"transistors, {corner}, {1e-6 * sine.FREQUENCY:.4f} MHz, 64 conversions, "
+                   f"SNDR {figures['sndr_db']:.1f} dB", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    save(figure, out / "sine_spectrum.png")
+
+
+def pin_capacitance(run, corner, out):
+    """Capacitance of one input pin against its level, at each supply of the sweep."""
+    path = run / "sweep" / corner / "sweep.txt"
+    print(f"reading {path}")
+    curves = sampling.parse(path.read_text())
+    figure, axes = plt.subplots(figsize=SIZE)
+    for supply, curve in sorted(curves.items()):
+        rows = [line.split() for line in path.read_text().splitlines() if line.startswith(f"sweep supply {supply:g} ")]
+        level = np.array([float(row[4]) for row in rows])
+        positive = np.array([float(row[10]) for row in rows])
+        axes.plot(0.8 + level / 2, positive, label=f"{supply:.2f} V, delay spread {1e9 * curve.spread:.3f} ns")
+    axes.set_xlabel("pin level, V")
+    axes.set_ylabel("pin capacitance, pF")
+    axes.set_ylim(0, None)
+    axes.set_title(f"one input pin with the tracking phase held, {corner}", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(True, linewidth=0.3)
+    save(figure, out / "pin_capacitance.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="spec folder of a sign-off run, such as build/signoff/gangsample/spec")
@@ -168,6 +211,8 @@ def main(argv=None):
     offset_histogram(arguments.run, arguments.out)
     enob_spectrum(arguments.run, "ss_cold", arguments.out)
     dnl_histogram(arguments.run, "tt", arguments.out)
+    sine_spectrum(arguments.run, "tt", arguments.out)
+    pin_capacitance(arguments.run, "tt", arguments.out)
     return 0
 
 
