@@ -34,7 +34,7 @@ def deck(fine=None):
     reltol 1e-4 and steps of at most 0.5 ns, in place of the fixture's 2e-3 and 4 ns.
     """
     if fine is None:
-        fine = os.environ.get("SIGNOFF_FINE", "0") not in ("", "0")
+        fine = float(os.environ.get("SIGNOFF_FINE") or 0) != 0
     stop = FIRST_SAMPLE + (LEAD_IN + SINE_CONVERSIONS - 1) * PERIOD + STOP_AFTER_LAST
     template = (blockruns.DECKS / "sine.sp").read_text()
     return (template.replace("@FREQUENCY@", f"{FREQUENCY:.10g}").replace("@AMPLITUDE@", f"{SINE_AMPLITUDE:g}")

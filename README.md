@@ -197,13 +197,16 @@ capacitance only and merges its parallel fingers into the netlist that the bench
 `make crossings` runs each
 block's shortest bench and the step bench at the crossings of the specification's ranges
 (`crossings/crossings.toml`), outside CI. Its results are in `doc/crossings.rst`. `make
+sine-corners` runs the transistor sine at the four corners and at the other supply end of both cold
+corners, outside CI, and `signoff sim signoff/gangsample.toml sine --corner tt --at fine=1` runs it
+with reltol 1e-4 and steps of at most 0.5 ns. Their results are in the stage note. `make
 fault-threshold` plants the threshold fault (`tests/faults/threshold_unit.patch`) in a copy of the
 project and passes only when the ramp misses its threshold row, also outside CI because the ramp is
 long (about 4 minutes on two cores; caught in the run of 2026-12-21, every segment reading 205 mV).
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: sampler, sa_dac, comparator, sa_delay, mdac, ota, cmfb, bias, clkgen |
+| `xschem/` | leaf cells: sampler, input_sampler, well_switch, sa_dac, comparator, sa_delay, mdac, ota, cmfb, bias, clkgen |
 | `spice/` | upper levels: sa_core, sa_logic (the d_cosim wrapper of the control), gangsample |
 | `rtl/` | sa_ctrl and its co-simulation wrapper |
 | `logic/` | the SA control's self-checking bench, its Icarus reset test, and the OpenROAD flow script with its SDC |
