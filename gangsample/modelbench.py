@@ -11,10 +11,10 @@ import numpy as np
 from . import blockruns, model, sine, spectrum
 from . import conversions as found
 from .measure import RAMP_LEAD_IN as LEAD_IN
-from .measure import STAGE_TRACES, sine_phasor
+from .measure import STAGE_TRACES
 from .rawfile import RawFileError, read
-from .sampling import SAMPLE_RATE, SINE_CONVERSIONS, SINE_CYCLES
-from .waveform import WaveformError, sample
+from .sampling import SINE_CYCLES
+from .waveform import WaveformError
 
 # Levels 100 mV apart lie 25 mV from every threshold, two to four a code.
 SEGMENTS = 2
@@ -29,9 +29,6 @@ LEVEL_START = 580e-9
 EDGE = 1e-9
 # the run ends once the last conversion's read instant and slot are inside it
 STOP_AFTER_LAST = 135e-9
-SINE_FREQUENCY = SINE_CYCLES * SAMPLE_RATE / SINE_CONVERSIONS
-# source fit over whole cycles, points a cycle
-SOURCE_POINTS = 64
 
 
 def ramp_levels():
@@ -91,16 +88,8 @@ def agreement(parameters, folder, segments):
 
 def source_sine(waves, start):
     """The transistor run's source as a sine of the bench's frequency, fitted over its whole cycles from start."""
-    time = waves["time"]
-    cycles = int(np.floor((time[-1] - start) * SINE_FREQUENCY))
-    if cycles < 1:
-        raise WaveformError("the sine run holds no whole source cycle after its first judged conversion")
-    omega = 2 * np.pi * SINE_FREQUENCY
-    grid = start + np.arange(cycles * SOURCE_POINTS) / (SOURCE_POINTS * SINE_FREQUENCY)
-    phasor, _ = sine_phasor(grid, sample(time, found.differential(waves, "sinp", "sinn"), grid), omega)
-    if abs(phasor) < 1e-3:
-        raise WaveformError("the sine run's source holds no sine")
-    return lambda t: phasor.real * np.sin(omega * t) + phasor.imag * np.cos(omega * t)
+    phasor = sine.source_at_known_frequency(waves, start)
+    return lambda t: phasor.real * np.sin(sine.OMEGA * t) + phasor.imag * np.cos(sine.OMEGA * t)
 
 
 def sine_against_model(parameters, judged, source, transistor_sndr, predicted_sndr):
@@ -143,7 +132,7 @@ def main(argv=None):
         segments = ramp_levels() if arguments.bench == "agreement" else []
         extra = [(f"segment{index}", segment_deck(index, levels)) for index, levels in enumerate(segments)]
         if arguments.bench == "sine":
-            extra = [("sine", sine.deck())]
+            extra = [(f"sine{segment}", sine.deck(segment)) for segment in range(sine.SEGMENTS)]
         parameters, figures, _ = blockruns.parameters(corner, arguments.jobs, extra)
         figures.update(parameters.figures())
 
@@ -156,9 +145,9 @@ def main(argv=None):
             print("computing ENOB and 2 x 1000 DNL draws", file=sys.stderr, flush=True)
             figures.update(model.figures(parameters))
         elif arguments.bench == "sine":
-            waves = read(corner.folder / "sine.raw", sine.TRACES)
-            sine_figures, lines, judged = sine.measure(waves)
-            source = source_sine(waves, judged[0].sampled)
+            runs = [read(corner.folder / f"sine{segment}.raw", sine.TRACES) for segment in range(sine.SEGMENTS)]
+            sine_figures, lines, judged = sine.measure(runs)
+            source = source_sine(runs[0], judged[0].sampled)
             compared, model_lines = sine_against_model(parameters, judged, source, sine_figures["sndr_db"],
                                                        figures["predicted_sndr_db"])
             for line in lines + model_lines:

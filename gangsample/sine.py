@@ -1,5 +1,6 @@
 """Front-end figures of a coherent sine through the whole stage"""
 
+import dataclasses
 import os
 
 import numpy as np
@@ -25,19 +26,35 @@ COHERENCE_TOLERANCE = 1e-4
 PERIOD_TOLERANCE = 1e-6
 # points a cycle of the source fit
 SOURCE_POINTS = 64
+# The record runs as four segments side by side, each with its own reset and
+# lead-ins and its source shifted so that its conversions take their places in
+# the one coherent record.
+SEGMENTS = 4
+SEGMENT_CONVERSIONS = SINE_CONVERSIONS // SEGMENTS
+# a segment's source phase must agree with the first segment's within this share of the amplitude
+PHASE_TOLERANCE = 1e-4
 
 
-def deck(fine=None):
-    """Text of the transistor sine deck, filled from its template.
+def shift(segment):
+    """Time from a segment's own clock to its place in the record."""
+    return segment * SEGMENT_CONVERSIONS * PERIOD
+
+
+def deck(segment=0, fine=None):
+    """Text of one segment's transistor sine deck, filled from its template.
 
     With fine (default: the parameter fine = 1 of signoff sim --at) the run takes
     reltol 1e-4 and steps of at most 0.5 ns, in place of the fixture's 2e-3 and 4 ns.
     """
+    if not 0 <= segment < SEGMENTS:
+        raise ValueError(f"the sine has segments 0 to {SEGMENTS - 1}, not {segment}")
     if fine is None:
         fine = float(os.environ.get("SIGNOFF_FINE") or 0) != 0
-    stop = FIRST_SAMPLE + (LEAD_IN + SINE_CONVERSIONS - 1) * PERIOD + STOP_AFTER_LAST
+    stop = FIRST_SAMPLE + (LEAD_IN + SEGMENT_CONVERSIONS - 1) * PERIOD + STOP_AFTER_LAST
+    phase = 360 * FREQUENCY * shift(segment)
     template = (blockruns.DECKS / "sine.sp").read_text()
     return (template.replace("@FREQUENCY@", f"{FREQUENCY:.10g}").replace("@AMPLITUDE@", f"{SINE_AMPLITUDE:g}")
+            .replace("@PHASE@", f"{phase:.10g}").replace("@RAW@", f"sine{segment}.raw")
             .replace("@STOP@", f"{stop:.4e}").replace("@OPTIONS@", "reltol=1e-4" if fine else "")
             .replace("@STEP@", "0.5n" if fine else "1n").replace("@STEP_LIMIT@", "0.5n" if fine else "4n"))
 
@@ -73,14 +90,35 @@ def source_at_known_frequency(waves, start):
     return phasor
 
 
-def measure(waves):
-    """Figures, table lines and judged conversions of the sine bench."""
-    conversions = found.complete(found.find(waves))
-    judged = conversions[LEAD_IN:]
-    if len(judged) != SINE_CONVERSIONS:
-        raise WaveformError(f"the run holds {len(judged)} conversions after {LEAD_IN} lead-ins, "
-                            f"not {SINE_CONVERSIONS}")
-    check_coherent(waves, judged)
+def placed(segments):
+    """Judged conversions of every segment at their places in the record, and the source phasor."""
+    if len(segments) != SEGMENTS:
+        raise WaveformError(f"the sine has {len(segments)} segments, not {SEGMENTS}")
+    judged, phasors = [], []
+    for segment, waves in enumerate(segments):
+        own = found.complete(found.find(waves))[LEAD_IN:]
+        if len(own) != SEGMENT_CONVERSIONS:
+            raise WaveformError(f"segment {segment} holds {len(own)} conversions after {LEAD_IN} lead-ins, "
+                                f"not {SEGMENT_CONVERSIONS}")
+        check_coherent(waves, own)
+
+        # move the segment's conversions and source to the record's time
+        offset = shift(segment)
+        judged += [dataclasses.replace(item, clock=item.clock + offset, sampled=item.sampled + offset,
+                                       read=item.read + offset) for item in own]
+        phasors.append(source_at_known_frequency(waves, own[0].sampled) * np.exp(-1j * OMEGA * offset))
+
+    # every segment must continue the first one's source
+    for segment, phasor in enumerate(phasors[1:], start=1):
+        if abs(phasor - phasors[0]) > PHASE_TOLERANCE * abs(phasors[0]):
+            raise WaveformError(f"segment {segment}'s source is {np.degrees(np.angle(phasor / phasors[0])):.3f} degrees "
+                                f"off the first segment's, so the record is not one coherent sine")
+    return judged, phasors[0]
+
+
+def measure(segments):
+    """Figures, table lines and judged conversions of the sine bench, from its segments' waves in order."""
+    judged, source = placed(segments)
 
     # take the spectrum of the record
     values = record(judged)
@@ -91,7 +129,6 @@ def measure(waves):
 
     # fit a sine of the known frequency at the sampling instants
     sampled = np.array([item.sampled for item in judged])
-    source = source_at_known_frequency(waves, sampled[0])
     phasor, offset = sine_phasor(sampled, values, OMEGA)
     ratio = phasor / source
     delay = -np.angle(ratio) / OMEGA

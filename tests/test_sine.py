@@ -12,7 +12,7 @@ from gangsample.rawfile import RawFileError, read
 from gangsample.waveform import WaveformError
 
 AMPLITUDE = sine.SINE_AMPLITUDE * VREF
-CONVERSIONS = sine.LEAD_IN + sine.SINE_CONVERSIONS
+CONVERSIONS = sine.LEAD_IN + sine.SEGMENT_CONVERSIONS
 DELAY = 2.4e-9
 
 
@@ -25,10 +25,19 @@ def cubic(k3, k2=0.0):
     return lambda vin, d: 4 * (vin + k2 * vin ** 2 + k3 * vin ** 3) - d * VREF
 
 
-def waves(**knobs):
+def waves(faulty=None, **knobs):
+    """The four segments' waves, each with its source moved to its place; faulty knobs go to segment 1 alone."""
     settings = {"source": source(), "conversions": CONVERSIONS, "mdac_delay": DELAY}
     settings.update(knobs)
-    return Stage(**settings).waves()
+    segments = []
+    for segment in range(sine.SEGMENTS):
+        own = dict(settings)
+        if faulty and segment == 1:
+            own.update(faulty)
+        whole = own["source"]
+        own["source"] = lambda time, whole=whole, offset=sine.shift(segment): whole(np.asarray(time) + offset)
+        segments.append(Stage(**own).waves())
+    return segments
 
 
 def measured(wave_set):
@@ -100,16 +109,28 @@ def test_table_holds_a_line_a_conversion_and_no_enob():
 
 # runs that can't be judged
 
-@pytest.mark.parametrize("knobs", [{"phases_stop_after": 40}, {"clock_stops_after": 60}])
+@pytest.mark.parametrize("knobs", [{"phases_stop_after": 10}, {"clock_stops_after": 14}])
 def test_missing_conversion_fails(knobs):
     with pytest.raises(WaveformError, match="missing"):
-        sine.measure(waves(**knobs))
+        sine.measure(waves(faulty=knobs))
 
 
 @pytest.mark.parametrize("count", [CONVERSIONS - 1, CONVERSIONS + 1])
-def test_count_other_than_sixty_four_fails(count):
-    with pytest.raises(WaveformError, match="not 64"):
-        sine.measure(waves(conversions=count))
+def test_segment_count_other_than_sixteen_fails(count):
+    with pytest.raises(WaveformError, match="segment 1 holds .* not 16"):
+        sine.measure(waves(faulty={"conversions": count}))
+
+
+def test_segment_missing_from_the_record_fails():
+    with pytest.raises(WaveformError, match="3 segments, not 4"):
+        sine.measure(waves()[:3])
+
+
+@pytest.mark.parametrize("phase", [np.pi / 2, 0.01])
+def test_segment_off_its_place_fails(phase):
+    # segment 1 with its source a little early can't join the others in one sine
+    with pytest.raises(WaveformError, match="segment 1's source is .* off the first segment's"):
+        sine.measure(waves(faulty={"source": source(phase=0.3 + phase)}))
 
 
 @pytest.mark.parametrize("frequency", [1.95e6, 2.0e6, 31.001 / 64 * 4e6])
@@ -122,48 +143,52 @@ def test_source_that_is_not_coherent_fails(frequency):
 def test_clock_period_other_than_250_ns_fails(stretch):
     # stretch time, with the source fast enough that it still reads 1.9375 MHz
     wave_set = waves(source=source(sine.FREQUENCY * stretch))
-    wave_set["time"] = wave_set["time"] * stretch
+    for segment in wave_set:
+        segment["time"] = segment["time"] * stretch
     with pytest.raises(WaveformError, match=f"CLK falls every {250 * stretch:.4f} ns, not 250 ns"):
         sine.measure(wave_set)
 
 
 def test_run_cut_at_the_deck_stop_holds_every_conversion():
     stop = float(re.search(r"(?m)^\.tran 1n (\S+) 0 4n$", sine.deck())[1])
-    wave_set = waves()
-    keep = wave_set["time"] <= stop
-    figures = measured({name: wave[keep] for name, wave in wave_set.items()})[0]
+    segments = waves()
+    figures = measured([{name: wave[segment["time"] <= stop] for name, wave in segment.items()}
+                        for segment in segments])[0]
     assert figures["conversions"] == 64
-    shorter = {name: wave[wave_set["time"] <= stop - 10e-9] for name, wave in wave_set.items()}
+    shorter = [{name: wave[segment["time"] <= stop - 10e-9] for name, wave in segment.items()} for segment in segments]
     with pytest.raises(WaveformError):
         sine.measure(shorter)
 
 
 # raw files
 
-def write(tmp_path, wave_set):
-    path = tmp_path / "sine.raw"
-    write_raw(path, {name: wave_set[name] for name in ["time"] + sine.TRACES})
-    return path
+def write(tmp_path, segments):
+    paths = []
+    for number, wave_set in enumerate(segments):
+        path = tmp_path / f"sine{number}.raw"
+        write_raw(path, {name: wave_set[name] for name in ["time"] + sine.TRACES})
+        paths.append(path)
+    return paths
 
 
-def test_raw_file_reads_the_same_figures(tmp_path):
-    wave_set = waves(residue=cubic(0.01))
-    from_file = measured(read(write(tmp_path, wave_set), sine.TRACES))[0]
-    assert from_file == pytest.approx(measured(wave_set)[0], rel=1e-9)
+def test_raw_files_read_the_same_figures(tmp_path):
+    segments = waves(residue=cubic(0.01))
+    from_files = measured([read(path, sine.TRACES) for path in write(tmp_path, segments)])[0]
+    assert from_files == pytest.approx(measured(segments)[0], rel=1e-9)
 
 
 @pytest.mark.parametrize("damage", ["truncated", "garbled"])
 def test_damaged_raw_file_fails(tmp_path, damage):
-    path = write(tmp_path, waves())
-    damage_raw(path, damage, keep=lambda size: size // 2)
+    paths = write(tmp_path, waves())
+    damage_raw(paths[2], damage, keep=lambda size: size // 2)
     with pytest.raises((RawFileError, WaveformError)):
-        sine.measure(read(path, sine.TRACES))
+        sine.measure([read(path, sine.TRACES) for path in paths])
 
 
 def test_raw_file_without_the_source_fails(tmp_path):
-    wave_set = waves()
+    wave_set = waves()[0]
     del wave_set["v(sinn)"]
-    path = tmp_path / "sine.raw"
+    path = tmp_path / "sine0.raw"
     write_raw(path, {name: wave_set[name] for name in ["time"] + sine.TRACES if name in wave_set})
     with pytest.raises(RawFileError, match="no trace v\\(sinn\\)"):
         read(path, sine.TRACES)
@@ -176,7 +201,7 @@ def test_deck_is_filled_from_the_sine_constants():
     assert "@" not in text
     assert text.splitlines()[0].startswith("* ")
     assert ".include $ROOT/benches/fixture.inc" in text
-    assert re.search(r"(?m)^\.param frequency=1937500 amplitude=0\.95$", text)
+    assert re.search(r"(?m)^\.param frequency=1937500 amplitude=0\.95 phase=0$", text)
     assert re.search(r"(?m)^vvdd vdd 0 \{vdd\}$", text)
     assert "set num_threads=1" in text and ".option klu" in text
     stop = float(re.search(r"(?m)^\.tran 1n (\S+) 0 4n$", text)[1])
@@ -187,8 +212,26 @@ def test_deck_is_filled_from_the_sine_constants():
 
 
 def test_deck_saves_and_writes_exactly_the_measured_traces():
-    text = sine.deck()
+    text = sine.deck(3)
     saved = re.search(r"(?m)^\.save (.*)$", text)[1].split()
-    written = re.search(r"(?m)^write sine\.raw (.*)$", text)[1].split()
+    written = re.search(r"(?m)^write sine3\.raw (.*)$", text)[1].split()
     assert sorted(saved) == sorted(sine.TRACES)
     assert sorted(written) == sorted(sine.TRACES)
+
+
+@pytest.mark.parametrize("segment", [1, 2, 3])
+def test_segment_decks_start_their_source_at_their_place(segment):
+    # 16 periods of 250 ns hold 7.75 cycles of 1.9375 MHz, 2790 degrees
+    phase = float(re.search(r"(?m)^\.param .* phase=(\S+)$", sine.deck(segment))[1])
+    assert phase == pytest.approx(2790 * segment, abs=1e-6)
+
+
+def test_segment_outside_the_record_fails():
+    with pytest.raises(ValueError):
+        sine.deck(4)
+
+
+def test_fine_deck_takes_the_tight_tolerance():
+    text = sine.deck(0, fine=True)
+    assert re.search(r"(?m)^\.option klu reltol=1e-4$", text)
+    assert re.search(r"(?m)^\.tran 0\.5n \S+ 0 0\.5n$", text)

@@ -162,7 +162,8 @@ def sine_spectrum(run, corner, out):
     """Spectrum of the transistor sine's 64 conversions, read as a following stage reads them."""
     folder = run / "sine" / corner
     print(f"reading {folder}")
-    _, _, conversions = sine.measure(read(folder / "sine.raw", sine.TRACES))
+    segments = [read(folder / f"sine{segment}.raw", sine.TRACES) for segment in range(sine.SEGMENTS)]
+    _, _, conversions = sine.measure(segments)
     record = sine.record(conversions)
     figures = spectrum.sine_figures(record, sampling.SINE_CYCLES)
 
