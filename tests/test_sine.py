@@ -150,7 +150,7 @@ def test_clock_period_other_than_250_ns_fails(stretch):
 
 
 def test_run_cut_at_the_deck_stop_holds_every_conversion():
-    stop = float(re.search(r"(?m)^\.tran 1n (\S+) 0 4n$", sine.deck())[1])
+    stop = float(re.search(r"(?m)^\.tran 1n (\S+) 0 2n$", sine.deck())[1])
     segments = waves()
     figures = measured([{name: wave[segment["time"] <= stop] for name, wave in segment.items()}
                         for segment in segments])[0]
@@ -203,8 +203,8 @@ def test_deck_is_filled_from_the_sine_constants():
     assert ".include $ROOT/benches/fixture.inc" in text
     assert re.search(r"(?m)^\.param frequency=1937500 amplitude=0\.95 phase=0$", text)
     assert re.search(r"(?m)^vvdd vdd 0 \{vdd\}$", text)
-    assert "set num_threads=1" in text and ".option klu" in text
-    stop = float(re.search(r"(?m)^\.tran 1n (\S+) 0 4n$", text)[1])
+    assert "set num_threads=1" in text and re.search(r"(?m)^\.option klu reltol=1e-3$", text)
+    stop = float(re.search(r"(?m)^\.tran 1n (\S+) 0 2n$", text)[1])
 
     # the last read instant is CLK rising plus about a nanosecond
     last_fall = sine.FIRST_SAMPLE + (CONVERSIONS - 1) * sine.PERIOD
