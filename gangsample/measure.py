@@ -178,7 +178,6 @@ def decision_errors(waves, conversions):
     """
     time, vdd = waves["time"], found.supply(waves)
     clocks = crossings(time, waves["v(xdut.ckc)"], vdd / 2, +1)
-    starts = crossings(time, waves["v(xdut.ckc)"], CLOCK_START * vdd, +1)
     top = found.differential(waves, "xdut.xsa.topp", "xdut.xsa.topn")
 
     # find where each comparator clock starts to rise
@@ -187,14 +186,7 @@ def decision_errors(waves, conversions):
         own = clocks[(clocks > item.sampled) & (clocks < item.read)]
         if len(own) != 3:
             raise WaveformError(f"the conversion at {item.clock * 1e9:.1f} ns has {len(own)} comparator clocks, not 3")
-        since = item.sampled
-        for clock in own:
-            rising = starts[(starts > since) & (starts < clock)]
-            if not rising.size:
-                raise WaveformError(f"the comparator clock at {clock * 1e9:.2f} ns does not start from below "
-                                    f"{CLOCK_START:.0%} of the supply after the previous decision")
-            reads.append(rising[-1])
-            since = clock
+        reads += list(clock_starts(waves, own, item.sampled))
         drives.append(decision_thresholds(item.code, item.vref) - item.vin)
 
     # refer the top plates to the input through the fitted attenuation
@@ -202,6 +194,24 @@ def decision_errors(waves, conversions):
     value = sample(time, top, reads).reshape(drive.shape)
     attenuation = fit_attenuation(drive.ravel(), value.ravel())
     return drive - value / attenuation, attenuation
+
+
+def clock_starts(waves, clocks, since):
+    """Where each comparator clock, given by its rising half-supply crossing, starts to rise.
+
+    The comparator's kickback has begun by the half-supply crossing, so the top plates
+    are read where the clock leaves CLOCK_START of the supply after the previous clock.
+    """
+    starts = crossings(waves["time"], waves["v(xdut.ckc)"], CLOCK_START * found.supply(waves), +1)
+    found_starts = []
+    for clock in clocks:
+        rising = starts[(starts > since) & (starts < clock)]
+        if not rising.size:
+            raise WaveformError(f"the comparator clock at {clock * 1e9:.2f} ns does not start from below "
+                                f"{CLOCK_START:.0%} of the supply after the previous decision")
+        found_starts.append(rising[-1])
+        since = clock
+    return np.array(found_starts)
 
 
 def decision_table(conversions, errors, first):
@@ -298,7 +308,7 @@ def conversion(waves):
     top = found.differential(waves, "xdut.xsa.topp", "xdut.xsa.topn")
     code_moves = edges(waves, CODE_TRACES, half)
     bit_moves = edges(waves, BIT_TRACES, half)
-    attenuation = sa_attenuation(conversions, requests, time, top)
+    attenuation = sa_attenuation(waves, conversions, requests, top)
 
     times, unsettled, late = [], 0, 0
     for item in conversions:
@@ -315,7 +325,7 @@ def conversion(waves):
         times.append(max([done, *settled]) - start)
         late += int(np.any((code_moves > done + CODE_SETTLE) & (code_moves < done_end - CODE_SETTLE)))
 
-        # compare the top plates at each comparator clock with the final value of that code
+        # compare the top plates where each comparator clock starts with the final value of that code
         clocks = requests[(requests > item.sampled) & (requests < done)]
         reads = resets[(resets > item.sampled) & (resets < done + CODE_SETTLE)]
         phi2 = amplify[amplify > done]
@@ -326,7 +336,7 @@ def conversion(waves):
         for read_moment in reads:
             later = bit_moves[(bit_moves > read_moment) & (bit_moves < phi2[0])]
             finals.append((later[0] if later.size else phi2[0]) - FINAL_MARGIN)
-        drift = np.abs(sample(time, top, clocks) - sample(time, top, finals)) / attenuation
+        drift = np.abs(sample(time, top, clock_starts(waves, clocks, item.sampled)) - sample(time, top, finals)) / attenuation
         unsettled += int(np.sum(drift > item.vref / 64))
 
     figures = {"time_ns": 1e9 * found.worst(times), "unsettled_decisions": unsettled,
@@ -334,9 +344,11 @@ def conversion(waves):
     return figures, found.table(conversions)
 
 
-def sa_attenuation(conversions, requests, time, top):
-    """Slope of the top-plate difference at the first comparator clock against Vref/8 - Vin."""
-    value = sample(time, top, first_after(requests, [item.sampled for item in conversions]))
+def sa_attenuation(waves, conversions, requests, top):
+    """Slope of the top-plate difference where the first comparator clock starts against Vref/8 - Vin."""
+    firsts = first_after(requests, [item.sampled for item in conversions])
+    reads = [clock_starts(waves, [first], item.sampled)[0] for first, item in zip(firsts, conversions)]
+    value = sample(waves["time"], top, reads)
     drive = np.array([item.vref / 8 - item.vin for item in conversions])
     return fit_attenuation(drive, value)
 

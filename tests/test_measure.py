@@ -608,6 +608,14 @@ def test_drift_below_a_sixty_fourth_of_vref_at_the_input_is_settled(tmp_path, si
     assert figures["unsettled_decisions"] == 0
 
 
+def test_kickback_during_the_clock_edge_is_not_unsettled(tmp_path):
+    # 40 mV of kickback at the input builds up over the first clock's edge: 20 mV at its
+    # 50 % point, over Vref/64, and 2 mV where the clock leaves 5 % of the supply
+    figures = run("conversion", Stage(CONVERSION_LEVELS, kick=0.040), tmp_path)
+    assert figures["unsettled_decisions"] == 0
+    assert figures["sa_attenuation"] == pytest.approx(0.92, abs=0.003)
+
+
 def test_third_decision_is_judged_before_phi2_rises(tmp_path):
     # PHI2 moves the top plates by 20 mV after the third decision, which is not a settling error
     figures = run("conversion", Stage(CONVERSION_LEVELS, phi2_kick=0.020), tmp_path)
