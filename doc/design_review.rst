@@ -526,3 +526,110 @@ crossings and the drawn blocks, are not fixed yet.
        together. The step bench prints the output common mode where the residue is read.
      - step bench at every corner (output_cm_error_mv, 25.1 mV worst at ff_cold, printed without a
        row; row hold_excursion, 31.2 mV worst)
+
+Review of the stage's dynamic linearity
+---------------------------------------
+
+A coherent full-scale sine through the whole stage on transistors showed that the stage fell well
+short of its model, and the plan for the sampling network's dynamic linearity was then reviewed
+with the stage's netlists and short decks. The findings and their fixes are below, with the
+findings made while the fixes were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - The stage's own SNDR at 1.9375 MHz and 0.95 Vref was 58.7 to 59.5 dB at tt, ss_hot and
+       ff_cold and 66.3 dB at ss_cold, while the model gave the ENOB row 9.91 bits. The sampled
+       delay was 0.13 ns longer at mid-scale than on average, because the lvt PMOS halves of the
+       96 units on each pin stepped its capacitance from 7.85 to 11.8 pF. No row judged a moving
+       input except the branch difference, in which both branches' delays cancel.
+     - serious
+     - Input samplers of their own (input_sampler): lvt PMOS of 4 µm a unit in place of 14 µm,
+       and in the MDAC the NMOS in a deep n-well with both wells on the pin while tracking
+       (well_switch), so neither half has body effect. The sweep bench predicts the sine from the
+       delay curve at every corner and both supply ends, a transistor sine at tt runs in CI, and
+       the model takes the delay curve from the sweep (MDAC note, Input samplers).
+     - sweep bench at every corner (row sampling_network_sndr); sine bench at tt (rows
+       front_end_sndr, sweep_prediction, model_sine); model bench (row enob)
+   * - R30
+     - The ramp's threshold row read 30 mV at every corner, the spacing of its levels either side
+       of each threshold, so the row's margin could not be read.
+     - minor
+     - Beside the bound the ramp prints each decision's comparator input at its comparator clock,
+       referred to the input through the fitted attenuation, against Vin less that decision's
+       threshold.
+     - ramp bench at every corner (decision_error_mv, printed without a row)
+   * - L1
+     - The error depends on the supply, which the four corners pair only one way: ss at −40 C and
+       1.98 V read 57.3 dB and ff at −40 C and 1.62 V 56.4 dB on transistors, and narrower PMOS
+       halves alone left those two cases near 65 dB.
+     - serious
+     - The sweep bench runs both supply ends inside each corner's deck, and the row takes the
+       worse. The crossings hold both cases (ss_cold_high, ff_cold_low) for the transistor sine.
+     - sweep bench at every corner; make sine-corners
+   * - L2
+     - A delay range of 0.05 ns gives about 74 dB, not 66, and no width of the halves brought
+       every case to 66 dB. The diagnosis was also off: the NMOS never turns off in range, and the
+       PMOS turning on makes the step.
+     - serious
+     - The target is the SNDR that the delay curve gives over the sine, judged on the even part of
+       the pin capacitance, and the fix changed the bodies as well as the widths (MDAC note,
+       Input samplers, with each attempt and its figure).
+     - sweep bench
+   * - L3
+     - Four transistor sines would cost about 27 CPU-minutes of CI.
+     - serious
+     - The sweep, which predicts the transistor sine, holds every corner in seconds. One
+       transistor sine at tt runs in CI, in four segments side by side; the other corners and
+       the supply ends are a make target with recorded results (stage note, Sine).
+     - CI report (README, CI time)
+   * - L4
+     - An ENOB with an ideal 8-bit back end from 64 conversions moves by about ±0.35 bit with the
+       sine's phase and a small offset.
+     - serious
+     - The sine bench prints the front end's SNDR, HD2, HD3 and SFDR and no ENOB. The ENOB row
+       comes from the model's 4096-sample record with the delay curve.
+     - sine bench; model bench (row enob)
+   * - D17
+     - The kit's well diodes (pw2dn, ps2dn and the n+ to p-well diode as a stand-in), drawn as the
+       switched wells' junctions, voided the sweep's operating point at ss_cold at some levels
+       and stopped the transient sine at the first sampling edge with a time step too small at the
+       p-well.
+     - minor
+     - The wells' junctions are linear estimates (290 fF and 150 fF), and the sweep stops with an
+       error when an operating point fails, because ngspice's ac then keeps the last plot.
+     - sweep bench at every corner; sine bench
+   * - D18
+     - The sweep's lines in the run log were cut by ngspice's own notes, which go to the same log,
+       so a level could be lost without an error.
+     - minor
+     - The deck writes its curve to a file of its own, and the reader requires an even grid of
+       levels at each supply.
+     - sweep bench; tests of the sweep reader
+   * - D19
+     - With the fixture's reltol of 2e-3 and 4 ns step bound the transistor sine at tt read
+       78.8 dB where the sweep predicted 80.4 dB: its third harmonic agreed within 1.4 dB, and the
+       rest was a floor near −82 dBc that moved with the time steps.
+     - minor
+     - The sine deck takes reltol 1e-3 and a 2 ns step bound, which gave 80.4 dB and an HD3 of
+       −81.0 dBc, as predicted.
+     - sine bench at tt (row sweep_prediction)
+   * - D20
+     - The conversion bench read the SA top plates at each comparator clock's half-supply
+       crossing. With the narrower SA samplers the first decision of the first conversion at
+       ff_cold (950 mV) read 21.7 mV from its final value there, over Vref/64, although the top
+       plates held within 0.1 mV from 2 ns to 5.5 ns after PHI1E: the difference was the
+       comparator's own kickback on the clock edge.
+     - minor
+     - The conversion bench reads the top plates, and fits the SA attenuation, where each
+       comparator clock starts to rise (5 % of the supply), as the aperture and ramp benches do.
+       A DAC still settling is read earlier, so no unsettled decision can hide.
+     - conversion bench at every corner (row unsettled_decisions); test of a kickback on the
+       clock edge
