@@ -33,6 +33,10 @@ The blocks are:
   and DONE, and holds PHI2 until a following stage on inverted CLK has sampled the residue.
 - sa_core holds the bottom-plate samplers, a binary MIM DAC of 50 fF units with its half-step
   offset, and a StrongARM comparator. It is drawn and extracted.
+- The input samplers of both branches are transmission gates with narrow lvt PMOS halves. In the
+  MDAC their NMOS sit in a deep n-well, and each pin's wells follow the pin while tracking, so
+  the pin's capacitance and the samplers' resistance hardly move with the input level and the
+  stage holds a moving input with the same delay at every level.
 - sa_ctrl is the synthesised control, routed by the kit's stock OpenROAD flow. It runs a
   four-phase handshake with the comparator, and sa_delay gives the DAC time to settle after each
   request.

@@ -38,9 +38,11 @@ Devices
      - well_switch, one for each pin: transmission gates of nfet_01v8_lvt 4/0.15 and
        pfet_01v8_lvt 4/0.35 to the pin on PHI1, nfet_01v8 2/0.15 to VSS and pfet_01v8 2/0.15 to
        VDD on PHI1B and PHI1
-     - the p-well follows the pin within about 30 mV at the sine's full slope at ss, −40 C,
-       1.62 V, and both wells reach their rails within 1 ns of PHI1 falling, long before PHI2
-       moves the bottom plates
+     - at ss_cold, with the sine on the pin, the p-well follows the pin within −25 to +6 mV and
+       the n-well within −9 to +41 mV while tracking, and the wells come within 50 mV of their
+       rails 0.8 to 2.0 ns (p-well) and 0.6 to 5.5 ns (n-well) after PHI1 falls, at least 30 ns
+       before PHI2 moves the bottom plates (``signoff sim`` of a two-conversion sine deck at
+       ss_cold, 2026-12-21)
    * - Well junction estimates
      - 290 fF from each p-well to VDD, 150 fF from each n-well to VSS, linear
      - estimated for the wells of 88 units; see Input samplers
@@ -266,8 +268,10 @@ the four corners and both supply ends; the figure is the worst predicted SNDR of
      - 72.8 dB
      - ss_cold at 1.62 V
 
-With both bodies on the pin neither half has body effect. The NMOS then conducts to about 1.1 V
-at ss, −40 C, 1.62 V, the PMOS from about 0.5 V, and the resistance peak between them is gone.
+With both bodies on the pin neither half has body effect, so the lvt NMOS conducts higher into
+the range and the lvt PMOS turns on lower, and the resistance peak between them is gone. At
+ss, −40 C, 1.62 V the delay's spread over the sine's range fell from 0.133 ns with the bodies at
+the rails (reduced deck) to 0.070 ns (sweep bench at ss_cold, 2026-12-21).
 The PMOS is needed only for the top of the range, so it stays at 4 µm, 0.29 of its old width,
 and its capacitance step is small. The wells can't stay on the pin while the stage holds: the
 bottom plates then go to REFP, REFN, VCM or the amplifier's output while the pin keeps moving, and

@@ -408,6 +408,98 @@ settings. ``reltol`` sits in ``benches/fixture.inc`` and the step bound in each 
 line. In the CI run of commit 7828fef a conversion costs about 12 CPU-seconds, and the whole CI
 took 22.7 minutes and 160.5 CPU-minutes (README, CI time).
 
+Sine
+----
+
+The sine bench (``python3 -m gangsample.modelbench sine``) converts a coherent sine of 0.95 Vref
+at 1.9375 MHz, 31 cycles in 64 conversions, and reads each conversion as (D·Vref + residue)/4
+where a following stage samples. It prints the front end's SNDR, HD2, HD3 and SFDR, the delay and
+gain of a sine fitted at the PHI1E edges and the error left after them, and no ENOB: with 64
+points an ENOB with an 8-bit back end moves by about ±0.35 bit with the sine's phase. The same
+bench runs the sweep deck and the model's block decks at its corner, so it also prints the
+sweep's predicted SNDR and the model's SNDR at the same instants.
+
+The 64 conversions run as four segments of 16 side by side, each after its own reset and two
+lead-ins, with its source's phase moved by 2790° a segment (7.75 cycles in 16 periods), so that
+each segment's conversions take their places in the one coherent record. The measurement checks
+that every segment's source continues the first one's. A single run of 66 conversions took
+938 CPU-seconds at tt, and set CI's wall time.
+
+The deck tightens the fixture's reltol of 2e-3 and step bound of 4 ns to 1e-3 and 2 ns. With the
+fixture's setting the record at tt read 78.8 dB: its HD3 (−82.4 dBc) lay within 1.4 dB of the
+sweep's −81.0 dBc, and the rest was a floor near −82 dBc spread over every bin. With 1e-3 and 2 ns
+the same single run read 80.38 dB and −81.01 dBc, the sweep's prediction to 0.05 dB, in 1,507
+CPU-seconds (``signoff sim`` of a one-run copy of the deck at tt, 2026-12-21).
+
+``make sine-corners`` at commit 39af266 gave, with each segment taking 5 to 6 CPU-minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply
+     - SNDR
+     - HD2
+     - HD3
+     - Sweep
+     - Model
+     - Fitted delay
+   * - tt
+     - 1.80 V
+     - 80.38 dB
+     - −114.4 dBc
+     - −81.0 dBc
+     - 80.43 dB
+     - 80.34 dB
+     - 1.922 ns
+   * - ss_cold
+     - 1.62 V
+     - 72.64 dB
+     - −109.7 dBc
+     - −77.2 dBc
+     - 72.79 dB
+     - 72.58 dB
+     - 2.130 ns
+   * - ss_hot
+     - 1.62 V
+     - 77.41 dB
+     - −114.6 dBc
+     - −96.6 dBc
+     - 77.77 dB
+     - 77.14 dB
+     - 2.308 ns
+   * - ff_cold
+     - 1.98 V
+     - 72.86 dB
+     - −117.7 dBc
+     - −72.9 dBc
+     - 72.84 dB
+     - 72.83 dB
+     - 1.671 ns
+   * - ss, −40 C (ss_cold_high)
+     - 1.98 V
+     - 78.56 dB
+     - −138.5 dBc
+     - −81.7 dBc
+     - 78.40 dB
+     - 78.58 dB
+     - 1.968 ns
+   * - ff, −40 C (ff_cold_low)
+     - 1.62 V
+     - 72.75 dB
+     - −110.3 dBc
+     - −73.5 dBc
+     - 72.73 dB
+     - 72.61 dB
+     - 1.746 ns
+
+The sweep predicts every case within 0.36 dB and the model within 0.27 dB. At ss_hot the
+third harmonic is small (−96.6 dBc) and the SNDR is set by higher odd harmonics, which the
+curve also gives. Before the input samplers were changed the same sine read 59.3 dB at tt,
+58.7 dB at ss_hot, 59.5 dB at ff_cold, 66.3 dB at ss_cold, 57.3 dB at ss, −40 C, 1.98 V and
+56.4 dB at ff, −40 C, 1.62 V (clean clone of commit 8bc16fe), and 59.34 dB at tt here
+(``signoff sim`` of the single-run deck, 2026-12-21, on the netlists of commit f8f9545).
+
 Design failures
 ---------------
 
