@@ -6,7 +6,7 @@ block, in ``gangsample/blocks.py``. ``gangsample/model.py`` joins the blocks int
 ideal 8-bit back end and computes the records that are too long for transistors: the ENOB of a
 1.9 MHz sine and the DNL of 1000 mismatch draws. Every parameter comes from block runs that the
 bench itself makes at the row's corner, so a change to a schematic or to the layout reaches the
-model on the next run. Two command benches hold the model:
+model on the next run. Three command benches hold the model:
 
 .. list-table::
    :header-rows: 1
@@ -22,6 +22,11 @@ model on the next run. Two command benches hold the model:
      - the block decks and a transistor ramp of 20 conversions in two segments side by side
        (about 3 CPU minutes at tt)
      - every parameter, ``residue_difference_mv``
+   * - sine
+     - the block decks and a transistor sine of 64 conversions in four segments side by side
+       (about 24 CPU minutes at tt)
+     - every parameter, the transistor sine's figures, ``prediction_difference_db`` and
+       ``model_difference_db``
 
 You run them one corner at a time while you work::
 
@@ -74,7 +79,7 @@ Back end and correction (``BackEnd``, ``correct``)
 Parameters
 ----------
 
-``gangsample/blockruns.py`` writes three decks into the run folder from the templates in
+``gangsample/blockruns.py`` writes four decks into the run folder from the templates in
 ``benches/model/``, each behind the corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, runs them
 side by side and stops with an error when a run fails or a figure is missing. The kit cells that a
 deck instances and the netlist lacks (the control logic's output buffers) are copied from the kit's
@@ -392,6 +397,11 @@ its raw file and parameters read again through the present code, which takes the
 The transistor sine took 907 s of ngspice analysis, and the block decks ran beside it. On that
 network the delay term takes the model's ENOB at tt from 9.915 to 9.237 bits, below the stretch
 row's 9.3 bits, because the curve spans 0.26 ns over ±0.95 V.
+
+With the present input samplers the curve spans 0.029 ns at tt, and the sine runs in four
+segments with a tighter tolerance (stage note, Sine). ``make sine-corners`` at commit 39af266
+gives model SNDRs within 0.27 dB of the transistors at the four corners and at the other supply
+end of both cold corners.
 
 Planted fault
 -------------
