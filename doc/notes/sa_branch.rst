@@ -17,22 +17,26 @@ Sampling
 ~~~~~~~~
 
 While PHI1 is high, the bottom plates of the DAC follow INP (P side) and INN
-(N side) through ``sampler`` transmission gates, and the top plates TOPP and
+(N side) through ``input_sampler`` transmission gates, and the top plates TOPP and
 TOPN are held at VCMI (about 0.55 V) by two lvt NMOS switches on PHI1E. PHI1E
 falls first and freezes the charge on the top plates, which is the sampling
 instant. PHI1 falls about 1 ns later and opens the input gates, so their charge
 injection lands on nodes that no longer matter.
 
 The sampler is a unit gate of lvt devices. Regular-Vt devices would leave both
-halves off near mid-supply at ss, -40 C and 1.62 V. The unit drives one 50 fF
+halves off near mid-supply at ss, -40 C and 1.62 V. The input samplers are the
+``input_sampler`` cell, whose PMOS is 4 µm a unit in place of the ``sampler``
+cell's 14 µm, so that the pin's capacitance moves little with the input level
+(MDAC note, Input samplers). Its bodies are ports. In the SA DAC they go to VSS
+and VDD, and the MDAC drives them from switched wells. The VCM switch keeps the
+``sampler`` cell. The unit drives one 50 fF
 capacitor. A larger load uses the same gate scaled by the instance parameter
 ``units``, which multiplies the width and the finger count of both devices, so
 that every branch has the same R·C. The DAC uses ``units`` = 4, 2, 1 and 1, and
-the MDAC uses the same cell for its 500 fF units. The schematic sets
-``units=1`` with a ``.param`` line, so the netlist of the cell alone can be
-simulated as it is. The symbol's ``spice_sym_def`` keeps the sampler out of
-its parents' netlists, so ``sampler.spice`` holds the only definition. A deck
-that holds ``sa_dac`` or the MDAC must read ``sampler.spice`` as well.
+the MDAC uses 22 for its 1.1 pF units. Both cells take ``units`` on their
+``.subckt`` lines and are written into the netlists of both parents (sa_dac
+and mdac). ngspice keeps one of two identical copies, so a change to either
+cell reaches both netlists through ``make netlists``.
 
 Switching
 ~~~~~~~~~
@@ -99,6 +103,7 @@ All cells use exactly these port orders.
 Cell           Ports
 =============  =====================================================================================
 sampler        IN OUT CK CKB VDD VSS (instance parameter ``units``, default 1)
+input_sampler  IN OUT CK CKB PW NW (instance parameter ``units``, default 1)
 sa_dac         VDD VSS INP INN REFP REFN VCM VCMI TOPP TOPN PHI1 PHI1B PHI1E B2 B1 B0 B2N B1N B0N
 comparator     VDD VSS INP INN CLK Q QN READY
 sa_delay       VDD VSS VBN IN OUT
@@ -114,7 +119,10 @@ Device                        Size                                        Reason
 ============================  ==========================================  ===========================================
 sampler M1 (nfet lvt)         8 µm × units, 2 × units fingers, L 0.15     conducts up to 0.9 V at ss_cold
 sampler M2 (pfet lvt)         14 µm × units, 2 × units fingers, L 0.35    with M1, at most 1.87 kΩ over 0.3 V to 1.3 V
-                                                                          at ss_cold, 94 ps into 50 fF
+                                                                          at ss_cold, 94 ps into 50 fF (VCM switch)
+input_sampler M1 (nfet lvt)   8 µm × units, 2 × units fingers, L 0.15     as the sampler's
+input_sampler M2 (pfet lvt)   4 µm × units, 2 × units fingers, L 0.35     the top of the range; a narrow channel keeps
+                                                                          the pin's capacitance flat
 DAC unit (cap_mim_m3_1)       4.85 µm × 4.85 µm                           50 fF, one instance per unit for matching
 REFP switch (pfet)            4 µm / 0.15 per unit                        2.4 kΩ from 1.3 V at ss_cold
 REFN switch (nfet)            1 µm / 0.15 per unit                        1.3 kΩ from 0.3 V at ss_cold
