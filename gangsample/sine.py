@@ -43,10 +43,10 @@ def shift(segment):
 def deck(segment=0, fine=None):
     """Text of one segment's transistor sine deck, filled from its template.
 
-    The deck tightens the fixture's reltol of 2e-3 and step bound of 4 ns to 1e-3 and
-    2 ns, because the looser setting leaves a floor near -82 dBc in the record. With
-    fine (default: the parameter fine = 1 of signoff sim --at) it takes reltol 1e-4
-    and steps of at most 0.5 ns.
+    The deck keeps the fixture's reltol of 2e-3 but bounds the step at 2 ns in place of
+    4 ns, because the longer steps leave a floor near -82 dBc in the record. With fine
+    (default: the parameter fine = 1 of signoff sim --at) it takes reltol 1e-4 and steps
+    of at most 0.5 ns.
     """
     if not 0 <= segment < SEGMENTS:
         raise ValueError(f"the sine has segments 0 to {SEGMENTS - 1}, not {segment}")
@@ -57,7 +57,7 @@ def deck(segment=0, fine=None):
     template = (blockruns.DECKS / "sine.sp").read_text()
     return (template.replace("@FREQUENCY@", f"{FREQUENCY:.10g}").replace("@AMPLITUDE@", f"{SINE_AMPLITUDE:g}")
             .replace("@PHASE@", f"{phase:.10g}").replace("@RAW@", f"sine{segment}.raw")
-            .replace("@STOP@", f"{stop:.4e}").replace("@OPTIONS@", "reltol=1e-4" if fine else "reltol=1e-3")
+            .replace("@STOP@", f"{stop:.4e}").replace("@OPTIONS@", " reltol=1e-4" if fine else "")
             .replace("@STEP@", "0.5n" if fine else "1n").replace("@STEP_LIMIT@", "0.5n" if fine else "2n"))
 
 

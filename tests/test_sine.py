@@ -203,7 +203,7 @@ def test_deck_is_filled_from_the_sine_constants():
     assert ".include $ROOT/benches/fixture.inc" in text
     assert re.search(r"(?m)^\.param frequency=1937500 amplitude=0\.95 phase=0$", text)
     assert re.search(r"(?m)^vvdd vdd 0 \{vdd\}$", text)
-    assert "set num_threads=1" in text and re.search(r"(?m)^\.option klu reltol=1e-3$", text)
+    assert "set num_threads=1" in text and re.search(r"(?m)^\.option klu$", text)
     stop = float(re.search(r"(?m)^\.tran 1n (\S+) 0 2n$", text)[1])
 
     # the last read instant is CLK rising plus about a nanosecond

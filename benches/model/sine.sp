@@ -11,7 +11,7 @@ vinp sinp 0 sin({vcm_level} {amplitude*(vref_high-vref_low)/2} {frequency} 0 0 {
 vinn sinn 0 sin({vcm_level} {-amplitude*(vref_high-vref_low)/2} {frequency} 0 0 {phase})
 
 .save v(vdd) v(rstn) v(clk) v(sinp) v(sinn) v(srefp) v(srefn) v(xdut.phi1e) v(xdut.phi2) v(d2) v(d1) v(d0) v(outp) v(outn)
-.option klu @OPTIONS@
+.option klu@OPTIONS@
 .tran @STEP@ @STOP@ 0 @STEP_LIMIT@
 
 .control
