@@ -618,8 +618,9 @@ findings made while the fixes were built.
        78.8 dB where the sweep predicted 80.4 dB: its third harmonic agreed within 1.4 dB, and the
        rest was a floor near −82 dBc that moved with the time steps.
      - minor
-     - The sine deck takes reltol 1e-3 and a 2 ns step bound, which gave 80.4 dB and an HD3 of
-       −81.0 dBc, as predicted.
+     - The sine deck bounds its step at 2 ns. With reltol 1e-3 as well the run gave 80.4 dB and an
+       HD3 of −81.0 dBc, as predicted, and the fixture's reltol with the 2 ns bound moves a
+       segment's record by 13 µV rms from that (stage note, Sine).
      - sine bench at tt (row sweep_prediction)
    * - D20
      - The conversion bench read the SA top plates at each comparator clock's half-supply

@@ -425,13 +425,17 @@ each segment's conversions take their places in the one coherent record. The mea
 that every segment's source continues the first one's. A single run of 66 conversions took
 938 CPU-seconds at tt, and set CI's wall time.
 
-The deck tightens the fixture's reltol of 2e-3 and step bound of 4 ns to 1e-3 and 2 ns. With the
-fixture's setting the record at tt read 78.8 dB: its HD3 (−82.4 dBc) lay within 1.4 dB of the
-sweep's −81.0 dBc, and the rest was a floor near −82 dBc spread over every bin. With 1e-3 and 2 ns
-the same single run read 80.38 dB and −81.01 dBc, the sweep's prediction to 0.05 dB, in 1,507
-CPU-seconds (``signoff sim`` of a one-run copy of the deck at tt, 2026-12-21).
+The deck bounds the time step at 2 ns in place of the fixture's 4 ns. With the fixture's setting
+the record at tt read 78.8 dB: its HD3 (−82.4 dBc) lay within 1.4 dB of the sweep's −81.0 dBc, and
+the rest was a floor near −82 dBc spread over every bin. With reltol 1e-3 and 2 ns the same single
+run read 80.38 dB and −81.01 dBc, the sweep's prediction to 0.05 dB, in 1,507 CPU-seconds
+(``signoff sim`` of a one-run copy of the deck at tt, 2026-12-21). On the first segment at tt,
+against that setting, reltol 1e-3 with 4 ns steps moved the record by 2 µV rms and reltol 2e-3
+with 2 ns steps by 13 µV rms, a floor near −94 dBc, in 301 and 250 CPU-seconds run side by side,
+so the deck keeps the fixture's reltol and takes the 2 ns bound.
 
-``make sine-corners`` at commit 39af266 gave, with each segment taking 5 to 6 CPU-minutes:
+``make sine-corners`` at commit 39af266, with reltol 1e-3 and 2 ns steps, gave, with each segment
+taking 5 to 6 CPU-minutes:
 
 .. list-table::
    :header-rows: 1
