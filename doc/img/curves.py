@@ -172,7 +172,7 @@ def sine_spectrum(run, corner, out):
     decibels = 10 * np.log10(np.maximum(power / power[sampling.SINE_CYCLES], 1e-15))
     bins = np.arange(len(power)) * sampling.SAMPLE_RATE / len(record)
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.stem(1e-6 * bins[1:], decibels[1:], basefmt=" ", markerfmt=".", linefmt="tab:blue")
+    axes.stem(1e-6 * bins[1:], decibels[1:], bottom=-120, basefmt=" ", markerfmt=".", linefmt="tab:blue")
     axes.set_xlabel("frequency, MHz")
     axes.set_ylabel("dB below the sine")
     axes.set_ylim(-120, 5)
