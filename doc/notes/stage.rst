@@ -497,6 +497,11 @@ taking 5 to 6 CPU-minutes:
      - 72.61 dB
      - 1.746 ns
 
+With reltol 1e-4 and steps of at most 0.5 ns (``signoff sim signoff/gangsample.toml sine --corner
+tt --at fine=1`` at commit 6ea44fc, 702 CPU-seconds a segment) the sine at tt reads 80.36 dB, HD2
+−118.9 dBc, HD3 −81.00 dBc and a fitted delay of 1.922 ns, and its record lies within 12 µV rms of
+the record of the CI run of commit 19d0a9a (reltol 1e-3, 2 ns steps).
+
 The sweep predicts every case within 0.36 dB and the model within 0.27 dB. At ss_hot the
 third harmonic is small (−96.6 dBc) and the SNDR is set by higher odd harmonics, which the
 curve also gives. Before the input samplers were changed the same sine read 59.3 dB at tt,
