@@ -498,7 +498,7 @@ taking 5 to 6 CPU-minutes:
      - 1.746 ns
 
 With reltol 1e-4 and steps of at most 0.5 ns (``signoff sim signoff/gangsample.toml sine --corner
-tt --at fine=1`` at commit 6ea44fc, 702 CPU-seconds a segment) the sine at tt reads 80.36 dB, HD2
+tt --at fine=1`` at commit 07d80e3, 702 CPU-seconds a segment) the sine at tt reads 80.36 dB, HD2
 −118.9 dBc, HD3 −81.00 dBc and a fitted delay of 1.922 ns, and its record lies within 12 µV rms of
 the record of the CI run of commit 19d0a9a (reltol 1e-3, 2 ns steps).
 
