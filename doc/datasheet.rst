@@ -150,10 +150,11 @@ Every time below is measured from CLK falling at the stage's pins.
      - 0.46 ns (ff_cold) to 0.85 ns (ss_cold)
      - clkgen bench
    * - The source is held as it was before PHI1E falls (aperture delay)
-     - 2.09 ns (ff_cold) to 2.80 ns (ss_hot) before PHI1E falls
+     - 1.66 ns (ff_cold) to 2.30 ns (ss_hot) before PHI1E falls, within 0.08 ns at every
+       level of the input
      - aperture bench
    * - DONE rises with D settled at the MDAC switches (conversion time)
-     - at most 37.6 ns (ss_cold)
+     - at most 37.9 ns (ss_cold)
      - conversion bench
    * - D2, D1, D0 valid
      - from DONE rising to PHI1 rising
@@ -176,7 +177,7 @@ its schematic with estimated wire loads. Model figures come from the Python mode
 are taken from block runs at the same corner. The noise figures are estimates from ``.noise``,
 because ngspice has no periodic noise analysis.
 
-.. list-table:: Figures of the clean-clone CI run of commit f43ce4b, worst corner
+.. list-table:: Figures of the clean-clone CI run of commit 937db05, worst corner
    :header-rows: 1
    :widths: 34 18 24 24
 
@@ -190,7 +191,7 @@ because ngspice has no periodic noise analysis.
      - stage bench, extracted SA core
    * - Residue error, full-scale step
      - at most 3 mV
-     - 0.26 mV (ss_hot)
+     - 0.31 mV (ss_hot)
      - step bench, extracted SA core
    * - Threshold error over the ramp
      - at most 125 mV
@@ -202,15 +203,15 @@ because ngspice has no periodic noise analysis.
      - ramp bench, extracted SA core
    * - Comparator offset σ, untrimmed
      - at most 15 mV
-     - 6.91 mV (ss_hot, 30 samples)
+     - 6.11 mV (ss_hot, 30 samples)
      - offset bench, extracted SA core alone
    * - Branch difference, 1.9 MHz full-scale sine
      - at most 15 mV
-     - 1.12 mV (ff_cold), 0.82 to 1.08 mV elsewhere
+     - 1.86 mV (ss_cold), 0.71 to 1.11 mV elsewhere
      - aperture bench, extracted SA core
    * - Conversion time, DONE with D settled
      - at most 40 ns
-     - 37.6 ns (ss_cold)
+     - 37.9 ns (ss_cold)
      - conversion bench, extracted SA core
    * - Decisions before the DAC settled within Vref/64
      - 0
@@ -222,11 +223,11 @@ because ngspice has no periodic noise analysis.
      - decision bench, extracted SA core
    * - Amplify loop phase margin
      - at least 70° (design), 55° (limit)
-     - 78.8° (ff_cold)
+     - 78.9° (ff_cold)
      - stability bench, schematic
    * - Amplify loop crossover
      - at least 17.6 MHz
-     - 23.8 MHz (ss_hot)
+     - 23.9 MHz (ss_hot)
      - stability bench, schematic
    * - Common-mode loop phase margin
      - at least 55°
@@ -234,7 +235,7 @@ because ngspice has no periodic noise analysis.
      - stability bench, schematic
    * - OTA first-stage common-mode loop phase margin
      - at least 55°
-     - 92.7° (ff_cold)
+     - 93.3° (ff_cold)
      - stability bench, schematic
    * - OTA gain, outputs at 0.3 V and 1.3 V
      - at least 74 dB
@@ -242,7 +243,7 @@ because ngspice has no periodic noise analysis.
      - ota bench, schematic
    * - Supply power at 1.8 V
      - at most 4 mW
-     - 1.48 mW (tt)
+     - 1.46 mW (tt)
      - power bench, extracted SA core
    * - Start-up after the supply ramp
      - at most 8 cycles
@@ -250,15 +251,15 @@ because ngspice has no periodic noise analysis.
      - startup bench, extracted SA core
    * - Output distance from VCM while the code is formed
      - at most 50 mV
-     - 31.2 mV (ss_cold)
+     - 22.7 mV (ss_cold)
      - step bench, extracted SA core
    * - Mismatch gain part, 10 samples at tt
      - at most 3 mV
-     - 0.075 mV
+     - 0.22 mV
      - mismatch bench, extracted SA core
    * - Residue offset, 10 mismatch samples at tt
      - stated
-     - −27.9 to +9.7 mV, σ 11.7 mV; 3σ is 28 % of a following stage's Vref/8 margin
+     - −21.7 to +9.6 mV, σ 10.5 mV; 3σ is 25 % of a following stage's Vref/8 margin
      - mismatch bench, extracted SA core; error budget, Residue offset
    * - Hold after a following stage samples
      - at least 1 ns
@@ -270,16 +271,36 @@ because ngspice has no periodic noise analysis.
      - clkgen bench, schematic
    * - Model against the transistors over the ramp
      - at most 1.5 mV
-     - 0.15 mV (tt)
+     - 0.075 mV (tt)
      - agreement bench, model and transistors
    * - ENOB at 1.9 MHz, ideal 8-bit back end
      - at least 9.3 bits (stretch)
-     - 9.91 bits (ss_hot)
+     - 9.88 bits (ss_cold), with the sampled delay's level dependence
      - model bench
    * - Share of 1000 draws with |DNL| < 0.5 LSB and no missing code
      - at least 99 % (stretch)
      - 99.4 % (ss_hot) with the kit's 2.8 %/√µm² MIM statistic; 100 % with 0.47 %
      - model bench
+   * - Sine SNDR predicted from the input network's delay curve, 1.62 V and 1.98 V
+     - at least 66 dB
+     - 72.7 dB (ff_cold at 1.62 V)
+     - sweep bench, input network with the extracted SA core
+   * - Front-end SNDR of the 1.9375 MHz sine on transistors
+     - at least 66 dB
+     - 80.3 dB (tt)
+     - sine bench, extracted SA core
+   * - Sweep's prediction against the transistor sine
+     - at most 1 dB
+     - 0.11 dB (tt)
+     - sine bench
+   * - Model's sine SNDR against the transistors
+     - at most 1.5 dB
+     - 0.05 dB (tt)
+     - sine bench, model and transistors
+   * - Decision error over the ramp, comparator input against Vin less the threshold
+     - printed
+     - 6.7 mV (ff_cold), 4.1 to 5.2 mV elsewhere
+     - ramp bench, extracted SA core
    * - SA control bench, failed checks
      - 0
      - 0
@@ -304,6 +325,135 @@ because ngspice has no periodic noise analysis.
      - 
      - 2.5 mV (ff_cold), an estimate
      - noise and kickback benches, commit 8bddf29
+
+Dynamic performance
+~~~~~~~~~~~~~~~~~~~
+
+The stage holds a moving input with a delay that hardly depends on the input's level, so a sine
+through the front end keeps its shape. The figures below read each conversion as
+(D·Vref + residue)/4 where a following stage samples, for a coherent sine of 0.95 Vref at
+1.9375 MHz (31 cycles in 64 conversions). The sweep bench predicts the SNDR from the input
+network's delay curve at both supply ends inside each corner:
+
+.. list-table:: Predicted from the sweep bench, clean-clone CI run of commit 937db05
+   :header-rows: 1
+
+   * - Corner
+     - Supply
+     - SNDR
+     - HD3
+     - Delay spread over ±0.95 V
+   * - tt
+     - 1.62 V
+     - 76.7 dB
+     - −80.6 dBc
+     - 58 ps
+   * - tt
+     - 1.80 V
+     - 80.4 dB
+     - −81.0 dBc
+     - 29 ps
+   * - tt
+     - 1.98 V
+     - 75.3 dB
+     - −75.4 dBc
+     - 47 ps
+   * - ss_cold
+     - 1.62 V
+     - 72.8 dB
+     - −76.7 dBc
+     - 70 ps
+   * - ss_cold
+     - 1.98 V
+     - 78.4 dB
+     - −81.5 dBc
+     - 28 ps
+   * - ss_hot
+     - 1.62 V
+     - 77.8 dB
+     - −98.9 dBc
+     - 47 ps
+   * - ss_hot
+     - 1.98 V
+     - 77.8 dB
+     - −78.0 dBc
+     - 33 ps
+   * - ff_cold
+     - 1.62 V
+     - 72.7 dB
+     - −73.5 dBc
+     - 76 ps
+   * - ff_cold
+     - 1.98 V
+     - 72.8 dB
+     - −72.9 dBc
+     - 63 ps
+
+
+The transistor sine, 64 conversions through the whole stage, at the four corners and at the other
+supply end of both cold corners (``make sine-corners`` at commit 39af266, stage note, Sine):
+
+.. list-table:: Transistor sine, front end
+   :header-rows: 1
+
+   * - Corner
+     - Supply
+     - SNDR
+     - HD2
+     - HD3
+     - Sweep's prediction
+   * - tt
+     - 1.80 V
+     - 80.4 dB
+     - −114.4 dBc
+     - −81.0 dBc
+     - 80.4 dB
+   * - ss_cold
+     - 1.62 V
+     - 72.6 dB
+     - −109.7 dBc
+     - −77.2 dBc
+     - 72.8 dB
+   * - ss_hot
+     - 1.62 V
+     - 77.4 dB
+     - −114.6 dBc
+     - −96.6 dBc
+     - 77.8 dB
+   * - ff_cold
+     - 1.98 V
+     - 72.9 dB
+     - −117.7 dBc
+     - −72.9 dBc
+     - 72.8 dB
+   * - ss, −40 C
+     - 1.98 V
+     - 78.6 dB
+     - −138.5 dBc
+     - −81.7 dBc
+     - 78.4 dB
+   * - ff, −40 C
+     - 1.62 V
+     - 72.7 dB
+     - −110.3 dBc
+     - −73.5 dBc
+     - 72.7 dB
+
+In the CI run of commit 937db05 the sine at tt reads 80.32 dB, HD3 −81.0 dBc, and the model 80.27 dB
+at the same instants. With an ideal 8-bit back end the model gives an ENOB of 9.86 to 9.90 bits at
+the four corners, from its 4096-sample record with the delay curve of its corner. An ENOB from the
+64 transistor conversions is not given, because it moves by about ±0.35 bit with the sine's phase.
+
+.. image:: img/sine_spectrum.png
+   :width: 70%
+
+The transistor sine's spectrum at tt, 64 conversions.
+
+.. image:: img/pin_capacitance.png
+   :width: 70%
+
+One input pin's capacitance against its level at tt with the tracking phase held, from the sweep
+bench. The first input samplers stepped it from 7.85 pF at 0.3 V to 11.8 pF above 1.05 V.
 
 Curves
 ------
@@ -340,16 +490,17 @@ The worst DNL of 1000 model draws at tt under both MIM matching statistics of th
 
 The SA core as drawn, 150 µm × 160 µm.
 
-``doc/img/curves.py`` draws the first five from the run's folder
-(``python3 doc/img/curves.py build/signoff/gangsample/spec``), and ``doc/img/layout_png.py`` draws
-the layout from ``build/layout/sa_core.gds``.
+``doc/img/curves.py`` draws these five curves and the two of Dynamic performance from the run's
+folder (``python3 doc/img/curves.py build/signoff/gangsample/spec``; the PNGs here come from the
+clean-clone CI run of commit 937db05), and ``doc/img/layout_png.py`` draws the layout from
+``build/layout/sa_core.gds``.
 
 Limitations
 -----------
 
 - The first decision of the SA core alone takes 1.63 ns at ss_cold against 1.3 ns. Three layout
   attempts are recorded in the SA branch note. The stage's conversion time is met with it.
-- The conversion takes 37.6 ns at ss_cold against the 40 ns limit.
+- The conversion takes 37.9 ns at ss_cold against the 40 ns limit.
 - The MDAC, OTA, CMFB, bias, clock generator and sa_delay are simulated as schematics with
   estimated wire loads. Only the SA core is drawn.
 - Noise figures are estimates from ``.noise`` at a held operating point plus the sampled kT/C. The
@@ -360,7 +511,11 @@ Limitations
   of the converter, and a following stage absorbs it in its redundancy at the cost of 28 % of its
   Vref/8 margin at 3σ. Storing the offset in PHI1 is not built.
 - The ramp's threshold figure is a bound: it reads 30 mV while every threshold lies within 15 mV
-  of its place, 45 mV up to 45 mV, and at least 205 mV beyond, where the ramp has no level.
+  of its place, 45 mV up to 45 mV, and at least 205 mV beyond, where the ramp has no level. The
+  ramp also prints each decision's error at its comparator clock, 6.7 mV at worst.
+- The MDAC's input samplers are schematic, with linear estimates of their switched wells'
+  junctions (290 fF and 150 fF a pin). The kit's well diodes at −40 C void the sweep's operating
+  point, so their voltage dependence is left out until the MDAC is drawn and extracted.
 
 The error budget of the decisions is in ``doc/error_budget.rst``, and each block's design note is
 in ``doc/notes/``.

@@ -23,7 +23,7 @@ Vref/8, so the back end corrects the code.
 The datasheet, `doc/datasheet.rst`, gives the stage's ports, operating conditions, timing and
 curves, with the source of each figure.
 
-Figures of the clean-clone CI run of commit f43ce4b (`bash .ci/run` with an empty HOME, which ran
+Figures of the clean-clone CI run of commit 937db05 (`bash .ci/run` with an empty HOME, which ran
 `signoff run` on `signoff/gangsample.toml` and `signoff/sa_core.toml`, four corners: tt, ss_cold,
 ss_hot, ff_cold). `signoff/gangsample.toml` ended SIGNOFF PASS, with its three planted faults
 caught and both stretch rows met. `signoff/sa_core.toml` ended SIGNOFF OPEN on its one missed row,
@@ -37,43 +37,47 @@ its parallel fingers merged (`make extraction`). The offset bench holds the extr
 |---|---|---|---|---|---|---|---|---|
 | Whole stage converts and amplifies (conversions failed), typical corner | at most 0 | 0 |  | tt | 0 | 0 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | Whole stage converts and amplifies (conversions failed), every corner | at most 0 | 0 |  | tt | 0 | 0 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
-| Residue error at the end of the amplify phase, full-scale step | at most 3 | 0.2583 | mV | ss_hot | 0.058372 | 0.2583 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
+| Residue error at the end of the amplify phase, full-scale step | at most 3 | 0.31195 | mV | ss_hot | 0.1007 | 0.31195 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | Slow ramp over 0.95 Vref: every decision within Vref/8 of its threshold | at most 125 | 30 | mV | tt segment=0 | 30 | 30 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
-| Slow ramp over 0.95 Vref: no residue beyond Vref | at most 1000 | 800.13 | mV | ff_cold segment=0 | 439.9 | 800.13 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
-| Comparator input-referred offset sigma, untrimmed, extracted SA core | at most 15 | 6.9094 | mV | ss_hot, sigma of 30 samples | 6.6004 | 6.9094 | extracted SA core | met |
-| Sampled difference between the extracted SA branch and the MDAC branch, 1.9 MHz full-scale sine | at most 15 | 1.1195 | mV | ff_cold | 0.81813 | 1.1195 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
-| Three decisions complete with the DAC settled, from the sampling edge, extracted | at most 40 | 37.613 | ns | ss_cold | 29.203 | 37.613 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
-| Phase margin of the amplify loop | at least 55 | 78.84 | deg | ff_cold | 78.84 | 93.766 | schematic | met on the schematic |
-| Phase margin of the common-mode loop | at least 55 | 97.727 | deg | ff_cold | 97.727 | 98.277 | schematic | met on the schematic |
-| Supply power at 1.8 V | at most 4 | 1.4808 | mW | tt | 1.4808 | 1.4808 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
+| Slow ramp over 0.95 Vref: no residue beyond Vref | at most 1000 | 799.95 | mV | ff_cold segment=0 | 439.9 | 799.95 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
+| Comparator input-referred offset sigma, untrimmed, extracted SA core | at most 15 | 6.1069 | mV | ss_hot, sigma of 30 samples | 5.8571 | 6.1069 | extracted SA core | met |
+| Sampled difference between the extracted SA branch and the MDAC branch, 1.9 MHz full-scale sine | at most 15 | 1.8636 | mV | ss_cold | 0.71102 | 1.8636 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
+| Three decisions complete with the DAC settled, from the sampling edge, extracted | at most 40 | 37.882 | ns | ss_cold | 29.146 | 37.882 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
+| Phase margin of the amplify loop | at least 55 | 78.921 | deg | ff_cold | 78.921 | 93.949 | schematic | met on the schematic |
+| Phase margin of the common-mode loop | at least 55 | 97.715 | deg | ff_cold | 97.715 | 98.252 | schematic | met on the schematic |
+| Supply power at 1.8 V | at most 4 | 1.463 | mW | tt | 1.463 | 1.463 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | Conversions after the supply ramp until every conversion is correct | at most 8 | 0 | cycles | tt | 0 | 0 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
-| Model residue against the transistors across the ramp | at most 1.5 | 0.15452 | mV | tt | 0.15452 | 0.15452 | model against its own transistor ramp (extracted SA core, schematic rest) | met on the schematic |
-| ENOB at 1.9 MHz with an ideal 8-bit back end and digital correction, model | at least 9.3 | 9.9063 | bits | ss_hot | 9.9063 | 9.919 | model, parameters from block runs at the corner | met on the schematic (stretch) |
+| Model residue against the transistors across the ramp | at most 1.5 | 0.075195 | mV | tt | 0.075195 | 0.075195 | model against its own transistor ramp (extracted SA core, schematic rest) | met on the schematic |
+| ENOB at 1.9 MHz with an ideal 8-bit back end and digital correction, model | at least 9.3 | 9.8775 | bits | ss_cold | 9.8775 | 9.8918 | model, parameters from block runs at the corner | met on the schematic (stretch) |
 | Share of 1000 model draws with DNL within 0.5 LSB and no missing code | at least 99 | 99.4 | % | ss_hot | 99.4 | 99.6 | model, parameters from block runs at the corner | met on the schematic (stretch) |
 | Self-checking bench of the SA control, checks failed | at most 0 | 0 |  | tt | 0 | 0 | SA control RTL in Icarus | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | SA control RTL in Icarus | met |
 | Worst setup slack of the routed SA control, slow and fast corners, 5% derate | at least 0 | 0.0503 | ns | tt | 0.0503 | 0.0503 | routed SA control, OpenROAD | met |
 | Worst hold slack of the routed SA control, slow and fast corners, 5% derate | at least 0 | 0.2372 | ns | tt | 0.2372 | 0.2372 | routed SA control, OpenROAD | met |
 | Routing and DRC violations of the routed SA control | at most 0 | 0 |  | tt | 0 | 0 | routed SA control, OpenROAD | met |
-| Largest output distance from VCM while the code is formed | at most 50 | 31.183 | mV | ss_cold | 5.5907 | 31.183 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
+| SNDR of a 1.94 MHz, 0.95 Vref sine predicted from the input network's delay curve, worse of 1.62 V and 1.98 V | at least 66 | 72.729 | dB | ff_cold | 72.729 | 77.774 | input network: extracted SA core, schematic MDAC, OTA, CMFB and bias | met on the schematic |
+| Front-end SNDR of a 1.94 MHz, 0.95 Vref sine on transistors, 64 conversions read as (D Vref + residue)/4 | at least 66 | 80.321 | dB | tt | 80.321 | 80.321 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
+| The sweep's predicted SNDR against the transistor sine | at most 1 | 0.10604 | dB | tt | 0.10604 | 0.10604 | sweep against the transistor sine (extracted SA core, schematic rest) | met on the schematic |
+| The model's front-end SNDR at the transistor bench's sine against the transistors | at most 1.5 | 0.046468 | dB | tt | 0.046468 | 0.046468 | model against its own transistor sine (extracted SA core, schematic rest) | met on the schematic |
+| Largest output distance from VCM while the code is formed | at most 50 | 22.74 | mV | ss_cold | 4.1702 | 22.74 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | CLK falls of the step bench that give no complete conversion | at most 0 | 0 |  | tt | 0 | 0 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | Conversions whose D or thermometer lines move while DONE is high | at most 0 | 0 |  | tt | 0 | 0 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | Offset searches that end at a bound, get the wrong decision at a bound, or see no full decision | at most 0 | 0 |  | ss_cold sample 1 | 0 | 0 | extracted SA core | met |
-| Half the difference of the residue errors at +Vref and -Vref, each mismatch sample | at most 3 | 0.074571 | mV | tt sample 4 | 0.038272 | 0.074571 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
+| Half the difference of the residue errors at +Vref and -Vref, each mismatch sample | at most 3 | 0.21631 | mV | tt sample 8 | 0.18204 | 0.21631 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | Decisions taken before the DAC settled within Vref/64 | at most 0 | 0 |  | tt | 0 | 0 | extracted SA core, schematic MDAC, OTA and the rest | met on the schematic |
 | Decisions taken before the DAC settled, with the SA control's fast-corner path delays | at most 0 | 0 |  | ff_cold logic_fast=1 | 0 | 0 | extracted SA core, schematic MDAC, OTA and the rest, fast-corner logic delays | met on the schematic |
-| Design phase margin of the amplify loop, which keeps the settling error under 0.1 mV per volt | at least 70 | 78.84 | deg | ff_cold | 78.84 | 93.766 | schematic | met on the schematic |
-| Crossover of the amplify loop | at least 17.6 | 23.756 | MHz | ss_hot | 23.756 | 42.675 | schematic | met on the schematic |
-| Phase margin of the OTA's first-stage common-mode loop | at least 55 | 92.658 | deg | ff_cold | 92.658 | 110.39 | schematic | met on the schematic |
-| Low-frequency phase of the amplify loop gain, near 0 for negative feedback | at least -20, at most 20 | -1.6187 | deg | ss_cold | -1.6187 | -1.0521 | schematic | met on the schematic |
-| Low-frequency phase of the common-mode loop gain, near 0 for negative feedback | at least -20, at most 20 | -0.0275 | deg | ff_cold | -0.0275 | -0.02666 | schematic | met on the schematic |
-| Low-frequency phase of the first-stage common-mode loop gain, near 0 for negative feedback | at least -20, at most 20 | -0.3869 | deg | ss_cold | -0.3869 | -0.09547 | schematic | met on the schematic |
-| Operating point of the loop-gain analysis against the transient at the end of phi2 | at most 10 | 0.02144 | mV | ss_hot | 0.0078344 | 0.02144 | schematic | met on the schematic |
+| Design phase margin of the amplify loop, which keeps the settling error under 0.1 mV per volt | at least 70 | 78.921 | deg | ff_cold | 78.921 | 93.949 | schematic | met on the schematic |
+| Crossover of the amplify loop | at least 17.6 | 23.884 | MHz | ss_hot | 23.884 | 42.7 | schematic | met on the schematic |
+| Phase margin of the OTA's first-stage common-mode loop | at least 55 | 93.293 | deg | ff_cold | 93.293 | 109.65 | schematic | met on the schematic |
+| Low-frequency phase of the amplify loop gain, near 0 for negative feedback | at least -20, at most 20 | -1.6539 | deg | ss_cold | -1.6539 | -1.0766 | schematic | met on the schematic |
+| Low-frequency phase of the common-mode loop gain, near 0 for negative feedback | at least -20, at most 20 | -0.02757 | deg | ff_cold | -0.02757 | -0.02667 | schematic | met on the schematic |
+| Low-frequency phase of the first-stage common-mode loop gain, near 0 for negative feedback | at least -20, at most 20 | -0.38872 | deg | ss_cold | -0.38872 | -0.096201 | schematic | met on the schematic |
+| Operating point of the loop-gain analysis against the transient at the end of phi2 | at most 10 | 0.029087 | mV | ff_cold | 0.0029091 | 0.029087 | schematic | met on the schematic |
 | OTA gain with the outputs at 0.3 V and 1.3 V | at least 74 | 89.385 | dB | ss_cold | 89.385 | 89.385 | schematic | met on the schematic |
 | OTA gain with the outputs at 1.3 V and 0.3 V | at least 74 | 89.385 | dB | ss_cold | 89.385 | 89.385 | schematic | met on the schematic |
 | OTA devices out of saturation with the outputs at the extremes | at most 0 | 0 |  | ss_cold | 0 | 0 | schematic | met on the schematic |
-| Gap between phi2 falling and phi1 rising | at least 0.2 | 0.517 | ns | ff_cold | 0.517 | 1.539 | schematic | met on the schematic |
-| Gap between phi1 falling and phi2 rising | at least 0.2 | 24.102 | ns | ss_cold | 24.102 | 24.992 | schematic | met on the schematic |
+| Gap between phi2 falling and phi1 rising | at least 0.2 | 0.5171 | ns | ff_cold | 0.5171 | 1.539 | schematic | met on the schematic |
+| Gap between phi1 falling and phi2 rising | at least 0.2 | 24.832 | ns | ss_cold | 24.832 | 25.317 | schematic | met on the schematic |
 | PHI2 falling after a following stage on inverted CLK samples (CLK rising + d + 0.5 ns) | at least 1 | 1.9741 | ns | ff_cold | 1.9741 | 2.9381 | schematic | met on the schematic |
 | Delay d from CLK falling to PHI1E falling, on which a following stage's hold is timed | at least 0.4, at most 1 | 0.4573 | ns | ff_cold | 0.4573 | 0.8541 | schematic | met on the schematic |
 
@@ -101,14 +105,27 @@ and before the comparator's kickback.
 
 | Corner | Aperture delay, ns | SA branch, ns | MDAC branch, ns | Branch difference, mV |
 |---|---|---|---|---|
-| tt | 2.386 | 2.360 | 2.413 | 1.08 |
-| ss_cold | 2.411 | 2.391 | 2.430 | 0.82 |
-| ss_hot | 2.797 | 2.761 | 2.832 | 1.08 |
-| ff_cold | 2.090 | 2.073 | 2.108 | 1.12 |
+| tt | 1.903 | 1.883 | 1.923 | 1.07 |
+| ss_cold | 2.157 | 2.186 | 2.129 | 1.86 |
+| ss_hot | 2.295 | 2.285 | 2.305 | 0.71 |
+| ff_cold | 1.658 | 1.642 | 1.675 | 1.11 |
 
-The aperture delay is about 1 ns longer than with the 450 fF units (1.06 to 1.62 ns in the run of
-commit 53fe81e), because the 200 Ω source now drives about 4.9 pF in each leg in place of about
-2.2 pF. It is common to both branches and only shifts the sampling instant.
+The aperture delay is about 0.5 ns shorter than with the first input samplers (2.39 ns at tt in
+the clean-clone CI run of commit f43ce4b), because each pin now carries 7.6 to 8.2 pF at tt in
+place of 7.85 to 11.8 pF. It is common to both branches and only shifts the sampling instant.
+
+The sweep bench predicts from the input network's delay curve the SNDR of a coherent sine of
+0.95 Vref at 1.9375 MHz, at both supply ends inside every corner: 72.7 dB at worst (ff_cold at
+1.62 V) against 56.2 dB with the first input samplers (sweep bench on the netlists of commit
+8bc16fe, 2026-12-21). The sine bench converts that sine on
+transistors at tt, 64 conversions read as (D·Vref + residue)/4 where a following stage samples,
+and reads 80.32 dB with HD3 at −81.0 dBc, 0.11 dB from the sweep's prediction and 0.05 dB from the
+model's. `make sine-corners` runs the sine at the four corners and at the other supply end of
+both cold corners: 72.6 to 80.4 dB, each within 0.36 dB of its prediction (stage note, Sine). The
+input samplers' PMOS are 4 µm a unit in place of 14 µm, and in the MDAC their NMOS sit in a deep
+n-well and both wells follow the pin while tracking (MDAC note, Input samplers).
+
+![Pin capacitance](doc/img/pin_capacitance.png)
 
 The mismatch bench converts −Vref, +Vref, −Vref/2, +Vref/2, −Vref/4 and +Vref/4 with mismatch in
 every device, 10 samples at tt with fixed seeds. The offset is the amplifier's input offset times
@@ -117,20 +134,20 @@ converter. The gain part is held to 3 mV in every sample.
 
 | Sample | Residue error at ±Vref, mV | Offset, mV | Gain part, mV | Capacitor-ratio error, mV |
 |---|---|---|---|---|
-| 1 | 4.46 | +4.42 | 0.039 | 0.21 |
-| 2 | 6.06 | +6.02 | 0.040 | 0.04 |
-| 3 | 13.49 | -13.45 | 0.046 | 0.25 |
-| 4 | 5.49 | +5.42 | 0.075 | 0.10 |
-| 5 | 0.41 | +0.37 | 0.038 | 0.13 |
-| 6 | 27.97 | -27.92 | 0.049 | 0.09 |
-| 7 | 1.10 | +1.04 | 0.060 | 0.15 |
-| 8 | 11.39 | -11.35 | 0.039 | 0.11 |
-| 9 | 2.77 | +2.72 | 0.056 | 0.09 |
-| 10 | 9.79 | +9.74 | 0.056 | 0.28 |
+| 1 | 9.84 | +9.64 | 0.200 | 0.27 |
+| 2 | 12.33 | -12.14 | 0.186 | 0.06 |
+| 3 | 2.91 | -2.71 | 0.197 | 0.24 |
+| 4 | 8.29 | +8.08 | 0.211 | 0.16 |
+| 5 | 15.61 | -15.41 | 0.200 | 0.21 |
+| 6 | 2.42 | -2.23 | 0.191 | 0.14 |
+| 7 | 5.53 | -5.32 | 0.210 | 0.16 |
+| 8 | 3.48 | -3.26 | 0.216 | 0.10 |
+| 9 | 7.80 | +7.62 | 0.182 | 0.07 |
+| 10 | 21.86 | -21.67 | 0.192 | 0.21 |
 
-The ten offsets have a mean of −2.3 mV and a standard deviation of 11.7 mV, and the model's
-amplifier offset σ (2.57 mV from the kit's statistics) gives 10.6 mV. At 3σ, about 35 mV, the
-offset takes 28 % of a following stage's Vref/8 margin (error budget, Residue offset).
+The ten offsets have a mean of −3.7 mV and a standard deviation of 10.5 mV, and the model's
+amplifier offset σ (2.57 mV from the kit's statistics) gives 10.6 mV. At 3σ, about 32 mV, the
+offset takes 25 % of a following stage's Vref/8 margin (error budget, Residue offset).
 
 ### CI time
 
