@@ -556,8 +556,10 @@ findings made while the fixes were built.
        (well_switch), so neither half has body effect. The sweep bench predicts the sine from the
        delay curve at every corner and both supply ends, a transistor sine at tt runs in CI, and
        the model takes the delay curve from the sweep (MDAC note, Input samplers).
-     - sweep bench at every corner (row sampling_network_sndr); sine bench at tt (rows
-       front_end_sndr, sweep_prediction, model_sine); model bench (row enob)
+     - sweep bench at every corner (row sampling_network_sndr, 72.7 dB worst, ff_cold at 1.62 V);
+       sine bench at tt (rows front_end_sndr, sweep_prediction, model_sine: 80.3 dB, 0.11 dB,
+       0.05 dB); model bench (row enob, 9.86 to 9.90 bits), all in the clean-clone CI run of
+       commit 937db05; make sine-corners (72.6 to 80.4 dB, stage note, Sine)
    * - R30
      - The ramp's threshold row read 30 mV at every corner, the spacing of its levels either side
        of each threshold, so the row's margin could not be read.
@@ -565,7 +567,8 @@ findings made while the fixes were built.
      - Beside the bound the ramp prints each decision's comparator input at its comparator clock,
        referred to the input through the fitted attenuation, against Vin less that decision's
        threshold.
-     - ramp bench at every corner (decision_error_mv, printed without a row)
+     - ramp bench at every corner (decision_error_mv, printed without a row: 6.7 mV worst, at
+       ff_cold, in the CI run of commit 937db05)
    * - L1
      - The error depends on the supply, which the four corners pair only one way: ss at −40 C and
        1.98 V read 57.3 dB and ff at −40 C and 1.62 V 56.4 dB on transistors, and narrower PMOS
