@@ -179,6 +179,15 @@ at least 205 mV and the row fails. The row therefore fails from 45 mV of thresho
 the previous staircase failed from about 100 mV. It is stricter than Vref/8 and still passes no
 threshold beyond it.
 
+Because the bound reads the spacing of the levels, the ramp also prints each decision's own error
+(``decision_error_mv``, its signed mean and a table line a conversion). It reads the SA top plates
+where each comparator clock starts to rise, refers them to the input through the attenuation fitted
+over the run's decisions, and takes away Vin less that decision's threshold, which follows from the
+code. In the clean-clone CI run of commit 937db05 the largest error is 5.2 mV at tt, 4.1 mV at
+ss_cold, 5.0 mV at ss_hot and 6.7 mV at ff_cold, each in segment 3, where the third decisions near
++0.95 Vref read up to 2.7 mV high on average. They lie far inside Vref/8. Saving the three traces
+that this needs added no time points to the runs.
+
 The previous staircase stepped by 15 mV within ±52.5 mV of each threshold and from ±0.89 to
 ±0.95 Vref, and by 42.5 to 50 mV between, with 19 judged levels and 21 conversions a segment. It
 read 15 mV at every corner in the CI run of commit 53fe81e. The current staircase reads 30 mV at
