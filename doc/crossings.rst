@@ -159,6 +159,17 @@ of the core at that corner. ``none`` marks a figure that a run did not print.
      - 0
      - 0
 
+Supply ends of the cold corners
+-------------------------------
+
+The input samplers' turn-on moves with the supply, which the four corners pair only one way, so
+the configuration also holds the cold corners at their other supply end: ss_cold_high (ss, −40 C,
+1.98 V, high passives) and ff_cold_low (ff, −40 C, 1.62 V, low passives). ``make sine-corners``
+runs the transistor sine there and at the four corners, and the sweep bench holds both supply ends
+inside every corner in CI. At commit 39af266 the sine read 78.6 dB at ss_cold_high and 72.7 dB at
+ff_cold_low, against 57.3 dB and 56.4 dB with the first input samplers (stage note, Sine). The
+blocks' shortest benches were not run at these two corners.
+
 Failures met at the crossings
 -----------------------------
 
