@@ -151,42 +151,46 @@ offset takes 25 % of a following stage's Vref/8 margin (error budget, Residue of
 
 ### CI time
 
-The CI run above took 12.9 minutes of wall time on 8 cores, and `time` printed 82.3 CPU-minutes of
-user time for the whole of CI, inside the 25 minutes and 150 CPU-minutes that CI is held to. A
-2-core machine would take about 45 minutes. The table takes each run's time from its folder's
-first and last file, which adds up to 79.7 CPU-minutes. The SA core's configuration took about 1
-minute, and the three planted faults of the stage 73 s.
+The CI run above took 29.9 minutes of wall time on 8 cores, and `time` printed 194.4 CPU-minutes
+of user time for the whole of CI. That is over the 25 minutes and 150 CPU-minutes that CI is held
+to, and the miss is listed in `signoff/pending`. The same machine ran a clean-clone CI of commit
+8bc16fe, the stage before its input samplers were changed, on the same day: 24.6 minutes and
+156.6 CPU-minutes, against 12.9 minutes and 82.3 CPU-minutes for the same benches in the run of
+commit f43ce4b on another machine of this kind. So this machine already needs about 1.9 times the
+CPU time of that one, and the sampling network's benches add 38 CPU-minutes to it. A 2-core
+machine would take about 100 minutes, inside CI's 120.
 
-| Bench | Runs | Longest run, s | Sum, CPU-min |
+The table sums each bench's ngspice analysis times ("Total analysis time" of every run log), 189.2
+CPU-minutes in all, against 135.7 in the run of commit 8bc16fe. The benches that both runs hold
+cost the same within the machine's load, except the mismatch samples (27.4 against 16.7
+CPU-minutes), whose ten runs started beside the sine's four segments.
+
+| Bench | Runs | Sum of ngspice analysis, CPU-min | The same in the run of commit 8bc16fe |
 |---|---|---|---|
-| agreement | 1 | 100 | 1.7 |
-| aperture | 4 | 175 | 10.3 |
-| clkgen | 4 | 38 | 2.4 |
-| conversion | 5 | 91 | 6.5 |
-| flow | 1 | 136 | 2.3 |
-| logic | 1 | 0 | 0.0 |
-| mismatch | 10 | 56 | 8.1 |
-| model | 4 | 27 | 1.8 |
-| offset | 60 | 8 | 6.8 |
-| ota | 1 | 1 | 0.0 |
-| power | 1 | 102 | 1.7 |
-| ramp | 16 | 106 | 20.6 |
-| stability | 4 | 6 | 0.3 |
-| stage | 4 | 88 | 4.9 |
-| startup | 4 | 131 | 8.3 |
-| step | 4 | 65 | 4.0 |
+| agreement | 1 | 9.9 | 7.6 |
+| aperture | 4 | 18.9 | 19.8 |
+| conversion | 5 | 13.7 | 13.2 |
+| mismatch | 10 | 27.4 | 16.7 |
+| model | 4 | 7.8 | 2.2 |
+| power | 1 | 3.7 | 3.4 |
+| ramp | 16 | 39.0 | 39.7 |
+| sine | 1 | 29.5 | |
+| stage | 4 | 9.6 | 9.4 |
+| startup | 4 | 18.3 | 16.2 |
+| step | 4 | 7.4 | 7.5 |
+| sweep | 4 | 4.1 | |
+
+The sine bench runs its 64 conversions as four segments side by side, each after its own reset
+and two lead-ins, so that its longest run is one segment (5.5 to 7.4 CPU-minutes) rather than one
+run of 66 conversions (938 CPU-seconds at tt at reltol 2e-3, and 1,507 at 1e-3). Its deck keeps the
+fixture's reltol and bounds the step at 2 ns, which took a segment 250 CPU-seconds against 301 at
+reltol 1e-3 with the same setting of the other options (stage note, Sine). The sampling network's
+rows come first among the project rows, so that signoff starts the sine early. The sweep, the model
+bench's sweep deck and the sine add about 41 CPU-minutes of ngspice analysis. The clkgen, stability,
+OTA, offset, logic and flow runs print no analysis time and are not in the table.
 
 The noise and kickback benches carry no row, so `signoff run` does not run them. Their figures come
 from `signoff sim` runs named in the noise note.
-
-A clean-clone CI of commit 4e70503 took 33.0 minutes and 223 CPU-minutes of user time on another
-machine of this kind, with the ramp at 97 CPU-minutes. Three changes cut the runs. The ramp judges
-26 levels, 15 and 45 mV either side of each deciding threshold and at ±0.95 Vref, in 34
-conversions a corner in place of 84 (stage note, Ramp staircase). The start-up bench converts 12 times after
-the supply ramp in place of 16, and the agreement bench runs 20 levels in two segments in place of
-32 in four. clkgen's larger drivers add 1.5 to 2.8 % of time points to the stage benches (control
-note, Clock generator). CPU seconds per conversion also vary with the machine's load, by up to 1.8
-times between runs of the same deck, so the two machines' figures are not compared run by run.
 
 ## Using it
 
