@@ -16,13 +16,31 @@ all stage: build
 
 build: netlists cosim layout extraction
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/layout/kit_cells.spice
 
 # Netlist one leaf cell
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch) xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+# Extract the kit cells outside the SA core from their layouts
+# The kit's own netlists of its cells have no junction areas and no wiring, so
+# the benches simulate these in their place (signoff/gangsample.toml).
+KIT_CELLS := and2_1 buf_1 buf_2 clkdlybuf4s18_2 clkdlybuf4s25_1 clkdlybuf4s50_1 inv_1 inv_2 \
+	nand2_1 nand3_2 nor2_1 nor2_4
+KIT_USERS := build/xschem/sa_delay.spice build/xschem/clkgen.spice build/xschem/mdac.spice \
+	spice/sa_logic.spice benches/fixture.inc
+KIT_NETLIST := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+build/layout/kit_cells.spice: layout/kit_cells.tcl layout/kit_cells.py $(KIT_USERS)
+	@echo "extracting the kit cells into $@"
+	rm -rf build/layout/kit
+	mkdir -p build/layout/kit
+	cd build/layout/kit && KIT_CELLS="$(KIT_CELLS:%=sky130_fd_sc_hd__%)" magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/kit_cells.tcl \
+		> magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	$(PYTHON) layout/kit_cells.py $(KIT_NETLIST) build/layout/kit $@ $(KIT_USERS)
 
 test: build pytest signoff
 

@@ -24,13 +24,17 @@ rclk sclk clk 50
 rinp sinp inp 200
 rinn sinn inn 200
 
-* loads: 1 pF on each output, a logic input on each digital output
+* loads: 1 pF on each output, a kit buf_1 and 10 fF of wire on each digital output
 cloadp outp 0 1p
 cloadn outn 0 1p
-cd2 d2 0 5f
-cd1 d1 0 5f
-cd0 d0 0 5f
-cdone done 0 5f
+xnextd2 d2 vss vss vdd vdd nextd2 sky130_fd_sc_hd__buf_1
+xnextd1 d1 vss vss vdd vdd nextd1 sky130_fd_sc_hd__buf_1
+xnextd0 d0 vss vss vdd vdd nextd0 sky130_fd_sc_hd__buf_1
+xnextdone done vss vss vdd vdd nextdone sky130_fd_sc_hd__buf_1
+cd2 d2 0 10f
+cd1 d1 0 10f
+cd0 d0 0 10f
+cdone done 0 10f
 
 * SA control path delays of the flow's slow corners, or with 1 its fast corner's
 .param logic_fast=0

@@ -30,7 +30,8 @@ SA_READ_DELAY = 20e-9
 # a following stage samples d + 0.5 ns after CLK rises
 READ_DELAY = 0.5e-9
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
-CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# kit cells extracted from their layouts (make netlists), as the sign-off benches simulate them
+CELL_LIBRARY = ROOT / "build" / "layout" / "kit_cells.spice"
 CELL_PREFIX = "sky130_fd_sc_hd__"
 PAIR_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 # kit parameter of the threshold mismatch, V um over the root of W L mult
@@ -170,11 +171,11 @@ def instanced(text):
 
 
 def kit_cells(names):
-    """Text of the kit's standard cells of these names, from its cell library."""
+    """Text of the kit's standard cells of these names, extracted from their layouts."""
     if not names:
         return ""
     if not CELL_LIBRARY.exists():
-        raise RunError(f"the kit's cell library {CELL_LIBRARY} does not exist")
+        raise RunError(f"the extracted kit cells {CELL_LIBRARY} do not exist (make netlists)")
     blocks, current = {}, None
     for line in CELL_LIBRARY.read_text().splitlines():
         fields = line.split()
@@ -187,7 +188,7 @@ def kit_cells(names):
                 current = None
     missing = sorted(set(names) - set(blocks))
     if missing:
-        raise RunError(f"the kit's cell library has no {', '.join(missing)}")
+        raise RunError(f"{CELL_LIBRARY} has no {', '.join(missing)}")
     return "\n".join("\n".join(blocks[name]) for name in sorted(blocks))
 
 

@@ -49,7 +49,7 @@ C {lab_pin.sym} 640 30 0 1 {name=l7 sig_type=std_logic lab=STARVE1}
 C {lab_pin.sym} 640 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {minimum switch: MS1 sets the current} 710 30 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MS1
-W=0.7
+W=0.85
 L=1
 nf=1
 mult=1
@@ -66,7 +66,7 @@ C {lab_pin.sym} 1060 -30 0 1 {name=l9 sig_type=std_logic lab=STARVE1}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1060 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {0.7/4 of the 4/1 bias diode, 1.75 uA: sets the slope of RAMP1, DAC settles after the routed logic's late bits} 1130 30 0 0 0.18 0.18 {}
+T {0.85/4 of the 4/1 bias diode, 1.44 uA at ss_cold to 1.79 uA at tt: sets the slope of RAMP1 with the layout capacitance of xi1, DAC settles after the routed logic's late bits} 1130 30 0 0 0.18 0.18 {}
 C {sky130_stdcells/inv_1.sym} 1520 0 0 0 {name=xi1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1480 0 0 0 {name=l13 sig_type=std_logic lab=RAMP1}
 C {lab_pin.sym} 1560 0 0 1 {name=l14 sig_type=std_logic lab=MID}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 640 230 0 1 {name=l21 sig_type=std_logic lab=STARVE2}
 C {lab_pin.sym} 640 200 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {minimum switch, as MN1} 710 230 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MS2
-W=0.7
+W=0.85
 L=1
 nf=1
 mult=1

@@ -1,0 +1,138 @@
+"""Collect the kit cells that Magic extracted from their layouts into one netlist.
+
+Each extracted cell is checked against the kit's own netlist of the cell: the
+same ports, and the same transistors by model, width and length. Its ports are
+written in the kit's order, so that it stands in for the kit's netlist in any
+instance. Every kit cell that the listed netlists instantiate must be among
+the extracted cells, so that none of them falls back to the kit's netlist,
+which has no junction areas and no wiring.
+
+    python3 layout/kit_cells.py KIT.spice EXTRACTED_FOLDER TARGET.spice USER.spice...
+"""
+
+import re
+import sys
+from collections import Counter
+from pathlib import Path
+
+KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
+TRANSISTOR = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def logical_lines(text):
+    """Join continuation lines and drop comments."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(text):
+    """Map each subcircuit's name to (ports, body lines)."""
+    found, current = {}, None
+    for line in logical_lines(text):
+        fields = line.split()
+        if fields[0].lower() == ".subckt":
+            current = fields[1]
+            found[current] = ([field for field in fields[2:] if "=" not in field], [])
+        elif fields[0].lower() == ".ends":
+            current = None
+        elif current:
+            found[current][1].append(line)
+    return found
+
+
+def microns(text):
+    """A width or length in um, from the kit's 650000u or Magic's 0.65."""
+    match = re.fullmatch(r"([0-9.eE+-]+)(u?)", text)
+    if not match:
+        raise NetlistError(f"unreadable size {text!r}")
+    value = float(match[1])
+    return value / 1e6 if match[2] else value
+
+
+def transistors(lines):
+    """Count the transistors by model, width and length, each size in nm."""
+    found = Counter()
+    for line in lines:
+        fields = line.split()
+        if fields[0][0] not in "Xx" or len(fields) < 6 or not TRANSISTOR.match(fields[5]):
+            continue
+        params = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        count = int(float(params.get("m", "1")) * float(params.get("mult", "1")))
+        size = (fields[5], round(microns(params["w"]) * 1000), round(microns(params["l"]) * 1000))
+        found[size] += count
+    return found
+
+
+def reordered(name, ports, body, kit_ports):
+    """The extracted cell with its ports in the kit's order, less its capacitors of zero."""
+    if sorted(ports) != sorted(kit_ports):
+        raise NetlistError(f"{name}: extracted ports {ports} differ from the kit's {kit_ports}")
+    kept = [line for line in body if not re.fullmatch(r"[Cc]\S* \S+ \S+ 0", line)]
+    return "\n".join([f".subckt {name} {' '.join(kit_ports)}", *kept, f".ends {name}"])
+
+
+def used_cells(paths):
+    """The kit cells that the netlists instantiate."""
+    found = set()
+    for path in paths:
+        for line in logical_lines(Path(path).read_text()):
+            if line[0] in "Xx":
+                found.update(KIT_CELL.findall(line))
+    return found
+
+
+def collect(kit_text, folder, user_paths):
+    """The text of the collected netlist and the names of its cells."""
+    kit = subcircuits(kit_text)
+    extracted = {}
+    for path in sorted(Path(folder).glob("sky130_fd_sc_hd__*.spice")):
+        extracted.update(subcircuits(path.read_text()))
+    if not extracted:
+        raise NetlistError(f"no extracted kit cell in {folder}")
+
+    missing = used_cells(user_paths) - set(extracted)
+    if missing:
+        raise NetlistError(f"not extracted, but instantiated: {', '.join(sorted(missing))}")
+
+    parts = []
+    for name in sorted(extracted):
+        if name not in kit:
+            raise NetlistError(f"{name} is not a cell of the kit's netlist")
+        ports, body = extracted[name]
+        kit_ports, kit_body = kit[name]
+        if transistors(body) != transistors(kit_body):
+            raise NetlistError(f"{name}: extracted transistors {dict(transistors(body))} "
+                               f"differ from the kit's {dict(transistors(kit_body))}")
+        parts.append(reordered(name, ports, body, kit_ports))
+    return "\n\n".join(parts) + "\n", sorted(extracted)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    kit_path, folder, target, *user_paths = argv
+    try:
+        text, names = collect(Path(kit_path).read_text(), folder, user_paths)
+    except (NetlistError, OSError) as error:
+        print(f"kit_cells: {error}", file=sys.stderr)
+        return 1
+    header = ("* Kit cells extracted from their layouts with capacitance only\n"
+              f"* Generated by layout/kit_cells.py from Magic's extraction in {folder}; do not edit\n\n")
+    Path(target).write_text(header + text)
+    print(f"kit_cells: {len(names)} cells in {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
