@@ -46,9 +46,11 @@ Results
 -------
 
 Every row of the sign-off configuration that these benches print is met at all three crossings.
-The figures below are from ``make crossings`` run on 2026-12-21 at commit 401dbf8, with the
-extracted SA core. The offset bench ran without mismatch, so its figure is the systematic offset
-of the core at that corner. ``none`` marks a figure that a run did not print.
+The figures below are from ``make crossings`` run on 2026-12-21 at commit 86204da, with the
+extracted SA core and the kit cells outside it extracted from their layouts. The offset bench ran
+without mismatch, so its figure is the systematic offset of the core at that corner. The
+conversion bench also ran with the fast corner's logic delays at each crossing, and counted no
+unsettled decision (18.69 to 29.52 ns).
 
 .. list-table::
    :header-rows: 1
@@ -75,54 +77,54 @@ of the core at that corner. ``none`` marks a figure that a run did not print.
      - 0
    * - stability
      - pm_amplify_deg
-     - 77.42
-     - 83.99
-     - 89.93
+     - 78.26
+     - 84.17
+     - 90.08
    * - stability
      - crossover_mhz
-     - 32.26
-     - 45.02
-     - 45.39
+     - 27.58
+     - 38.79
+     - 36.63
    * - stability
      - pm_cm_deg
-     - 95.92
-     - 97.06
-     - 100.5
+     - 96.62
+     - 95
+     - 101
    * - stability
      - pm_local_cm_deg
-     - 86.64
-     - 97.15
-     - 63.79
+     - 97.14
+     - 102.6
+     - 75.24
    * - stability
      - op_error_mv
-     - 2.53
-     - 3.432
-     - 0.8763
+     - 0.003878
+     - 0.006857
+     - 0.00281
    * - clkgen
      - phi1e_fall_ns
-     - 0.5307
-     - 0.811
-     - 0.4387
+     - 0.5859
+     - 0.8869
+     - 0.477
    * - clkgen
      - hold_margin_ns
-     - 2.719
-     - 2.672
-     - 2.458
+     - 2.873
+     - 2.936
+     - 2.553
    * - clkgen
      - gap_phi2_phi1_ns
-     - 0.5419
-     - 1.135
-     - 0.3562
+     - 0.9769
+     - 1.998
+     - 0.6344
    * - clkgen
      - gap_phi1_phi2_ns
-     - 23.99
-     - 23.32
-     - 24.63
+     - 25.1
+     - 24.68
+     - 25.25
    * - offset
      - offset_mv
-     - 5.737
-     - -0.1221
-     - -9.155
+     - 5.981
+     - 0.8545
+     - -5.249
    * - offset
      - failed_searches
      - 0
@@ -130,14 +132,14 @@ of the core at that corner. ``none`` marks a figure that a run did not print.
      - 0
    * - step
      - residue_error_mv
-     - 0.6032
-     - 0.1449
-     - 0.1394
+     - 0.713
+     - 0.1738
+     - 0.1032
    * - step
      - hold_excursion_mv
-     - 16.36
-     - 36.06
-     - 6.654
+     - 11.84
+     - 22.75
+     - 4.099
    * - step
      - missing_conversions
      - 0
@@ -145,9 +147,9 @@ of the core at that corner. ``none`` marks a figure that a run did not print.
      - 0
    * - conversion
      - time_ns
-     - 18.86
-     - 27.06
-     - 19.45
+     - 28.03
+     - 38.58
+     - 29.02
    * - conversion
      - unsettled_decisions
      - 0

@@ -133,7 +133,8 @@ resistor and capacitor corners following the process.
      - low
 
 Drive the input through at most 200 Ω in each leg and the references through at most 50 Ω, with
-CLK edges of about 1 ns. Load each output with the following stage, 1 pF.
+CLK edges of about 1 ns. Load each output with the following stage, 1 pF. The benches load each of
+D2, D1, D0 and DONE with one logic input, a kit buf_1, and 10 fF of wire.
 
 Timing
 ------
@@ -147,25 +148,25 @@ Every time below is measured from CLK falling at the stage's pins.
      - Time
      - Source
    * - PHI1E falls and both branches sample (d)
-     - 0.46 ns (ff_cold) to 0.85 ns (ss_cold)
+     - 0.48 ns (ff_cold) to 0.89 ns (ss_cold)
      - clkgen bench
    * - The source is held as it was before PHI1E falls (aperture delay)
      - 1.66 ns (ff_cold) to 2.30 ns (ss_hot) before PHI1E falls, within 0.08 ns at every
        level of the input
      - aperture bench
    * - DONE rises with D settled at the MDAC switches (conversion time)
-     - at most 37.9 ns (ss_cold)
+     - at most 38.6 ns (ss_cold)
      - conversion bench
    * - D2, D1, D0 valid
      - from DONE rising to PHI1 rising
      -
    * - PHI2 falls, the residue is held until then
-     - at least 1.97 ns after a following stage samples, CLK rising + d + 0.5 ns
+     - at least 2.05 ns after a following stage samples, CLK rising + d + 0.5 ns
      - clkgen bench
 
 A following stage runs on inverted CLK and samples the residue d after CLK rises. Its own PHI1E
-falls between 0.46 and 0.85 ns after CLK rises, and this stage holds its residue until at least
-1.97 ns after CLK rising + d + 0.5 ns at every corner. Read the residue there, as every bench
+falls between 0.48 and 0.89 ns after CLK rises, and this stage holds its residue until at least
+2.05 ns after CLK rising + d + 0.5 ns at every corner. Read the residue there, as every bench
 does. The aperture delay is common to both branches, so it only shifts the sampling instant.
 
 Performance
@@ -173,11 +174,12 @@ Performance
 
 Every figure comes from the clean-clone CI run named below, unless its source says otherwise. In the
 whole-stage benches the SA core is its extracted layout (capacitance only) and every other block is
-its schematic with estimated wire loads. Model figures come from the Python model, whose parameters
+its schematic with estimated wire loads, with each kit cell outside the SA core extracted from the
+kit's layout of the cell. Model figures come from the Python model, whose parameters
 are taken from block runs at the same corner. The noise figures are estimates from ``.noise``,
 because ngspice has no periodic noise analysis.
 
-.. list-table:: Figures of the clean-clone CI run of commit 937db05, worst corner
+.. list-table:: Figures of the clean-clone CI run of commit 86204da, worst corner
    :header-rows: 1
    :widths: 34 18 24 24
 
@@ -191,7 +193,7 @@ because ngspice has no periodic noise analysis.
      - stage bench, extracted SA core
    * - Residue error, full-scale step
      - at most 3 mV
-     - 0.31 mV (ss_hot)
+     - 0.32 mV (ss_hot)
      - step bench, extracted SA core
    * - Threshold error over the ramp
      - at most 125 mV
@@ -211,7 +213,7 @@ because ngspice has no periodic noise analysis.
      - aperture bench, extracted SA core
    * - Conversion time, DONE with D settled
      - at most 40 ns
-     - 37.9 ns (ss_cold)
+     - 38.6 ns (ss_cold)
      - conversion bench, extracted SA core
    * - Decisions before the DAC settled within Vref/64
      - 0
@@ -255,27 +257,28 @@ because ngspice has no periodic noise analysis.
      - step bench, extracted SA core
    * - Mismatch gain part, 10 samples at tt
      - at most 3 mV
-     - 0.22 mV
+     - 0.21 mV
      - mismatch bench, extracted SA core
    * - Residue offset, 10 mismatch samples at tt
      - stated
-     - −21.7 to +9.6 mV, σ 10.5 mV; 3σ is 25 % of a following stage's Vref/8 margin
+     - −15.8 to +9.8 mV, σ 8.8 mV; the model's 3σ of 32 mV is 25 % of a following stage's Vref/8
+       margin
      - mismatch bench, extracted SA core; error budget, Residue offset
    * - Hold after a following stage samples
      - at least 1 ns
-     - 1.97 ns (ff_cold)
+     - 2.05 ns (ff_cold)
      - clkgen bench, schematic
    * - Sampling delay d, CLK falling to PHI1E falling
      - 0.4 to 1 ns
-     - 0.46 to 0.85 ns
+     - 0.48 to 0.89 ns
      - clkgen bench, schematic
    * - Model against the transistors over the ramp
      - at most 1.5 mV
-     - 0.075 mV (tt)
+     - 0.077 mV (tt)
      - agreement bench, model and transistors
    * - ENOB at 1.9 MHz, ideal 8-bit back end
      - at least 9.3 bits (stretch)
-     - 9.88 bits (ss_cold), with the sampled delay's level dependence
+     - 9.87 bits (ss_cold), with the sampled delay's level dependence
      - model bench
    * - Share of 1000 draws with |DNL| < 0.5 LSB and no missing code
      - at least 99 % (stretch)
@@ -287,19 +290,19 @@ because ngspice has no periodic noise analysis.
      - sweep bench, input network with the extracted SA core
    * - Front-end SNDR of the 1.9375 MHz sine on transistors
      - at least 66 dB
-     - 80.3 dB (tt)
+     - 80.0 dB (tt)
      - sine bench, extracted SA core
    * - Sweep's prediction against the transistor sine
      - at most 1 dB
-     - 0.11 dB (tt)
+     - 0.39 dB (tt)
      - sine bench
    * - Model's sine SNDR against the transistors
      - at most 1.5 dB
-     - 0.05 dB (tt)
+     - 0.003 dB (tt)
      - sine bench, model and transistors
    * - Decision error over the ramp, comparator input against Vin less the threshold
      - printed
-     - 6.7 mV (ff_cold), 4.1 to 5.2 mV elsewhere
+     - 6.6 mV (ff_cold), 4.1 to 5.3 mV elsewhere
      - ramp bench, extracted SA core
    * - SA control bench, failed checks
      - 0
@@ -335,7 +338,7 @@ through the front end keeps its shape. The figures below read each conversion as
 1.9375 MHz (31 cycles in 64 conversions). The sweep bench predicts the SNDR from the input
 network's delay curve at both supply ends inside each corner:
 
-.. list-table:: Predicted from the sweep bench, clean-clone CI run of commit 937db05
+.. list-table:: Predicted from the sweep bench, clean-clone CI run of commit 86204da
    :header-rows: 1
 
    * - Corner
@@ -439,8 +442,8 @@ supply end of both cold corners (``make sine-corners`` at commit 39af266, stage 
      - −73.5 dBc
      - 72.7 dB
 
-In the CI run of commit 937db05 the sine at tt reads 80.32 dB, HD3 −81.0 dBc, and the model 80.27 dB
-at the same instants. With an ideal 8-bit back end the model gives an ENOB of 9.86 to 9.90 bits at
+In the CI run of commit 86204da the sine at tt reads 80.04 dB, HD3 −81.0 dBc, and the model 80.04 dB
+at the same instants. With an ideal 8-bit back end the model gives an ENOB of 9.87 to 9.89 bits at
 the four corners, from its 4096-sample record with the delay curve of its corner. An ENOB from the
 64 transistor conversions is not given, because it moves by about ±0.35 bit with the sine's phase.
 
@@ -492,7 +495,7 @@ The SA core as drawn, 150 µm × 160 µm.
 
 ``doc/img/curves.py`` draws these five curves and the two of Dynamic performance from the run's
 folder (``python3 doc/img/curves.py build/signoff/gangsample/spec``; the PNGs here come from the
-clean-clone CI run of commit 937db05), and ``doc/img/layout_png.py`` draws the layout from
+clean-clone CI run of commit 86204da), and ``doc/img/layout_png.py`` draws the layout from
 ``build/layout/sa_core.gds``.
 
 Limitations
@@ -500,19 +503,21 @@ Limitations
 
 - The first decision of the SA core alone takes 1.63 ns at ss_cold against 1.3 ns. Three layout
   attempts are recorded in the SA branch note. The stage's conversion time is met with it.
-- The conversion takes 37.9 ns at ss_cold against the 40 ns limit.
+- The conversion takes 38.6 ns at ss_cold against the 40 ns limit.
 - The MDAC, OTA, CMFB, bias, clock generator and sa_delay are simulated as schematics with
-  estimated wire loads. Only the SA core is drawn.
+  estimated wire loads, and the kit cells in them from the kit's layouts of the cells. Only the SA
+  core is drawn.
 - Noise figures are estimates from ``.noise`` at a held operating point plus the sampled kT/C. The
   model adds the comparator's noise at its budget (10 mV at 3σ), well above the 0.13 mV rms
   estimate.
-- The residue offset, −27.9 to +9.7 mV in the ten mismatch samples (σ 11.7 mV), is the amplifier's
-  input offset times 1/β, about 4.1. It is the same for every code, so the back end sees an offset
-  of the converter, and a following stage absorbs it in its redundancy at the cost of 28 % of its
-  Vref/8 margin at 3σ. Storing the offset in PHI1 is not built.
+- The residue offset, −15.8 to +9.8 mV in the ten mismatch samples (σ 8.8 mV, and 10.6 mV from
+  the model), is the amplifier's input offset times 1/β, about 4.1. It is the same for every code,
+  so the back end sees an offset of the converter, and a following stage absorbs it in its
+  redundancy at the cost of 25 % of its Vref/8 margin at the model's 3σ. Storing the offset in PHI1
+  is not built.
 - The ramp's threshold figure is a bound: it reads 30 mV while every threshold lies within 15 mV
   of its place, 45 mV up to 45 mV, and at least 205 mV beyond, where the ramp has no level. The
-  ramp also prints each decision's error at its comparator clock, 6.7 mV at worst.
+  ramp also prints each decision's error at its comparator clock, 6.6 mV at worst.
 - The MDAC's input samplers are schematic, with linear estimates of their switched wells'
   junctions (290 fF and 150 fF a pin). The kit's well diodes at −40 C void the sweep's operating
   point, so their voltage dependence is left out until the MDAC is drawn and extracted.

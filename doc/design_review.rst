@@ -637,3 +637,9 @@ findings made while the fixes were built.
        A DAC still settling is read earlier, so no unsettled decision can hide.
      - conversion bench at every corner (row unsettled_decisions); test of a kickback on the
        clock edge
+   * - D21
+     - Plain kit netlists hid the kit cells' layout capacitance. With it, sa_delay slowed and
+       conversion took 41.4 ns at ss_cold.
+     - minor
+     - Benches take kit cells from their extracted layouts. Delay mirrors widened to 0.85 µm.
+     - conversion bench (row conversion_time)

@@ -27,10 +27,11 @@ and a random contribution is taken at 3σ.
      - aperture bench, 1.9 MHz full-scale sine, same CI run
    * - DAC settling at each decision
      - 15 mV
-     - 6.5 mV (ff_cold with the fast corner's logic delays), 1.6 mV at tt and ss_hot
-     - conversion bench, every corner and at ff_cold with the fast logic delays, same CI run
-       (``unsettled_decisions`` 0); the largest distance from the final value was read from the
-       run's raw files with the bench's own measurement
+     - 4.9 mV (ss_hot), 0.5 mV or less at the other corners and with the fast corner's logic
+       delays
+     - conversion bench, every corner and at ff_cold with the fast logic delays, clean-clone CI run
+       of commit 86204da (``unsettled_decisions`` 0); the largest distance from the final value
+       was read from the run's raw files with the bench's own measurement
    * - Comparator noise and kickback, 3σ
      - 10 mV
      - 2.47 mV (ff_cold)
@@ -43,7 +44,7 @@ and a random contribution is taken at 3σ.
        worst threshold (±Vref/8)
    * - Reserve
      - 37 mV
-     - 90.2 mV left
+     - 91.8 mV left
      - 125 mV less the measured figures above, with 4.0 mV for mismatch
    * - Total
      - 125 mV
@@ -62,8 +63,10 @@ which is 1 mV over its share and is taken from the reserve.
 
 The conversion bench counts a decision as unsettled when its top-plate difference, referred to the
 input, lies more than Vref/64 from its final value at the comparator clock, and no decision at any
-corner did. The largest such distance is 6.5 mV at ff_cold with the fast corner's logic delays,
-and 0.46 mV there with the slow corners' delays, which leave the DAC longer before each clock.
+corner did. The largest such distance is 4.9 mV at ss_hot, where the DAC has 2.07 ns from its last
+bit to the comparator clock. It has 2.02 ns at tt (0.37 mV), 2.38 ns at ff_cold (0.50 mV) and
+3.47 ns at ss_cold (0.12 mV). sa_delay sets that time, and its mirrors trade it against the
+conversion time at ss_cold (SA branch note, Delaying the request).
 
 The aperture bench reads the SA branch's sample on the top plates where the first comparator
 clock leaves 5 % of the supply. Read at the clock's 50 % crossing, as it was until commit
@@ -140,7 +143,7 @@ input offset σ of 2.57 mV from it.
      - 27.9 mV, 22 % of that margin
 
 In a following stage of this design the offset adds to the measured decision errors of the table
-above (35.0 mV in all, with 4.0 mV for mismatch), which leaves about 55 mV of its 125 mV at 3σ of
+above (33.2 mV in all, with 4.0 mV for mismatch), which leaves about 57 mV of its 125 mV at 3σ of
 this stage's offset. Against the shares of the budget it would take all but 2 mV of the 37 mV
 reserve, so the following stage's reserve is where it is taken from. The ten samples are too few
 to set a tail beyond 3σ. Storing the offset on the summing nodes in PHI1 would remove it and is a

@@ -11,7 +11,8 @@ Clock generator
 ---------------
 
 clkgen is a transistor cell in ``xschem/clkgen.sch``. Kit standard cells form the
-phase logic and cells of its own form the output drivers.
+phase logic and cells of its own form the output drivers. The benches simulate the
+kit cells from the kit's layouts of them, with their junctions and wiring.
 
 The logic has three sources. ``early`` is high while CLK is high and PHI2 is low,
 and becomes PHI1E. ``late`` is ``early`` through a delay cell and becomes PHI1, so
@@ -133,7 +134,7 @@ PHI2 falling, and must be at least 1 ns. The bench also prints the 10 to 90 % ed
 of every loaded phase in both directions (``phi1b_rise_edge_ns`` and the like),
 which no row judges.
 
-.. list-table:: clkgen timing, ``signoff sim signoff/gangsample.toml clkgen`` at each corner, 2026-12-21, schematic (ns)
+.. list-table:: clkgen timing, clean-clone CI run of commit 86204da, schematic with the kit cells from their layouts (ns)
    :header-rows: 1
 
    * - Figure
@@ -144,58 +145,58 @@ which no row judges.
      - ff_cold
    * - phi1e_fall_ns
      - CLK falling
-     - 0.585
-     - 0.854
-     - 0.762
-     - 0.455
+     - 0.611
+     - 0.887
+     - 0.797
+     - 0.479
    * - phi1_fall_ns
      - CLK falling
-     - 1.267
-     - 1.775
-     - 1.776
-     - 0.951
+     - 1.373
+     - 1.962
+     - 1.926
+     - 1.025
    * - phi2_rise_ns
      - CLK falling
-     - 26.76
-     - 27.03
-     - 27.18
-     - 26.50
+     - 26.81
+     - 27.09
+     - 27.26
+     - 26.53
    * - phi2_fall_ns
      - CLK rising
-     - 3.870
-     - 4.267
-     - 4.132
-     - 2.916
+     - 3.903
+     - 4.322
+     - 4.181
+     - 3.032
    * - phi1_rise_ns
      - CLK rising
-     - 5.670
-     - 7.137
-     - 6.775
-     - 4.287
+     - 6.019
+     - 7.756
+     - 7.373
+     - 4.595
    * - phi1e_rise_ns
      - CLK rising
-     - 4.986
-     - 6.051
-     - 5.794
-     - 3.731
+     - 5.256
+     - 6.551
+     - 6.246
+     - 3.992
    * - gap_phi2_phi1_ns
      - PHI2 falling
-     - 0.777
-     - 1.567
-     - 1.211
-     - 0.528
+     - 0.995
+     - 1.998
+     - 1.602
+     - 0.657
    * - gap_phi1_phi2_ns
      - PHI1 falling
+     - 25.08
      - 24.68
-     - 24.10
-     - 24.18
-     - 24.98
+     - 24.81
+     - 25.25
    * - hold_margin_ns
      - following stage's sample
-     - 2.785
-     - 2.913
-     - 2.870
-     - 1.961
+     - 2.792
+     - 2.936
+     - 2.884
+     - 2.053
 
 Loaded with the real switch gates, PHI2 falls more slowly than it did against the
 estimated loads of the first bench, and one clkdlybuf4s50_1 left only 0.24 ns
@@ -532,16 +533,19 @@ with ``logic_fast = 1``. The dac_bridge edges are 100 ps. Each output cell adds
 its own delay, about 0.1 ns, on top of the flow's figure.
 
 With these delays the request led the DAC bits by 0.87 ns at the slow corners,
-and the 2.5 µA of sa_delay's mirrors left the DAC 1.1 ns from its last bit to
-the comparator clock at ss_hot and tt. The conversion bench counted 13 unsettled
-decisions at ss_hot, up to 110 mV off at the input, and 15.3 mV at tt (runs of
-2026-12-21). The mirrors now draw 1.75 µA. The DAC then has at least 2.1 ns and
-settles within 1.2 mV at ss_hot, 0.3 mV at tt, 0.1 mV at ss_cold and 6.4 mV at
-ff_cold (4.1 mV with the fast delays). The conversion takes 37.9 ns at ss_cold,
-32.8 ns at ss_hot, 29.7 ns at tt and 29.2 ns at ff_cold with the slow delays
-(19.8 ns with the fast ones), against the 40 ns limit. With the 1.1 pF MDAC units and
-clkgen's re-sized drivers it takes 37.80, 32.67, 29.77 and 29.17 ns (19.75 ns at ff_cold with the
-fast delays), as the clock section gives.
+and the 2.5 µA of sa_delay's first mirrors left the DAC 1.1 ns from its last bit
+to the comparator clock at ss_hot and tt. The conversion bench counted 13
+unsettled decisions at ss_hot, up to 110 mV off at the input, and 15.3 mV at tt
+(runs of 2026-12-21). sa_delay's mirrors are now sized with the layout
+capacitance of the kit cells on its ramps (SA branch note, Delaying the
+request). The DAC then has at least 2.0 ns from its last bit to the comparator
+clock at tt and ss_hot, 2.4 ns at ff_cold and 3.5 ns at ss_cold, and is within
+4.9 mV of its final value at ss_hot, 0.4 mV at tt, 0.1 mV at ss_cold and 0.5 mV
+at ff_cold with either set of delays. The conversion takes 38.56 ns at ss_cold,
+33.24 ns at ss_hot, 29.79 ns at tt and 29.13 ns at ff_cold with the slow delays
+(19.97 ns at ff_cold with the fast ones), against the 40 ns limit (clean-clone
+CI run of commit 86204da, the settling read from its raw files with the bench's
+own measurement).
 
 Build the library with ``make cosim``. It writes ``build/sa_ctrl_cosim.so``,
 which sa_logic loads through ``$ROOT/build/sa_ctrl_cosim.so``. In a deck of your

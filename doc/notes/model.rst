@@ -82,8 +82,9 @@ Parameters
 ``gangsample/blockruns.py`` writes four decks into the run folder from the templates in
 ``benches/model/``, each behind the corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, runs them
 side by side and stops with an error when a run fails or a figure is missing. The kit cells that a
-deck instances and the netlist lacks (the control logic's output buffers) are copied from the kit's
-cell library.
+deck instances and the netlist lacks (the control logic's output buffers) are copied from
+``build/layout/kit_cells.spice``, the kit cells extracted from their layouts that the sign-off
+benches also simulate.
 
 .. list-table::
    :header-rows: 1

@@ -88,11 +88,33 @@ Delaying the request
 the request from the SA control, and its output is the comparator clock. Two
 current-starved inverters, each followed by a kit inverter, delay the rising
 edge. Each starved inverter discharges its output through a mirror device
-(MS1, MS2, W = 0.7 µm, L = 1 µm) whose gate is VBN, so each draws 0.7/4 of
-the 10 µA that flows in the 4/1 diode of the bias cell. The pull-ups are
-plain, so a falling input passes through quickly. A kit AND2 of the input and
-the delayed signal (LATE) makes the output, so the rising edge comes out late
-and the falling edge leaves at once. The cell draws no static current.
+(MS1, MS2, W = 0.85 µm, L = 1 µm) whose gate is VBN, the gate of the 4/1
+diode that carries the bias cell's 10 µA. A mirror this narrow has a higher
+threshold than the diode, so it draws less than the 2.1 µA of its width
+ratio: 1.79 µA at tt, 1.75 µA at ss_hot, 1.78 µA at ff_cold and 1.44 µA at
+ss_cold. The pull-ups are plain, so a falling input passes through quickly.
+A kit AND2 of the input and the delayed signal (LATE) makes the output, so
+the rising edge comes out late and the falling edge leaves at once. The cell
+draws no static current.
+
+Each ramp carries the input of a kit inverter, whose junctions and wiring
+are simulated from the kit's layout of the cell, as are those of every other
+kit cell outside the SA core. The mirrors are sized with that capacitance in
+place.
+
+==========================  ========  ==========  ==========  ==========
+sa_delay                    tt        ss_cold     ss_hot      ff_cold
+==========================  ========  ==========  ==========  ==========
+mirror current              1.79 µA   1.44 µA     1.75 µA     1.78 µA
+rising edge                 3.00 ns   4.50 ns     3.04 ns     3.37 ns
+falling edge                0.17 ns   0.28 ns     0.27 ns     0.12 ns
+==========================  ========  ==========  ==========  ==========
+
+These figures come from a testbench of the cell alone, which is not kept in
+the project. It holds the bias cell at 10 µA, drives IN from a kit buf_2,
+loads OUT with a kit inv_4 and 5 fF as the comparator's clock input does,
+and times both edges between 50 % points at the sign-off corners. The mirror
+current is the operating point of one mirror at 0.4 V against the bias cell.
 
 Ports
 -----
@@ -136,9 +158,12 @@ latch NMOS (lvt)              3 µm / 0.15, 2 fingers                      well 
 reset, drains and outputs     2 µm and 1 µm / 0.15                        reset in 0.34 ns at ss_cold (first sizing)
 skewed inverters              4 µm pfet (2 fingers), 1 µm nfet            trip above the undecided output level, and
                                                                           pull OPB and ONB down through their wiring
-delay mirrors MS1, MS2        0.7 µm / 1                                  1.75 µA each from the 4/1 diode at 10 µA,
-                                                                          so the DAC settles after the routed
-                                                                          control's late bits
+delay mirrors MS1, MS2        0.85 µm / 1                                 1.44 µA (ss_cold) to 1.79 µA (tt) from the
+                                                                          4/1 diode at 10 µA, with the kit inverters'
+                                                                          layout capacitance on the ramps: the DAC
+                                                                          settles after the routed control's late
+                                                                          bits, and three decisions end within
+                                                                          40 ns at ss_cold
 ============================  ==========================================  ===========================================
 
 The schematics carry no wire estimates. The wiring comes from the layout,
@@ -158,16 +183,14 @@ Figure                                            tt        ss_cold     ss_hot  
 ================================================  ========  ==========  ==========  ==========
 sampler worst R over 0.3 V to 1.3 V               572 Ω     1874 Ω      962 Ω       359 Ω
 sampler R·C into 50 fF                            29 ps     94 ps       48 ps       18 ps
-sa_delay, rising edge                             1.85 ns   2.98 ns                 2.20 ns
-sa_delay, falling edge                            0.11 ns   0.17 ns                 0.08 ns
 DAC within Vref/64, code (1,0,0) to (0,1,0)       0.54 ns   0.79 ns                 0.45 ns
 DAC within Vref/64 after PHI1 falls               0.58 ns   0.85 ns                 0.47 ns
 ================================================  ========  ==========  ==========  ==========
 
-The delay figures are timed between 50 % points, with 100 ps input edges. The
-DAC settling is timed from the 50 % point of the bit edge or of PHI1 (1 ns
+The DAC settling is timed from the 50 % point of the bit edge or of PHI1 (1 ns
 edges), with the input at 0.3 V, and includes the NAND2 and NOR2_1 gates of
-the first cut.
+the first cut. The figures of ``sa_delay`` are given under Delaying the
+request.
 
 With its first sizing, the comparator drew 57 µA at tt when clocked every
 5 ns, about 6 µW for three decisions per 250 ns conversion. The second sizing
@@ -603,14 +626,33 @@ Design problems met
   ss_cold, and the drivers are now sized per bit, which also clears ss_hot
   (Reference switch drivers).
 
+* With the kit cells simulated from their layouts, ``sa_delay`` took 5.50 ns
+  at ss_cold in place of 4.53 ns, because its ramps and the cells that they
+  drive carry the cells' junctions and wiring. The conversion bench read
+  41.4 ns at ss_cold against the 40 ns row. The mirrors were widened from
+  0.7 µm to 0.85 µm, which brings the edge back to 4.50 ns. The conversion
+  bench then reads 38.6 ns at ss_cold, and no decision at any corner is taken
+  early with either set of logic delays. The DAC is within 4.9 mV of its
+  final value at every clock at ss_hot, where it has the least time, and
+  within 0.8 mV at the other corners and with the fast logic delays
+  (``signoff sim`` of the conversion bench at each corner, 2026-12-21). Two
+  other mirrors were tried in the cell's testbench and left out. A stack of
+  five 4/1 units draws 1.67 to
+  1.74 µA at every corner, but the stack's inner nodes take the ramp's
+  charge when the switch closes, and the edge fell to 0.4 to 0.8 ns. A
+  2 µm / 4 µm mirror between the ramp and the switch keeps that charge off
+  the ramp, but its drain loads the ramp, the edge grew to 8.6 ns at tt, and
+  each edge kicked VBN by 31 mV.
+
 Limitations
 -----------
 
-* ``sa_delay`` is 1.85 ns at tt but 2.98 ns at ss_cold. The ramps at the
-  starved nodes are slow, and the kit inverters that follow them switch later
-  at ss and 1.62 V. The three passes of a conversion take about 3 ns more at
-  ss_cold than the 2 ns each that was planned, although the DAC needs only
-  about 1 ns there.
+* ``sa_delay`` is 3.00 ns at tt but 4.50 ns at ss_cold. Its narrow mirrors
+  draw a fifth less at ss_cold than at the other corners, and the kit
+  inverters that follow the ramps switch later at ss and 1.62 V. The DAC has
+  3.5 ns from its last bit to the comparator clock at ss_cold, where it needs
+  about 1 ns, and 2.0 to 2.1 ns at ss_hot and tt, so the conversion time at ss_cold
+  and the DAC's settling at ss_hot share one margin.
 * The reset took 0.34 ns at ss_cold with the first sizing, against 0.3 ns
   planned in the timing table of the gangsample-frontend architecture. The
   second sizing puts more capacitance on DP, DN, OP and ON behind the same
