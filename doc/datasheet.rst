@@ -132,9 +132,11 @@ resistor and capacitor corners following the process.
      - −40 C
      - low
 
-Drive the input through at most 200 Ω in each leg and the references through at most 50 Ω, with
-CLK edges of about 1 ns. Load each output with the following stage, 1 pF. The benches load each of
-D2, D1, D0 and DONE with one logic input, a kit buf_1, and 10 fF of wire.
+Drive the input through at most 200 Ω in each leg and the references through at most 50 Ω, with CLK
+edges of about 1 ns. Step the input only after a following stage has sampled the residue, d after
+CLK rises. A fast input edge near the rising edge of CLK couples into the held residue. Load each
+output with the following stage, 1 pF. The benches load each of D2, D1, D0 and DONE with one logic
+input, a kit buf_1, and 10 fF of wire.
 
 Timing
 ------
@@ -160,7 +162,7 @@ Every time below is measured from CLK falling at the stage's pins.
    * - D2, D1, D0 valid
      - from DONE rising to PHI1 rising
      -
-   * - PHI2 falls, the residue is held until then
+   * - PHI2 falls, the residue is held until then with the input still
      - at least 2.05 ns after a following stage samples, CLK rising + d + 0.5 ns
      - clkgen bench
 

@@ -643,3 +643,9 @@ findings made while the fixes were built.
      - minor
      - Benches take kit cells from their extracted layouts. Delay mirrors widened to 0.85 µm.
      - conversion bench (row conversion_time)
+   * - D22
+     - A full-scale input step near CLK rising couples into the held residue and misses the 3 mV
+       row at ss_cold.
+     - minor
+     - The datasheet says when a stepped input may move.
+     - none; no bench steps the input near CLK rising
