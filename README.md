@@ -126,7 +126,10 @@ and reads 80.04 dB with HD3 at −81.0 dBc, 0.39 dB from the sweep's prediction 
 the model's. The stage of commit 3f190ac, whose benches took the kit's plain netlists of its
 cells, read 80.46 dB in a clean-clone CI run on the same machine and 79.96 dB in a `signoff sim`
 run there (2026-12-21), whose SA core extraction held the same capacitors in another order. The
-figure therefore moves by about 0.5 dB with the order of the netlist. `make sine-corners` runs the sine at the four corners and at the other supply end of
+clean-clone CI runs of commits 86204da, d8716b8 and 582255d, whose circuits are the same, read
+80.04, 80.09 and 79.79 dB. The figure therefore moves by up to about 0.7 dB with the order of the
+netlist, and the 1 dB row on the sweep's prediction (0.39, 0.34 and 0.64 dB) carries that spread
+too. `make sine-corners` runs the sine at the four corners and at the other supply end of
 both cold corners: 72.6 to 80.4 dB, each within 0.36 dB of its prediction (stage note, Sine). The
 input samplers' PMOS are 4 µm a unit in place of 14 µm, and in the MDAC their NMOS sit in a deep
 n-well and both wells follow the pin while tracking (MDAC note, Input samplers).
